@@ -1,0 +1,27 @@
+# piano-tank: one Makefile at the root. Each target does one thing and names its inputs.
+SCH      := $(wildcard design/*.sch)
+NETLISTS := $(SCH:.sch=.spice)
+
+.PHONY: netlist
+netlist: $(NETLISTS)
+
+design/%.spice: design/%.sch scripts/netlist.sh
+	scripts/netlist.sh $<
+
+PYTHON ?= python3
+
+# The trim search: every code's S11 at every corner; writes design/trim.spice.
+.PHONY: trim
+trim: design/trim.spice
+design/trim.spice: scripts/trim.py scripts/trim_bench.py $(NETLISTS) design/piano_tank.spice benches/fixture.inc
+	$(PYTHON) scripts/trim.py
+
+.PHONY: signoff
+signoff:
+	signoff run signoff/piano_tank.toml
+
+# The tests (measurement code, netlists, plots), then the sign-off.
+.PHONY: test
+test:
+	$(PYTHON) -m pytest -q tests
+	$(MAKE) signoff

@@ -1,0 +1,138 @@
+#!/usr/bin/env python3
+"""Post scripts of piano-tank's benches: read what a deck wrote in $SIGNOFF_DIR (or the folder
+given as the second argument) and print its figures as 'name = value' lines.
+
+usage: python3 benches/post.py ac|noise|iip3|sp [RUN_DIR]
+"""
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from rfmeas import MeasurementError  # noqa: E402
+from rfmeas import ngspice, noise, sparams, twotone  # noqa: E402
+
+S11_HALF_SPAN_HZ = 50e6     # the s11 row: within 50 MHz of each centre
+IIP3_PIN_DBM = -30.0        # the iip3 bench: -30 dBm available per tone
+RS = 50.0
+
+
+def say(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def centre(run):
+    figures = ngspice.read_figures((run / "fc.txt").read_text()) if (run / "fc.txt").is_file() else {}
+    if "fc" not in figures:
+        raise MeasurementError(f"{run}: the deck wrote no fc.txt with the band centre")
+    return figures["fc"]
+
+
+def at(freqs, f, what):
+    k = int(np.argmin(np.abs(freqs - f)))
+    if abs(freqs[k] - f) > 1e-6 * f:
+        raise MeasurementError(f"the sweep has no point at {what} {f:.6e} Hz")
+    return k
+
+
+def post_ac(run):
+    fc = centre(run)
+    _, vec = ngspice.read_raw(run / "ac.raw")
+    f = np.real(ngspice.vector(vec, "frequency"))
+    v_in = ngspice.vector(vec, "v(rfin)")
+    v_out = ngspice.vector(vec, "v(out)")
+    gain = sparams.db20(v_out)                      # v_avail = 1 V
+    s11 = sparams.db20(sparams.gamma_from_port(v_in, 1.0))
+    kc = at(f, fc, "the centre")
+    lo, hi = at(f, fc - S11_HALF_SPAN_HZ, "fc-50MHz"), at(f, fc + S11_HALF_SPAN_HZ, "fc+50MHz")
+    kw = lo + int(np.argmax(s11[lo:hi + 1]))
+    # Peak of the gain: the sweep's maximum, refined by a parabola through it and its neighbours.
+    kp = int(np.argmax(gain))
+    if kp in (0, len(f) - 1):
+        raise MeasurementError(f"the gain peaks at the sweep's edge ({f[kp]:.4e} Hz)")
+    y0, y1, y2 = gain[kp - 1:kp + 2]
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    f_peak = f[kp] + shift * (f[kp + 1] - f[kp])
+    say("gain_db", gain[kc])
+    say("s11_db", s11[kw])
+    say("s11_worst_hz", f[kw])
+    say("s11_centre_db", s11[kc])
+    say("peak_error_pct", abs(f_peak - fc) / fc * 100)
+    say("peak_offset_pct", (f_peak - fc) / fc * 100)
+    say("peak_gain_db", float(np.max(gain)))
+
+
+BLOCKS = ("xin", "xfb", "xtank", "xcoil", "xout", "xbias", "xctrl")
+
+
+def block_of(name):
+    """The block a noise contribution belongs to, from its instance path (onoise_..xdut.xin...)."""
+    parts = name.lower().replace("onoise_", "", 1).split(".")
+    for p in parts:
+        if p in BLOCKS:
+            return p
+    return "other"
+
+
+def post_noise(run):
+    _, vec = ngspice.read_raw(run / "noise.raw")
+    total = ngspice.vector(vec, "onoise_spectrum")
+    inp = ngspice.vector(vec, "inoise_spectrum")
+    src = ngspice.vector(vec, "onoise_rsrc")
+    load = ngspice.vector(vec, "onoise_rmix")
+    f = noise.noise_factor(total, inp, src, RS, onoise_excluded=(load,))
+    say("nf_db", float(noise.nf_db(f)[0]))
+    # Shares of F-1 by block (design review R1), from the per-device contributions.
+    h2 = float(total[0] ** 2 / inp[0] ** 2)
+    # Device totals only: a name that extends another name (its .id, .rg, _thermal parts) is a
+    # part of that device's total and is not counted again.
+    names = [k for k in vec if k.lower().startswith("onoise") and k.lower() not in
+             ("onoise_spectrum", "onoise_rsrc", "onoise_rmix")]
+    totals = [k for k in names if not any(k != p and k.startswith((p + ".", p + "_")) for p in names)]
+    contrib = {k: vec[k] for k in totals if not k.lower().startswith(("onoise_rsrc", "onoise_rmix"))}
+    groups = {b: (lambda n, b=b: block_of(n) == b) for b in BLOCKS}
+    for b, v in noise.shares(contrib, groups, RS, h2).items():
+        say(f"nf_share_{b[1:] if b.startswith('x') else b}", v)
+
+
+def post_iip3(run):
+    fc = centre(run)
+    _, vec = ngspice.read_raw(run / "iip3.raw")
+    t = np.real(ngspice.vector(vec, "time"))
+    v = np.real(ngspice.vector(vec, "v(out)"))
+    r = twotone.iip3(t, v, fc, IIP3_PIN_DBM)
+    say("iip3_dbm", r["iip3_dbm"])
+    say("im3_dbc", r["im3_dbc"])
+
+
+def post_sp(run):
+    _, vec = ngspice.read_raw(run / "sp.raw")
+    f, s = sparams.two_port_from_vectors(vec)
+    k = sparams.rollett_k(s)
+    mu = sparams.mu_factor(s)
+    i = int(np.argmin(k))
+    say("k_min", k[i])
+    say("k_min_hz", f[i])
+    say("mu_min", float(np.min(mu)))
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in ("ac", "noise", "iip3", "sp"):
+        print(__doc__, file=sys.stderr)
+        return 2
+    run = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
+    if not str(run) or not run.is_dir():
+        print(f"post.py: no run folder ({run!s})", file=sys.stderr)
+        return 2
+    try:
+        globals()["post_" + argv[1]](run)
+    except MeasurementError as e:
+        print(f"post.py {argv[1]}: {e}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,49 @@
+"""Worst-case picks over corners, bands and samples.
+
+Each picker takes a mapping {label: value} (a label such as ('ss_hot', 'band 1')) and returns
+(label, value) of the worst entry for a row with a lower bound (worst_min) or an upper bound
+(worst_max). Ties go to the first label in the mapping's order. Non-finite values fail.
+"""
+import math
+
+from . import MeasurementError
+
+
+def _checked(values):
+    items = list(values.items())
+    if not items:
+        raise MeasurementError("no values to pick from")
+    for label, value in items:
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise MeasurementError(f"{label}: not a finite figure: {value!r}")
+    return items
+
+
+def worst_min(values):
+    """The least value: the worst for a row with a minimum (gain, K, IIP3)."""
+    items = _checked(values)
+    best = items[0]
+    for item in items[1:]:
+        if item[1] < best[1]:
+            best = item
+    return best
+
+
+def worst_max(values):
+    """The greatest value: the worst for a row with a maximum (S11, NF, peak error)."""
+    items = _checked(values)
+    best = items[0]
+    for item in items[1:]:
+        if item[1] > best[1]:
+            best = item
+    return best
+
+
+def worst_abs(values):
+    """The value farthest from zero: the worst for a two-sided error such as a peak offset."""
+    items = _checked(values)
+    best = items[0]
+    for item in items[1:]:
+        if abs(item[1]) > abs(best[1]):
+            best = item
+    return best
