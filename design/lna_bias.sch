@@ -199,9 +199,10 @@ C {lab_pin.sym} -20 1000 0 0 {name=l120 lab=pd}
 C {lab_pin.sym} 20 1030 0 1 {name=l121 lab=su1}
 C {lab_pin.sym} 20 1000 0 1 {name=l122 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 700 1000 0 0 {name=SP2 W=0.42 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-T {SP2: start-up pull-up, off once vcn is up: no current when on} 760 990 0 0 0.2 0.2 {}
+T {SP2: start-up pull-up, gate on y (the K side's follower gate: near 0 V while the reference is off, >= 1.3 V once on), so no current when on.
+On vcn it stayed off at ss_cold after a 10 ns ramp (vcn coupled to 0.85 V): notes/lna_bias-startup-ss-cold} 760 990 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 970 0 1 {name=l123 lab=su1}
-C {lab_pin.sym} 680 1000 0 0 {name=l124 lab=vcn}
+C {lab_pin.sym} 680 1000 0 0 {name=l124 lab=y}
 C {lab_pin.sym} 720 1030 0 1 {name=l125 lab=su}
 C {lab_pin.sym} 720 1000 0 1 {name=l126 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=SN1 W=0.42 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}

@@ -29,16 +29,18 @@ C {lab_pin.sym} -20 250 0 0 {name=l10 lab=i_g1}
 C {lab_pin.sym} 20 280 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 20 250 0 1 {name=l12 lab=vss}
 T {Mrep: one finger of M1 (2.5/0.15), diode at i_g1 = 150 uA: sets M1's density (architecture: gm1 tracks the constant-gm reference)} 90 230 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} -400 100 0 0 {name=Rb W=0.35 L=9 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} -400 100 0 0 {name=Rb W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} -400 70 0 0 {name=l13 lab=i_g1}
 C {lab_pin.sym} -400 130 0 0 {name=l14 lab=g1}
 C {lab_pin.sym} -420 100 0 0 {name=l15 lab=vss}
-T {Rb: 9.9 kohm, >> Rs: noise share Rs/Rb about 0.005 (budget: M1 gate resistance, Cin, Rb 0.10)} -310 80 0 0 0.2 0.2 {}
+T {Rb: 4.1 kohm, >> Rs: noise share about 0.01 (budget: M1 gate resistance, Cin, Rb 0.10); low enough that g1 (Cin + Cc, 29 pF) settles
+within the start-up row's 2 us (Rb C = 0.12 us; 9.9 kohm read on_ratio 0.92 at ss_cold, notes/lna_bias-startup-ss-cold)} -310 80 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -150 0 0 {name=Cin W=30 L=30 MF=12 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -400 -180 0 0 {name=l16 lab=g1}
 C {lab_pin.sym} -400 -120 0 0 {name=l17 lab=rfin}
 T {Cin: 12 units 30x30 = 21.8 pF, X = -3.9 ohm at 1.85 GHz against 50 ohm (S11 budget: residual |G| <= 0.20); bottom plate on rfin} -310 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=Cvcas W=30 L=30 MF=3 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 -400 0 0 {name=Cvcas W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -400 -430 0 0 {name=l18 lab=vcas}
 C {lab_pin.sym} -400 -370 0 0 {name=l19 lab=vss}
-T {Cvcas: 3 units 30x30 = 5.5 pF: M2 gate AC ground (X = -16 ohm at 1.85 GHz; 6 units change S11 and gain < 0.1 dB); vcas source 10 kohm, corner 2.9 MHz} -310 -420 0 0 0.2 0.2 {}
+T {Cvcas: 1 unit 30x30 = 1.8 pF: M2 gate AC ground (X = -48 ohm at 1.85 GHz against M2's Cgs of about 0.1 pF); with the vcas source's 38 kohm
+it settles in 0.07 us (3 units held vcas 1 % low 2 us after a 10 ns ramp at ss_cold)} -310 -420 0 0 0.2 0.2 {}
