@@ -2,7 +2,7 @@
 """Post scripts of piano-tank's benches: read what a deck wrote in $SIGNOFF_DIR (or the folder
 given as the second argument) and print its figures as 'name = value' lines.
 
-usage: python3 benches/post.py ac|noise|iip3|sp [RUN_DIR]
+usage: python3 benches/post.py ac|noise|iip3|sp|tank [RUN_DIR]
 """
 import os
 import sys
@@ -37,6 +37,27 @@ def at(freqs, f, what):
     return k
 
 
+def peak_frequency(f, y):
+    """The sweep's maximum of y, refined by a parabola through it and its two neighbours."""
+    kp = int(np.argmax(y))
+    if kp in (0, len(f) - 1):
+        raise MeasurementError(f"the curve peaks at the sweep's edge ({f[kp]:.4e} Hz)")
+    y0, y1, y2 = y[kp - 1:kp + 2]
+    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
+    return f[kp] + shift * (f[kp + 1] - f[kp])
+
+
+def post_tank(run):
+    fc = centre(run)
+    _, vec = ngspice.read_raw(run / "tank.raw")
+    f = np.real(ngspice.vector(vec, "frequency"))
+    z = np.abs(ngspice.vector(vec, "v(tank)"))          # 1 A ac into the tank: |Z| in ohm
+    f0 = peak_frequency(f, z)
+    say("f0_hz", f0)
+    say("f0_error_pct", (f0 - fc) / fc * 100)
+    say("zl_ohm", z[at(f, fc, "the centre")])
+
+
 def post_ac(run):
     fc = centre(run)
     _, vec = ngspice.read_raw(run / "ac.raw")
@@ -48,13 +69,7 @@ def post_ac(run):
     kc = at(f, fc, "the centre")
     lo, hi = at(f, fc - S11_HALF_SPAN_HZ, "fc-50MHz"), at(f, fc + S11_HALF_SPAN_HZ, "fc+50MHz")
     kw = lo + int(np.argmax(s11[lo:hi + 1]))
-    # Peak of the gain: the sweep's maximum, refined by a parabola through it and its neighbours.
-    kp = int(np.argmax(gain))
-    if kp in (0, len(f) - 1):
-        raise MeasurementError(f"the gain peaks at the sweep's edge ({f[kp]:.4e} Hz)")
-    y0, y1, y2 = gain[kp - 1:kp + 2]
-    shift = 0.5 * (y0 - y2) / (y0 - 2 * y1 + y2)
-    f_peak = f[kp] + shift * (f[kp + 1] - f[kp])
+    f_peak = peak_frequency(f, gain)
     say("gain_db", gain[kc])
     say("s11_db", s11[kw])
     say("s11_worst_hz", f[kw])
@@ -119,7 +134,7 @@ def post_sp(run):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ac", "noise", "iip3", "sp"):
+    if len(argv) not in (2, 3) or argv[1] not in ("ac", "noise", "iip3", "sp", "tank"):
         print(__doc__, file=sys.stderr)
         return 2
     run = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))

@@ -21,13 +21,13 @@ C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=tank}
 C {lab_pin.sym} 20 -270 0 1 {name=l3 lab=sfb}
 C {lab_pin.sym} 20 -300 0 1 {name=l4 lab=vss}
 T {Mfb: 8 fingers of 2.5 um: 1/gm_fb = 141 ohm at 1.02 mA, 178 ohm at 0.61 mA, A_fb 0.87; source 0.73-0.87 V leaves sinks >= 0.34 V over Vdsat (budget: Mfb 0.6-1.1 mA)} 90 -320 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rf W=5.73 L=2.42 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rf W=5.73 L=2.77 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -330 0 0 {name=l5 lab=sfb}
 C {lab_pin.sym} 300 -270 0 0 {name=l6 lab=rfc}
 C {lab_pin.sym} 280 -300 0 0 {name=l7 lab=vss}
-T {Rf: 210 ohm (W 5.73 for low head resistance). In the whole amplifier with the real bias, 313 ohm read Re Zin 63 ohm at tt and 47-103 ohm over the
-corners (Zin scales with the resistor corner, and T falls at ss_hot); 210 ohm puts tt near 48 ohm, between the extremes
-(notes/piano_tank-zin-over-corners); noise share about 0.1 (budget: Rf 0.14)} 390 -320 0 0 0.2 0.2 {}
+T {Rf: 230 ohm (W 5.73 for low head resistance). In the whole amplifier with the real bias, 313 ohm read Re Zin 63 ohm at tt and 47-103 ohm
+over the corners (Zin scales with the resistor corner, and T falls at ss_hot): 210 ohm gave S11 -9.8 dB but NF 5.37 dB at ss_hot, 250 ohm
+-8.6 dB and 5.24 dB; 230 ohm splits the two margins (notes/piano_tank-zin-over-corners); noise share about 0.1 (budget: Rf 0.14)} 390 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cc W=30 L=30 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l8 lab=g1}
 C {lab_pin.sym} 300 -70 0 0 {name=l9 lab=rfc}

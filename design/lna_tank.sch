@@ -36,10 +36,11 @@ T {Rsd: 90 kohm (0.35 x 89 um), holds sd at vdd in band 1 so the drain junction 
 C {lab_pin.sym} 1100 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 1100 30 0 0 {name=l8 lab=sd}
 C {lab_pin.sym} 1080 0 0 0 {name=l9 lab=vss}
-C {devices/res.sym} 0 300 0 0 {name=Rcg value=5.0 footprint=1206 device=resistor m=1}
+C {devices/res.sym} 0 300 0 0 {name=Rcg value=6.3 footprint=1206 device=resistor m=1}
 T {Rcg: Cmos channel + gate resistance as an ideal resistor (the quasi-static MOS model has none), worst corner:
-R_ch = L/(W mu Cox Vov) = 4832 ohm um / 96 um = 50.3 ohm (Rds of the kit model at ss, 105 C, Vgs = vdd = 1.62 V),
-R_ch/12 (both ends grounded) = 4.19 ohm; poly 59.8 ohm/sq (high corner 55.6 at 105 C) x 2.0 um/(3 x 1 um x 48 fingers) = 0.83 ohm; sum 5.0 ohm.
+R_ch = L/(W mu Cox Vov) = 3146 ohm per 2 um finger (kit at ss, 105 C, Vgs = 1.62 V, Vds = 1 mV: benches/blocks/cmos_channel.sp) / 48 = 65.5 ohm,
+R_ch/12 (both ends grounded) = 5.46 ohm; poly 59.8 ohm/sq (high corner 55.6 at 105 C) x 2.0 um/(3 x 1 um x 48 fingers) = 0.83 ohm; sum 6.3 ohm.
+The distributed line (URC) against this lumped R/12: C kept 99.5 %, conductance within 3 % at 2.45 GHz (same bench); a 4 um channel keeps 53 %.
 Cmos branch Q = 1/(w Cmos Rcg) = 19 at 1.85 GHz, 14 at 2.45 GHz} 40 280 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 270 0 0 {name=l10 lab=tank}
 C {lab_pin.sym} 0 330 0 0 {name=l11 lab=cg}

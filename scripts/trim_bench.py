@@ -24,7 +24,7 @@ BANDS = (0, 1)
 HALF_SPAN = 50e6
 
 
-def deck(header, netlist):
+def deck(header, netlist, vdd, process_index):
     runs = []
     for code in CODES:
         for band in BANDS:
@@ -48,13 +48,22 @@ Rsrc src rfin 50
 .control
 set filetype=ascii
 {''.join(runs)}.endc
+* The corner's own supply and process, after the fixture's defaults for hand runs (last wins).
+.param vdd={vdd} process_index={process_index}
 .end
 """
 
 
 def main():
-    run = Path(os.environ["SIGNOFF_DIR"])
-    (run / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]))
+    run = Path(os.environ.get("SIGNOFF_DIR", "."))
+    missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+                           "SIGNOFF_PROCESS_INDEX") if not os.environ.get(k)]
+    if missing:
+        print(f"trim_bench: not set: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    (run / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                                      float(os.environ["SIGNOFF_VDD"]),
+                                      int(float(os.environ["SIGNOFF_PROCESS_INDEX"]))))
     proc = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
     (run / "trim.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or "error" in (proc.stdout + proc.stderr).lower():
