@@ -16,12 +16,22 @@ trim: design/trim.spice
 design/trim.spice: scripts/trim.py scripts/trim_bench.py $(NETLISTS) design/piano_tank.spice benches/fixture.inc
 	$(PYTHON) scripts/trim.py
 
+# The Python packages that the post scripts, tests and plots import (requirements.txt).
+.PHONY: deps
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
 .PHONY: signoff
-signoff:
+signoff: deps
 	signoff run signoff/piano_tank.toml
 
-# The tests (measurement code, netlists, plots), then the sign-off.
+# The tests (measurement code, netlists), then the sign-off.
 .PHONY: test
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
+
+# The README's plot: gain and S11 at tt, both bands (docs/ac_tt.png).
+.PHONY: plots
+plots: deps
+	$(PYTHON) scripts/plots.py

@@ -11,7 +11,7 @@ Parallel loss 8 w L = 400 ohm (band 0), 530 ohm (band 1).} -200 -360 0 0 0.25 0.
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 -160 0 0 {name=p2 lab=tank}
 C {devices/ind.sym} 0 0 0 0 {name=L1 m=1 value=4.3n footprint=1206 device=inductor}
-T {L1: 4.3 nH, fixed by the lead: ZL 200 ohm at loaded Q 4 in band 0 gives C0 = 1.72 pF; band 1 needs 0.98 pF} 40 -20 0 0 0.2 0.2 {}
+T {L1: 4.3 nH, fixed for the project: ZL 200 ohm at loaded Q 4 in band 0 gives C0 = 1.72 pF; band 1 needs 0.98 pF} 40 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=ns}
 C {devices/res.sym} 0 200 0 0 {name=R1 value=3.5599 footprint=1206 device=resistor m=1}

@@ -152,7 +152,8 @@ C {lab_pin.sym} 2780 600 0 0 {name=l89 lab=y}
 C {lab_pin.sym} 2820 630 0 1 {name=l90 lab=vpb}
 C {lab_pin.sym} 2820 600 0 1 {name=l91 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 600 0 0 {name=MFS W=0.42 L=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-T {MFS: follower sink ~12 uA (L=3 keeps it small: budget power), off in power-down} 3560 590 0 0 0.2 0.2 {}
+T {MFS: follower sink ~12 uA (L=3 keeps it small: budget power), off in power-down. Gated by pd_b, it also pulls vpb low whenever the
+reference is off, so the bias has no zero-current state: a second start path beside the injectors (each alone starts it at every corner)} 3560 590 0 0 0.2 0.2 {}
 C {lab_pin.sym} 3520 570 0 1 {name=l92 lab=vpb}
 C {lab_pin.sym} 3480 600 0 0 {name=l93 lab=pd_b}
 C {lab_pin.sym} 3520 630 0 1 {name=l94 lab=vss}

@@ -14,7 +14,8 @@ C {ipin.sym} -900 -320 0 0 {name=p7 lab=en_t1}
 C {iopin.sym} -900 -280 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -900 -240 0 0 {name=p9 lab=vss}
 T {lna_feedback: follower Mfb (gate on tank), Rf + Cc to g1, sinks on Mfb's source: reference diode at i_fb = 50 uA, per-band base sinks, binary trim 1x/2x (architecture: Blocks, Design equations: Input)} -900 -720 0 0 0.2 0.2 {}
-T {Zin = Rf'/(1+T), Rf' = Rf + 1/gm_fb = 313 + 141 (band 0, code 01, 1.02 mA) / 313 + 178 (band 1, code 01, 0.61 mA); T = gm1 ZL A_fb = 7.4 / 8.5, A_fb 0.87; sink finger 2/1 um = 50 uA, Vdsat 0.37 V} -900 -690 0 0 0.2 0.2 {}
+T {Zin = Rf'/(1+T), Rf' = Rf + 1/gm_fb; block bench (Rf 313 ohm, code 01): 313 + 141 (band 0, 1.02 mA) / 313 + 178 (band 1, 0.61 mA), T = gm1 ZL A_fb = 7.4 / 8.5,
+A_fb 0.87. Whole amplifier at tt (Rf 230 ohm, trim code 11): Mfb 1.42 mA, 1/gm_fb 125 ohm (band 0) / 1.02 mA, 140 ohm (band 1). Sink finger 2/1 um = 50 uA, Vdsat 0.37 V} -900 -690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -300 0 0 {name=Mfb W=20 L=0.15 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -330 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -300 0 0 {name=l2 lab=tank}
@@ -31,7 +32,7 @@ over the corners (Zin scales with the resistor corner, and T falls at ss_hot): 2
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -100 0 0 {name=Cc W=30 L=30 MF=4 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 300 -130 0 0 {name=l8 lab=g1}
 C {lab_pin.sym} 300 -70 0 0 {name=l9 lab=rfc}
-T {Cc: DC block (g1 0.95 V, sfb 0.78 V), 4 units 30x30 = 7.3 pF: X = -12 ohm in series with Rf' 454 ohm, about -1.5 ohm in Zin (S11: residual |G|)} 390 -120 0 0 0.2 0.2 {}
+T {Cc: DC block (g1 0.95 V, sfb 0.78 V), 4 units 30x30 = 7.3 pF: X = -12 ohm in series with Rf' (about 350-450 ohm), about -1.5 ohm in Zin (S11: residual |G|)} 390 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 100 0 0 {name=Mref W=2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 70 0 1 {name=l10 lab=i_fb}
 C {lab_pin.sym} -20 100 0 0 {name=l11 lab=i_fb}

@@ -16,13 +16,14 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 54 fingers of 2.5 um; at vcas 1.35 V its Vds is 0.39 V (replica 0.95 V), so 129 uA/finger: 6.95 mA, gm1 44.4 mS (budget: power M1 7.0 mA; gm1 about 45 mS, R1)} 90 -20 0 0 0.2 0.2 {}
+T {M1: 54 fingers of 2.5 um; sized at vcas 1.35 V (Vds 0.39 V against the replica's 0.95 V, 129 uA/finger: 6.95 mA, gm1 44.4 mS; budget: power M1 7.0 mA,
+gm1 about 45 mS, R1). In the whole amplifier vcas is 1.48 V at tt: Vds 0.48 V, 7.40 mA, gm1 46.4 mS (signoff sim ac, tt, operating point)} 90 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 -200 0 0 {name=M2 W=120 L=0.15 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=l5 lab=tank}
 C {lab_pin.sym} -20 -200 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 20 -170 0 1 {name=l7 lab=d1}
 C {lab_pin.sym} 20 -200 0 1 {name=l8 lab=vss}
-T {M2: cascode, 48 fingers of 2.5 um: Vgs2 0.96 V leaves M1 Vds 0.39 V at vcas 1.35 (Vdsat 0.16 V); fewer fingers cost M1 Vds, more add tank junction C (peak: junction share)} 90 -220 0 0 0.2 0.2 {}
+T {M2: cascode, 48 fingers of 2.5 um: Vgs2 0.96 V leaves M1 Vds 0.39 V at vcas 1.35 V, 0.48 V at the bias block's 1.48 V (Vdsat 0.16 V); fewer fingers cost M1 Vds, more add tank junction C (peak: junction share)} 90 -220 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 250 0 0 {name=Mrep W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 220 0 1 {name=l9 lab=i_g1}
 C {lab_pin.sym} -20 250 0 0 {name=l10 lab=i_g1}

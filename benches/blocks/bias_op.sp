@@ -1,8 +1,8 @@
 * lna_bias bench 1: operating point over temperature and supply, outputs loaded as the consumers load them
-* run: cd /work/main/build/helperC && ngspice -b /work/main/benches/blocks/bias_op.sp
+* run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/bias_op.sp
 * other corners: sed 's/combined\/sky130.lib.spice tt$/combined\/sky130.lib.spice ss/' the deck into the run folder
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_bias.spice
+.include ../../design/lna_bias.spice
 .option gmin=1e-15
 Vdd vdd 0 1.8
 Vpd pd 0 0

@@ -1,10 +1,10 @@
 * lna_bias bench 2b: start-up from power-down release (pd falls 1 -> 0 with vdd steady);
 * on_ratio = supply current 2 us after pd falls over the operating point (pd = 0) with the bias held on by .nodeset
-* run (tt):  cd /work/main/build/helperC && ngspice -b /work/main/benches/blocks/bias_pdstart.sp
+* run (tt):  mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/bias_pdstart.sp
 * other cases: sed the .lib corner, '.param vsup=' and '.temp' lines into the run folder
 * (tramp here is the pd fall time; the transient starts from the power-down operating point)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_bias.spice
+.include ../../design/lna_bias.spice
 .param vsup=1.8
 .param tramp=1n
 .param tpd=100n

@@ -1,9 +1,9 @@
 * lna_bias bench 2: start-up from a supply ramp; on_ratio = supply current 2 us after the ramp ends
 * over the operating point with the bias held on by .nodeset (architecture: Benches/startup)
-* run (tt, 10 ns):  cd /work/main/build/helperC && ngspice -b /work/main/benches/blocks/bias_startup.sp
+* run (tt, 10 ns):  mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/bias_startup.sp
 * other cases: sed the .lib corner, '.param vsup=', '.temp' and '.param tramp=' lines into the run folder
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_bias.spice
+.include ../../design/lna_bias.spice
 .param vsup=1.8
 .param tramp=10n
 .temp 27

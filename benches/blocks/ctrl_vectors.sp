@@ -1,10 +1,10 @@
 * lna_ctrl bench 3: all 16 input vectors (k: band = bit0, trim0 = bit1, trim1 = bit2, pd = bit3),
 * 4 ns each, then vectors 0 and 8 again (pd edges that move sw); levels at the end of each slot (within 10 % of a rail),
 * delays from the band and pd edges to sw with 0.5 pF on sw and 20 fF on each en_* output
-* run: cd /work/main/build/helperC && ngspice -b /work/main/benches/blocks/ctrl_vectors.sp
+* run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/ctrl_vectors.sp
 * other corners: sed the .lib corner, .param vsup= and .temp lines into the run folder
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_ctrl.spice
+.include ../../design/lna_ctrl.spice
 .param vsup=1.8
 .temp 27
 Vdd vdd 0 {vsup}

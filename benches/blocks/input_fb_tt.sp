@@ -9,10 +9,10 @@
 * Noise: the 50 ohm source sits at the circuit's 27 C (300.15 K); F is referred to 290 K by
 *   F = 1 + (Ni - 4k*300.15*50) / (4k*290*50), Ni = input-referred (EMF) noise density^2.
 * gain_peak_error_pct: where v(tank)/v_avail peaks against the centre (code 01, before the last retune).
-* run: cd /work/main/build/helperA && ngspice -b /work/main/benches/blocks/input_fb_tt.sp
+* run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/input_fb_tt.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_input.spice
-.include /work/main/design/lna_feedback.spice
+.include ../../design/lna_input.spice
+.include ../../design/lna_feedback.spice
 .temp 27
 .option savecurrents=0
 .param vdd=1.8 band=0 t0=1 t1=0 rq=560 ct=1.55p

@@ -1,10 +1,10 @@
 * input_fb_vcas: vcas range of lna_input at tt (same stand-ins as input_fb_tt.sp, band 0, code 01)
 * Sweeps the bias block's vcas (ideal, through 10 kohm) and prints, per value, M1's Vds and its
 * margin over Vdsat, M2's margin, M1's current, gm1 and output resistance.
-* run: cd /work/main/build/helperA && ngspice -b /work/main/benches/blocks/input_fb_vcas.sp
+* run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/input_fb_vcas.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_input.spice
-.include /work/main/design/lna_feedback.spice
+.include ../../design/lna_input.spice
+.include ../../design/lna_feedback.spice
 .temp 27
 .option savecurrents=0
 .param vcas_dc=1.35 vdd=1.8 band=0 t0=1 t1=0 rq=560 ct=1.55p

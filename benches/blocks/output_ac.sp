@@ -3,11 +3,11 @@
 * Mo's input admittance with its load (gate driven by an ideal source), Re Z(tank) of the whole
 * tank with Mo and load on it, and Mo's output impedance with the tank (coil + lna_tank + 0.15 pF
 * stand-in) at its gate, with and without the bench load.
-* Run: cd /work/main/build/helperB && ngspice -b /work/main/benches/blocks/output_ac.sp
+* Run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/output_ac.sp
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/coil.spice
-.include /work/main/design/lna_tank.spice
-.include /work/main/design/lna_output.spice
+.include ../../design/coil.spice
+.include ../../design/lna_tank.spice
+.include ../../design/lna_output.spice
 .temp 27
 .param vsup=1.8 vsw=1.8 gac=1 tac=0 oac=0 lsw=1
 Vdd vdd 0 {vsup}

@@ -4,10 +4,10 @@
 * (8 common 40 ns periods) on a uniform 5 ps grid (linearize), rectangular window: the tone and
 * IM3 amplitudes are single DFT bins (mean of v*exp(-j w t) over the window), so tones sit on bins.
 * IIP3 = pin + (A1 - A3)/2 in dB, worse of the two IM3 products.
-* Run: cd /work/main/build/helperB && ngspice -b /work/main/benches/blocks/output_iip3.sp
+* Run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/output_iip3.sp
 * (band 1: sed 's/fc=1.85e9/fc=2.45e9/')
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/lna_output.spice
+.include ../../design/lna_output.spice
 .temp 27
 .param vsup=1.8 fc=1.85e9 pin_dbm=-10
 .param vpk={sqrt(2*50*1e-3*pow(10,pin_dbm/10))}

@@ -1,13 +1,13 @@
 * tank_f0: lna_tank + coil + lna_output (real follower gate) + 0.15 pF stand-in for the input stage
-* (cascode M2 drain and feedback follower gate; the lead replaces it at integration).
+* (cascode M2 drain and feedback follower gate; replaced by the real blocks in the whole amplifier).
 * 1 A ac current into tank; per band: peak of |Z| and phase-zero frequency, |Z| at the centre (ZL),
 * loaded Q, switched-branch Q, capacitance shares and the corner shift they predict.
-* Run: cd /work/main/build/helperB && ngspice -b /work/main/benches/blocks/tank_f0.sp
+* Run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/tank_f0.sp
 * (other corners: sed 's/sky130.lib.spice tt/sky130.lib.spice ss/' into the run folder, see notes)
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/design/coil.spice
-.include /work/main/design/lna_tank.spice
-.include /work/main/design/lna_output.spice
+.include ../../design/coil.spice
+.include ../../design/lna_tank.spice
+.include ../../design/lna_output.spice
 .temp 27
 .param vsup=1.8 vsw=1.8
 Vdd vdd 0 {vsup}

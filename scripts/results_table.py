@@ -1,0 +1,50 @@
+#!/usr/bin/env python3
+"""Prints the README's table of results from a sign-off run's values.csv: every row of the
+specification at tt in both bands, and its worst value over the corners, with the netlist kind.
+
+usage: python3 scripts/results_table.py [build/signoff/piano_tank/spec/values.csv]
+"""
+import csv
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def main(path):
+    limits = tomllib.loads((ROOT / "signoff" / "piano_tank.limits.toml").read_text())
+    values = {}
+    for r in csv.DictReader(open(path)):
+        values.setdefault(r["row"], []).append(r)
+    print("| row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |")
+    print("|---|---|---|---|---|---|")
+    for spec in limits["spec"]:
+        name = spec["name"]
+        unit = spec.get("unit", "")
+        limit = " and ".join(x for x in (f">= {spec['min']:g}" if "min" in spec else "",
+                                          f"<= {spec['max']:g}" if "max" in spec else "") if x)
+        rows = values.get(name, [])
+        if not rows:
+            print(f"| {name} | {limit} {unit} | not built | not built | not built | - |")
+            continue
+        digits = 4 if name == "startup" else 2
+        pick = min if "min" in spec else max
+
+        def at(where):
+            # one run, or the worst of the mismatch samples at that place
+            hit = [r for r in rows if r["where"] == where or r["where"].startswith(where + " sample")]
+            return f"{float(pick(hit, key=lambda r: float(r['value']))['value']):.{digits}f}" if hit else "-"
+        worst = pick(rows, key=lambda r: float(r["value"]))
+        kinds = sorted({r["netlist"] for r in rows})
+        if name == "startup":
+            t0, t1 = at("tt tramp=1e-08"), at("tt tramp=0.0001")
+            cells = (f"{t0} (10 ns ramp)", f"{t1} (100 us ramp)")
+        else:
+            cells = (at("tt band=0"), at("tt band=1"))
+        print(f"| {name} | {limit} {unit} | {cells[0]} | {cells[1]} | "
+              f"{float(worst['value']):.{digits}f} ({worst['where']}) | {', '.join(kinds)} |")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build/signoff/piano_tank/spec/values.csv")

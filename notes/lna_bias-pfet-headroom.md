@@ -6,4 +6,4 @@
 - Cause: |Vtp| of pfet_01v8 is about 1.0-1.2 V; the supply is 1.62 V minimum.
 - Fix: close the pfet "diode" through an nfet source follower MF (gate y, source vpb, sink MFS):
   y = vpb + Vgs(MF), so branch B gets about 0.8 V more headroom (y = 1.1 V at 1.62 V, tt).
-- Run: scratch deck build/helperC/n2.sp (Vsg of a pfet diode at 150 uA, ss/tt/ff, 1.62 V).
+- Run: a scratch deck, not kept (Vsg of a pfet diode at 150 uA, ss/tt/ff, 1.62 V).

@@ -10,4 +10,4 @@
   saturated and no starved state is left); the start-up injector pulls both vpb and y low (y low
   turns MF off); sense pull-down on nb only. After the fix on_ratio = 1.0000 at tt, ss 1.62 V -40 C,
   ff 1.98 V -40 C and ss 1.62 V 105 C, for 10 ns and 100 us ramps and for pd release.
-- Run: cd /work/main/build/helperC && ngspice -b /work/main/benches/blocks/bias_startup.sp
+- Run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/bias_startup.sp

@@ -9,4 +9,4 @@
 - Fix: cascode MC2 at L=0.5 (W=40), vcn from two wide diodes at 1.31 V so its pfet stays saturated,
   pfet mirror L=2, follower sink 12 uA (more Vsd on the diode pfet). nx now moves 5 mV, and
   i_g1 = 148.1 / 151.1 / 153.6 uA (+-1.8 %) at tt.
-- Run: cd /work/main/build/helperC && ngspice -b /work/main/benches/blocks/bias_op.sp
+- Run: mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/bias_op.sp

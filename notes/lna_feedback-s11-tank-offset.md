@@ -14,9 +14,9 @@ that cancels it (Design equations: Input, x > 0 at the centre). The gain peak si
 resonance because the coil's series Rs makes its parallel resistance rise with frequency and
 because Zin, and with it v_g1, grows on both sides of the match.
 
-Fix: none inside these blocks (Cin is already 21.8 pF; Cgs1 follows gm1). For the lead and the
+Fix: none inside these blocks (Cin is already 21.8 pF; Cgs1 follows gm1). For the integration and the
 tank: centre the tank about 2 % low, and define the peak row's "peak" (gain peak or tank
 resonance) knowing they are 4.7-6.2 % apart here.
 
-Run: `cd /work/main/build/helperA && ngspice -b /work/main/benches/blocks/input_fb_tt.sp`, then the
+Run: `mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/input_fb_tt.sp`, then the
 same with `set ftune=0.98` (e.g. `sed 's/^set ftune=1$/set ftune=0.98/' <deck> > b_det.sp`).

@@ -13,7 +13,7 @@ sinks use the same lever for the band change, which is why band 0 needs 1.0 mA a
 Fix (first cut): accepted; the nominal code is 01, so ss and ff can move both ways, and the
 S11 residual at tt is set by the reactance (-9 to -10 ohm), not by the real part. If the trim must
 cover more, it needs a lever on Rf itself (switched Rf segments) or a larger 1/gm_fb share (more
-noise from Mfb); both change the architecture's trim line, so they are the lead's call.
+noise from Mfb); both change the architecture's trim line, so they are decided at integration.
 
-Run: `cd /work/main/build/helperA && ngspice -b /work/main/benches/blocks/input_fb_tt.sp`
+Run: `mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/input_fb_tt.sp`
 (lines zin_re_ohm_*, gmfb_ms_*, s11_db_*)

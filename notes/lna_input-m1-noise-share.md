@@ -10,9 +10,9 @@ Cause: with gm1 = 44.4 mS and T = 7.4, gamma(1 + 1/(1+T))^2/(gm1 Rs) reads 0.46 
 The kit's nfet_01v8 at L = 0.15 and 129 uA/2.5 um gives an effective gamma of about 1.5 in
 .noise, and its flicker noise is not negligible at 1.85 GHz.
 
-Fix: none inside the 7.0 mA budget. Options for the lead: more M1 current (F - 1 of M1 goes
+Fix: none inside the 7.0 mA budget. Options at integration: more M1 current (F - 1 of M1 goes
 as 1/gm1), or accept the tt NF of about 3.7 dB with the later stages; ss_hot x 1.5 then gives
 about 4.8 dB against the 5.5 dB limit.
 
-Run: `cd /work/main/build/helperA && ngspice -b /work/main/benches/blocks/input_fb_tt.sp`
+Run: `mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/input_fb_tt.sp`
 (lines nf_db_*, f1_*_b0, f1_*_b1)

@@ -12,6 +12,6 @@ M2 has 48 fingers so Vgs2 stays low. M1's current moves about 4.5 % per 100 mV o
 follows vcas as well as the constant-gm reference. Range that keeps both saturated: vcas >= 1.25 V
 (M1 Vds - Vdsat >= 0.16 V, gm1 -4.5 %); M2 keeps >= 0.86 V over Vdsat up to vcas = 1.8 V. A vcas of
 about 1.5-1.6 V (M1 Vds 0.51-0.59 V) would bring M1 closer to the replica's density and make gm1
-less sensitive to vcas; M1 would then need about 50 fingers for 7 mA (lead's call).
+less sensitive to vcas; M1 would then need about 50 fingers for 7 mA (decided at integration).
 
-Run: `cd /work/main/build/helperA && ngspice -b /work/main/benches/blocks/input_fb_vcas.sp`
+Run: `mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/input_fb_vcas.sp`

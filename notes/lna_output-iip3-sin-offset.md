@@ -7,4 +7,4 @@
   operating point alone had it at 1.8 V.
 - Fix: `sin({vsup} {vpk} ...)`. Tone gain now -1.85 / -1.93 dB, IM3 rises 10 dB per 5 dB of
   input, IIP3 +25.6 / +23.4 dBm at -10 dBm per tone.
-- Run: `cd /work/main/build/helperB && ngspice -b /work/main/benches/blocks/output_iip3.sp`
+- Run: `mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/output_iip3.sp`

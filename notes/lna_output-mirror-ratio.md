@@ -8,5 +8,5 @@
   looks like the model's short-channel or bin dependence at 2 um fingers; not checked further.
 - Fix: L = 1 um for both, same 4 um finger: Md 2 x 4 um, Ms 70 x 4 um. Now 3.49 mA, Vdsat
   0.26 V at Vds 0.83 V, out DC 0.85 V.
-- Run: `cd /work/main/build/helperB && ngspice -b /work/main/benches/blocks/output_ac.sp`
-  (`output_mo_id_a`; first seen with a scratch mirror deck, build/helperB/mir.sp).
+- Run: `mkdir -p build/blocks && cd build/blocks && ngspice -b ../../benches/blocks/output_ac.sp`
+  (`output_mo_id_a`; first seen with a scratch mirror deck, not kept).

@@ -1,6 +1,6 @@
 # lna_tank: the kit's corners do not move Cmos against the MIM, and ss/ff carry nominal caps
 
-- Seen: measured device capacitance at 1.85 GHz (build/helperB/ovr_*.sp): inverted nfet_01v8
+- Seen: measured device capacitance at 1.85 GHz (scratch decks, not kept): inverted nfet_01v8
   gate (L 1 um) moves only -0.25 % at ss and +0.26 % at ff, not the -3.5/+3.7 % the peak budget
   counts on; the 20 um MIM unit is unchanged at ss and ff and moves +12.5/-11.8 % only in the
   cap corners (hh/lh +, ll/hl -); Msw's off capacitance moves +5.2/-5.8 % at ss/ff.
@@ -17,5 +17,5 @@
   kit's parameters_fet_ss + parameters_cap_high (and ff + cap_low), see the hand-back; the tank
   bench prints the shares and the shift they predict from the kit's device shifts and from the
   architecture's figures. No design change: the shift is within the ±5.1 % peak budget.
-- Run: `cd /work/main/build/helperB && ngspice -b tank_f0_ss_caphi.sp` (and _ff_caplo, ss, ff,
-  hh, ll), each made from /work/main/benches/blocks/tank_f0.sp by replacing its `.lib` line.
+- Run: `benches/blocks/tank_f0.sp` with its `.lib` line replaced by the ss, ff, hh and ll sections, and by
+  scratch libraries of ss transistors with high caps and ff with low caps (not kept).
