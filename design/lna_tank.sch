@@ -6,9 +6,13 @@ S {}
 E {}
 T {lna_tank: switched MIM capacitor, band switch, inverted-MOS fixed capacitance, Q-setting Rq (architecture: Blocks, Design equations: Tank, Budgets: peak, gain).
 With coil L = 4.3 nH: C0 = 1.72 pF at 1.85 GHz (band 0, sw = vdd), C1 = 0.98 pF at 2.45 GHz (band 1, sw = 0).
-Capacitance shares at the centres (benches/blocks/tank_f0.sp, tt, 27 C; 0.15 pF stand-in for M2 drain + feedback follower gate):
-  band 0, C = 1.722 pF: MIM Csw 0.506 | Cmos 0.369 | Msw junction 0 (shorted by Ron) | stand-in (junction) 0.087 | Mo gate + Rq 0.038
-  band 1, C = 0.979 pF: MIM 0.019 (Csw in series with Coff 0.151 pF) | Msw junction + overlap 0.112 | Cmos 0.648 | stand-in 0.153 | Mo gate + Rq 0.067
+Capacitance shares at the centres (benches/blocks/tank_f0.sp with a 0.12 pF stand-in for M2 drain + feedback follower gate, tt, 27 C, sizes as drawn here):
+  band 0, C = 1.855 pF: MIM Csw 0.479 | Cmos 0.421 | Msw junction 0 (shorted by Ron) | stand-in (junction) 0.065 | Mo gate + Rq 0.035
+  band 1, C = 1.094 pF: MIM 0.017 (Csw in series with Coff 0.151 pF) | Msw junction + overlap 0.101 | Cmos 0.712 | stand-in 0.110 | Mo gate + Rq 0.060
+The bare tank resonates 3.5 % (band 0) and 5.3 % (band 1) below the centres: it is sized in the whole amplifier so that the gain peak, which the
+shunt-feedback loop moves up, sits at the centre (notes/piano_tank-peak-above-centre). Predicted with these shares and the kit's corners:
+  band 0 -3.4 / +3.3 %, band 1 -1.1 / +1.1 % (cap high + ss / cap low + ff).
+First-cut figures (Csw 20.73 um, Cmos 78 um, 0.15 pF stand-in), kept for the record:
 Peak shift they predict, df/f = -1/2 sum(share x dC/C):
   kit device corners (MIM 20.73 um unit +12.5/-11.8 %, Cmos -0.25/+0.26 % at ss/ff: the kit's nfet_01v8 toxe has no corner, Coff +5.2/-5.8 %, stand-in +14.8/-15 %):
   band 0 -3.8/+3.6 %, band 1 -1.5/+1.5 % (cap high + ss / cap low + ff)
@@ -52,8 +56,8 @@ C {lab_pin.sym} 380 400 0 0 {name=l13 lab=cg}
 C {lab_pin.sym} 420 430 0 1 {name=l14 lab=vss}
 C {lab_pin.sym} 420 400 0 1 {name=l15 lab=vss}
 C {sky130_fd_pr/res_high_po.sym} 1100 400 0 0 {name=Rq W=5.73 L=7.2 model=res_high_po spiceprefix=X mult=1}
-T {Rq: res_high_po 5.73 x 7.2 um (about 480 ohm), no DC current; ZL = Rq || 8wL || losses = 193 / 220 ohm, 1.1 dB apart (R2);
-loaded Q 3.9 / 3.3 (Design equations: Tank; Budgets: gain). Tracks the bias resistor over the resistor corner} 1140 380 0 0 0.2 0.2 {}
+T {Rq: res_high_po 5.73 x 7.2 um (about 480 ohm), no DC current; ZL = Rq || 8wL || losses = 193 / 220 ohm, 1.1 dB apart (R2), loaded Q 3.9 / 3.3 at the
+first cut's resonances; 178 / 193 ohm, Q 3.6 / 2.9 with the retuned bank (Design equations: Tank; Budgets: gain). Tracks the bias resistor over the resistor corner} 1140 380 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1100 370 0 0 {name=l16 lab=tank}
 C {lab_pin.sym} 1100 430 0 0 {name=l17 lab=vdd}
 C {lab_pin.sym} 1080 400 0 0 {name=l18 lab=vss}
