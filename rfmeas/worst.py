@@ -19,31 +19,26 @@ def _checked(values):
     return items
 
 
-def worst_min(values):
-    """The least value: the worst for a row with a minimum (gain, K, IIP3)."""
+def _pick(values, worse):
+    """The entry that is worse than every entry before it; ties keep the first."""
     items = _checked(values)
     best = items[0]
     for item in items[1:]:
-        if item[1] < best[1]:
+        if worse(item[1], best[1]):
             best = item
     return best
+
+
+def worst_min(values):
+    """The least value: the worst for a row with a minimum (gain, K, IIP3)."""
+    return _pick(values, lambda a, b: a < b)
 
 
 def worst_max(values):
     """The greatest value: the worst for a row with a maximum (S11, NF, peak error)."""
-    items = _checked(values)
-    best = items[0]
-    for item in items[1:]:
-        if item[1] > best[1]:
-            best = item
-    return best
+    return _pick(values, lambda a, b: a > b)
 
 
 def worst_abs(values):
     """The value farthest from zero: the worst for a two-sided error such as a peak offset."""
-    items = _checked(values)
-    best = items[0]
-    for item in items[1:]:
-        if abs(item[1]) > abs(best[1]):
-            best = item
-    return best
+    return _pick(values, lambda a, b: abs(a) > abs(b))
