@@ -5,7 +5,7 @@ that process's corners is lowest; writes design/trim.spice.
 It runs the trim command bench (scripts/trim_bench.py) at every corner of the locked limits
 through `signoff sim`, reads the figures it printed from each run's log, prints every code's S11
 per corner and per process (so a code at the end of its range, 00 or 11, shows when the trim
-runs out), and writes the table.
+runs out), and writes the table: design/trim.spice, or the path given as its argument.
 """
 import re
 import subprocess
@@ -44,7 +44,8 @@ def run_corner(name):
     return figures
 
 
-def main():
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else ROOT / "design" / "trim.spice"
     by_process = {}
     for name, pidx in corners():
         fig = run_corner(name)
@@ -75,9 +76,9 @@ def main():
         ".param trim1_code={floor(trim_code/2)}",
         "",
     ])
-    (ROOT / "design" / "trim.spice").write_text(table)
-    print("wrote design/trim.spice")
+    out.write_text(table)
+    print(f"wrote {out}")
 
 
 if __name__ == "__main__":
-    main()
+    main(sys.argv)
