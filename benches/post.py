@@ -2,7 +2,7 @@
 """Post scripts of piano-tank's benches: read what a deck wrote in $SIGNOFF_DIR (or the folder
 given as the second argument) and print its figures as 'name = value' lines.
 
-usage: python3 benches/post.py ac|noise|iip3|sp|tank [RUN_DIR]
+usage: python3 benches/post.py ac|noise|iip3|sp|tank|cmos [RUN_DIR]
 """
 import os
 import sys
@@ -56,6 +56,21 @@ def post_tank(run):
     say("f0_hz", f0)
     say("f0_error_pct", (f0 - fc) / fc * 100)
     say("zl_ohm", z[at(f, fc, "the centre")])
+
+
+def post_cmos(run):
+    figures = ngspice.read_figures((run / "cmos.txt").read_text()) if (run / "cmos.txt").is_file() else {}
+    missing = [k for k in ("cmos_gds_s", "cmos_cgg_f", "cmos_rcg_ohm") if k not in figures]
+    if missing:
+        raise MeasurementError(f"{run}: cmos.txt lacks {missing}")
+    r_ch = 1.0 / figures["cmos_gds_s"]
+    c = figures["cmos_cgg_f"]
+    w = 2 * np.pi * 2.45e9
+    half_k = np.sqrt(1j * w * r_ch * c) / 2
+    y = 1j * w * c * np.tanh(half_k) / half_k
+    say("c_kept_pct", 100 * float(np.imag(y) / w / c))
+    say("q_line", float(np.imag(y) / np.real(y)))
+    say("rcg_cover", figures["cmos_rcg_ohm"] / (r_ch / 12))
 
 
 def post_ac(run):
@@ -134,7 +149,7 @@ def post_sp(run):
 
 
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ac", "noise", "iip3", "sp", "tank"):
+    if len(argv) not in (2, 3) or argv[1] not in ("ac", "noise", "iip3", "sp", "tank", "cmos"):
         print(__doc__, file=sys.stderr)
         return 2
     run = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
