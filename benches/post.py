@@ -23,11 +23,18 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def figures_file(run, name, keys):
+    """The 'name = value' figures that a deck wrote to run/name; every key must be there."""
+    path = run / name
+    figures = ngspice.read_figures(path.read_text()) if path.is_file() else {}
+    missing = [k for k in keys if k not in figures]
+    if missing:
+        raise MeasurementError(f"{path}: the deck wrote no {', '.join(missing)}")
+    return figures
+
+
 def centre(run):
-    figures = ngspice.read_figures((run / "fc.txt").read_text()) if (run / "fc.txt").is_file() else {}
-    if "fc" not in figures:
-        raise MeasurementError(f"{run}: the deck wrote no fc.txt with the band centre")
-    return figures["fc"]
+    return figures_file(run, "fc.txt", ("fc",))["fc"]
 
 
 def at(freqs, f, what):
@@ -59,10 +66,7 @@ def post_tank(run):
 
 
 def post_cmos(run):
-    figures = ngspice.read_figures((run / "cmos.txt").read_text()) if (run / "cmos.txt").is_file() else {}
-    missing = [k for k in ("cmos_gds_s", "cmos_cgg_f", "cmos_rcg_ohm") if k not in figures]
-    if missing:
-        raise MeasurementError(f"{run}: cmos.txt lacks {missing}")
+    figures = figures_file(run, "cmos.txt", ("cmos_gds_s", "cmos_cgg_f", "cmos_rcg_ohm"))
     r_ch = 1.0 / figures["cmos_gds_s"]
     c = figures["cmos_cgg_f"]
     w = 2 * np.pi * 2.45e9
@@ -118,10 +122,9 @@ def post_noise(run):
     h2 = float(total[0] ** 2 / inp[0] ** 2)
     # Device totals only: a name that extends another name (its .id, .rg, _thermal parts) is a
     # part of that device's total and is not counted again.
-    names = [k for k in vec if k.lower().startswith("onoise") and k.lower() not in
-             ("onoise_spectrum", "onoise_rsrc", "onoise_rmix")]
+    names = [k for k in vec if k.lower().startswith("onoise") and k.lower() != "onoise_spectrum"]
     totals = [k for k in names if not any(k != p and k.startswith((p + ".", p + "_")) for p in names)]
-    contrib = {k: vec[k] for k in totals if not k.lower().startswith(("onoise_rsrc", "onoise_rmix"))}
+    contrib = {k: vec[k] for k in totals if k.lower() not in ("onoise_rsrc", "onoise_rmix")}
     groups = {b: (lambda n, b=b: block_of(n) == b) for b in BLOCKS}
     for b, v in noise.shares(contrib, groups, RS, h2).items():
         say(f"nf_share_{b[1:] if b.startswith('x') else b}", v)
@@ -148,16 +151,21 @@ def post_sp(run):
     say("mu_min", float(np.min(mu)))
 
 
+POSTS = {"ac": post_ac, "noise": post_noise, "iip3": post_iip3, "sp": post_sp,
+         "tank": post_tank, "cmos": post_cmos}
+
+
 def main(argv):
-    if len(argv) not in (2, 3) or argv[1] not in ("ac", "noise", "iip3", "sp", "tank", "cmos"):
+    if len(argv) not in (2, 3) or argv[1] not in POSTS:
         print(__doc__, file=sys.stderr)
         return 2
-    run = Path(argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR", ""))
-    if not str(run) or not run.is_dir():
-        print(f"post.py: no run folder ({run!s})", file=sys.stderr)
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
+        print(f"post.py: no run folder (argument or SIGNOFF_DIR): {folder!r}", file=sys.stderr)
         return 2
+    run = Path(folder)
     try:
-        globals()["post_" + argv[1]](run)
+        POSTS[argv[1]](run)
     except MeasurementError as e:
         print(f"post.py {argv[1]}: {e}", file=sys.stderr)
         return 1
