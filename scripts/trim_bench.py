@@ -64,6 +64,8 @@ def main():
     (run / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                       float(os.environ["SIGNOFF_VDD"]),
                                       int(float(os.environ["SIGNOFF_PROCESS_INDEX"]))))
+    # One thread, and the same HSPICE-compatible parsing as the plain decks get.
+    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     proc = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
     (run / "trim.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or "error" in (proc.stdout + proc.stderr).lower():
