@@ -46,6 +46,7 @@ Eband band 0 vdd 0 {{band}}
 Vsrc src 0 dc 0 ac 2
 Rsrc src rfin 50
 .control
+set num_threads=1
 set filetype=ascii
 {''.join(runs)}.endc
 * The corner's own supply and process, after the fixture's defaults for hand runs (last wins).
@@ -61,11 +62,11 @@ def main():
     if missing:
         print(f"trim_bench: not set: {', '.join(missing)}", file=sys.stderr)
         return 1
+    # ngspice runs with the start-up file that signoff arranges for a command bench (it puts the
+    # project root on the sourcepath, which the relative includes need); no .spiceinit of ours.
     (run / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
                                       float(os.environ["SIGNOFF_VDD"]),
                                       int(float(os.environ["SIGNOFF_PROCESS_INDEX"]))))
-    # One thread, and the same HSPICE-compatible parsing as the plain decks get.
-    (run / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
     proc = subprocess.run(["ngspice", "-b", "trim.sp"], cwd=run, capture_output=True, text=True)
     (run / "trim.log").write_text(proc.stdout + proc.stderr)
     if proc.returncode != 0 or "error" in (proc.stdout + proc.stderr).lower():
