@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from rfmeas import MeasurementError  # noqa: E402
 from rfmeas import ngspice, noise, sparams, twotone  # noqa: E402
+from rfmeas.worst import worst_within  # noqa: E402
 
 S11_HALF_SPAN_HZ = 50e6     # the s11 row: within 50 MHz of each centre
 IIP3_PIN_DBM = -30.0        # the iip3 bench: -30 dBm available per tone
@@ -86,12 +87,11 @@ def post_ac(run):
     gain = sparams.db20(v_out)                      # v_avail = 1 V
     s11 = sparams.db20(sparams.gamma_from_port(v_in, 1.0))
     kc = at(f, fc, "the centre")
-    lo, hi = at(f, fc - S11_HALF_SPAN_HZ, "fc-50MHz"), at(f, fc + S11_HALF_SPAN_HZ, "fc+50MHz")
-    kw = lo + int(np.argmax(s11[lo:hi + 1]))
+    f_worst, s11_worst = worst_within(f, s11, fc, S11_HALF_SPAN_HZ)
     f_peak = peak_frequency(f, gain)
     say("gain_db", gain[kc])
-    say("s11_db", s11[kw])
-    say("s11_worst_hz", f[kw])
+    say("s11_db", s11_worst)
+    say("s11_worst_hz", f_worst)
     say("s11_centre_db", s11[kc])
     say("peak_error_pct", abs(f_peak - fc) / fc * 100)
     say("peak_offset_pct", (f_peak - fc) / fc * 100)

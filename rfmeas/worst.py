@@ -6,6 +6,8 @@ Each picker takes a mapping {label: value} (a label such as ('ss_hot', 'band 1')
 """
 import math
 
+import numpy as np
+
 from . import MeasurementError
 
 
@@ -42,3 +44,21 @@ def worst_max(values):
 def worst_abs(values):
     """The value farthest from zero: the worst for a two-sided error such as a peak offset."""
     return _pick(values, lambda a, b: abs(a) > abs(b))
+
+
+def worst_within(freqs, values, fc, half_span):
+    """(frequency, value) of the greatest value within fc -+ half_span (the worst S11 of a band).
+
+    The sweep must hold points at both edges of the span, so that the edges are not guessed.
+    """
+    f = np.asarray(freqs, dtype=float)
+    y = np.asarray(values, dtype=float)
+    edges = []
+    for edge in (fc - half_span, fc + half_span):
+        k = int(np.argmin(np.abs(f - edge)))
+        if abs(f[k] - edge) > 1e-6 * fc:
+            raise MeasurementError(f"the sweep has no point at {edge:.6e} Hz")
+        edges.append(k)
+    lo, hi = sorted(edges)
+    k = lo + int(np.argmax(y[lo:hi + 1]))
+    return float(f[k]), float(y[k])

@@ -15,7 +15,7 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rfmeas import ngspice, sparams  # noqa: E402
+from rfmeas import BAND_CENTRES_HZ, ngspice, sparams  # noqa: E402
 
 RUN = ["signoff", "sim", "signoff/piano_tank.toml", "ac", "--corner", "tt", "--at", "band=0,1", "--samples", "0"]
 
@@ -31,7 +31,7 @@ def main():
         f = np.real(ngspice.vector(vec, "frequency")) / 1e9
         gain = sparams.db20(ngspice.vector(vec, "v(out)"))
         s11 = sparams.db20(sparams.gamma_from_port(ngspice.vector(vec, "v(rfin)"), 1.0))
-        fc = 1.85 + 0.6 * band
+        fc = BAND_CENTRES_HZ[band] / 1e9
         label = f"band {band} ({fc:.2f} GHz)"
         ax_g.plot(f, gain, color=colour, label=label)
         ax_s.plot(f, s11, color=colour, label=label)

@@ -17,7 +17,8 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rfmeas import MeasurementError, ngspice, sparams  # noqa: E402
+from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice, sparams  # noqa: E402
+from rfmeas.worst import worst_within  # noqa: E402
 
 CODES = (0, 1, 2, 3)
 BANDS = (0, 1)
@@ -28,7 +29,7 @@ def deck(header, netlist, vdd, process_index):
     runs = []
     for code in CODES:
         for band in BANDS:
-            fc = 1.85e9 + 0.6e9 * band
+            fc = BAND_CENTRES_HZ[band]
             # 5 MHz steps over fc -+ 500 MHz: the points fc -+ 50 MHz are on the grid
             runs.append(f"alterparam trim_code={code}\nalterparam band={band}\nreset\n"
                         f"ac lin 201 {fc - 0.5e9:.6g} {fc + 0.5e9:.6g}\n"
@@ -56,12 +57,12 @@ set filetype=ascii
 
 
 def main():
-    run = Path(os.environ.get("SIGNOFF_DIR", "."))
     missing = [k for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
                            "SIGNOFF_PROCESS_INDEX") if not os.environ.get(k)]
     if missing:
         print(f"trim_bench: not set: {', '.join(missing)}", file=sys.stderr)
         return 1
+    run = Path(os.environ["SIGNOFF_DIR"])
     # ngspice runs with the start-up file that signoff arranges for a command bench (it puts the
     # project root on the sourcepath, which the relative includes need); no .spiceinit of ours.
     (run / "trim.sp").write_text(deck(os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
@@ -76,14 +77,10 @@ def main():
         for code in CODES:
             worst = []
             for band in BANDS:
-                fc = 1.85e9 + 0.6e9 * band
                 _, vec = ngspice.read_raw(run / f"trim_c{code}_b{band}.raw")
                 f = ngspice.vector(vec, "frequency").real
                 s11 = sparams.db20(sparams.gamma_from_port(ngspice.vector(vec, "v(rfin)"), 1.0))
-                inside = abs(f - fc) <= HALF_SPAN * (1 + 1e-9)
-                if inside.sum() < 3:
-                    raise MeasurementError(f"too few points within 50 MHz of {fc:.4g} Hz")
-                worst.append(float(s11[inside].max()))
+                worst.append(worst_within(f, s11, BAND_CENTRES_HZ[band], HALF_SPAN)[1])
                 print(f"s11_db_c{code:02b}_b{band} = {worst[-1]:.4f}")
             print(f"s11_worst_c{code:02b} = {max(worst):.4f}")
     except MeasurementError as e:

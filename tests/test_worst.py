@@ -35,3 +35,15 @@ def test_pickers_refuse_empty_and_non_finite():
             pick({"tt": 1.0, "ss_hot": math.nan})
         with pytest.raises(MeasurementError):
             pick({"tt": None})
+
+
+def test_worst_within_takes_the_band_and_needs_its_edges():
+    import numpy as np
+    from rfmeas.worst import worst_within
+    f = np.arange(1.70e9, 2.00e9 + 1, 5e6)
+    y = -20 + ((f - 1.85e9) / 1e8) ** 2 * 10          # worst at the edges of any span
+    y[0] = 0.0                                        # outside the band: must not be taken
+    fw, yw = worst_within(f, y, 1.85e9, 50e6)
+    assert fw in (1.80e9, 1.90e9) and yw == pytest.approx(-17.5)
+    with pytest.raises(MeasurementError):
+        worst_within(f[::3], y[::3], 1.85e9, 50e6 + 2e6)
