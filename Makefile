@@ -44,6 +44,14 @@ test: deps extract
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 
+# The crossing grid (architecture: Corners and crossings), outside CI: ac, noise, sp and the
+# silicon estimate at the 16 crossings of the specification's ranges and tt, both bands, each
+# point with its process's trim code; writes doc/crossings.md. A few minutes on 8 cores.
+CROSSINGS_JOBS ?= 8
+.PHONY: crossings
+crossings: deps extract
+	$(PYTHON) scripts/crossings.py --jobs $(CROSSINGS_JOBS)
+
 # The README's plot: gain and S11 at tt, both bands (doc/ac_tt.png).
 .PHONY: plots
 plots: deps extract
@@ -62,14 +70,17 @@ build/layout/lna_core.gds: layout/lna_core.tcl $(CORE_BLOCKS:%=design/%.spice)
 
 # The drawn core's netlist for the simulations: Magic's flat extraction with capacitance, every
 # finger a transistor (build/layout/lna_core.fingers.spice), then each device's fingers joined
-# into one instance (build/layout/lna_core.spice, the configuration's extracted netlist).
+# into one instance (build/layout/lna_core.spice, the configuration's extracted netlist); last
+# the silicon estimate, that netlist less the signal MIMs' plate-to-plate overlap
+# (build/layout/lna_core.silicon.spice; architecture: Silicon estimate of the MIM capacitors).
 .PHONY: extract
 extract: build/layout/lna_core.spice
-build/layout/lna_core.spice: build/layout/lna_core.gds layout/extract.tcl scripts/merge_fingers.py
+build/layout/lna_core.spice: build/layout/lna_core.gds layout/extract.tcl scripts/merge_fingers.py scripts/silicon.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
 	grep -q "extract.tcl: wrote lna_core.fingers.spice" build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/layout/lna_core.fingers.spice $@
+	$(PYTHON) scripts/silicon.py $@ build/layout/lna_core.silicon.spice
 
 .PHONY: layout-png
 layout-png: doc/lna_core_layout.png

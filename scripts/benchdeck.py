@@ -4,9 +4,10 @@ and netlist, with the parameters that must win written last.
 The drawn core's inner nets are named by the hierarchy in its schematic (xdut.xcore.xfb.sfb) and
 flat in its extracted netlist (xdut.xcore.xfb_sfb, signoff's x1/n -> x1_n); a deck that ties an
 element to an inner net is written with the schematic's names and renamed here to the netlist's.
-Used by the trim search's bench (scripts/trim_bench.py) and the follower bench
-(scripts/follower_bench.py).
+Used by the trim search's bench (scripts/trim_bench.py), the follower bench
+(scripts/follower_bench.py) and the silicon bench (scripts/silicon_bench.py).
 """
+import importlib.util
 import re
 import subprocess
 from pathlib import Path
@@ -22,6 +23,14 @@ def bench_text(name):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     return re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{ROOT / m.group(2)}",
                   text, flags=re.MULTILINE)
+
+
+def load_post():
+    """benches/post.py as a module, so that a command bench reads each row as its bench does."""
+    spec = importlib.util.spec_from_file_location("bench_post", ROOT / "benches" / "post.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
 
 
 def core_is_flat(netlist):

@@ -10,7 +10,9 @@ alternate, and the model is symmetric, so each is put with its lower-named net f
 written as one instance with M = their count, and the area and perimeter of each side as their
 mean, so that M times it is the sum that Magic gave: every junction's area and perimeter, and so
 its capacitance and leakage, stay as extracted. Magic's own `ext2spice merge` keeps one finger's
-area per net, which M then multiplies. Everything else (capacitors, resistors, the parasitic
+area per net, which M then multiplies. Each joined instance also carries mult = M, which the
+kit's models read only in their mismatch terms (sigma over the root of w l mult): so a joined
+device draws its fingers' average mismatch, not one finger's (known issues: a joined device). Everything else (capacitors, resistors, the parasitic
 capacitances) is copied as it is; the parasitic capacitances are sorted by their nets.
 """
 import re
@@ -80,7 +82,7 @@ def merge(lines):
         a = [x / n for x in dev["area"]]
         q = [x / n for x in dev["perim"]]
         body.append(f"{dev['name']} {d} {g} {s} {b} {model} ad={a[0]:.9g} pd={q[0]:.9g} "
-                    f"as={a[1]:.9g} ps={q[1]:.9g} w={w} l={l} m={n:g}")
+                    f"as={a[1]:.9g} ps={q[1]:.9g} w={w} l={l} mult={n:g} m={n:g}")
     return head, body, tail, sum(dev["m"] for dev in devices.values())
 
 

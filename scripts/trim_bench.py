@@ -29,7 +29,6 @@ committed table's (design/trim.spice): trim_stale = the number of codes whose re
 row trim_table holds it at 0, so a table left behind by a change to the design fails the run.
 """
 import contextlib
-import importlib.util
 import io
 import os
 import re
@@ -40,7 +39,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice, twotone  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
-from benchdeck import bench_text, deck, run  # noqa: E402
+from benchdeck import bench_text, deck, load_post, run  # noqa: E402
 
 CODES = (0, 1, 2, 3)
 BANDS = (0, 1)
@@ -48,13 +47,6 @@ SMALL_SIGNAL = ("ac", "noise", "sp", "follower", "loop")
 IIP3_SETTLE_S = 200e-9
 IIP3_STOP_S = IIP3_SETTLE_S + twotone.COMMON_PERIOD_S
 IIP3_PIN_DBM = -30.0
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("bench_post", ROOT / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def iip3_text():

@@ -1,7 +1,7 @@
 * input_fb_vcas: headroom of the input stage and its cascode bias in the whole amplifier, at one corner
-* run: signoff sim signoff/piano_tank.toml blk_input_fb_vcas --corner x_ss_low_hot --samples 0 --schematic
+* run: signoff sim signoff/piano_tank.toml blk_input_fb_vcas --corner x_ss_low_lv_hot --samples 0 --schematic
 * (--schematic: it reads devices inside the drawn core, which its extraction renumbers)
-* (architecture: Corners and crossings; the highest-current crossing is x_ss_low_hot). The
+* (architecture: Corners and crossings; the highest-current crossing is x_ss_low_lv_hot). The
 * amplifier as the row benches build it (top level, bench fixture, mixer load, 50 ohm port, trim
 * code by process_index, band from the row's `at`), at its operating point. Prints, for each
 * device that carries the signal or a sink, Vds - Vdsat (the margin over saturation, from the

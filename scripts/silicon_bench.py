@@ -1,0 +1,56 @@
+#!/usr/bin/env python3
+"""The silicon bench (rows peak_silicon, s11_silicon): benches/ac.sp on the silicon estimate.
+
+A command bench (cell = the amplifier's leaf blocks): it writes the silicon estimate of the
+netlist that signoff gives it (scripts/silicon.py: the drawn core's extraction less the signal
+MIMs' plate-to-plate overlap, which the kit's Magic rules count and silicon shields), runs the ac
+deck on it at the corner and band between signoff's header and that netlist, and prints the ac
+bench's own figures (benches/post.py ac). It fails on a netlist whose core holds no such overlap
+(a schematic), since the estimate is of the extraction.
+"""
+import contextlib
+import io
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+from rfmeas import MeasurementError, ngspice  # noqa: E402
+from benchdeck import bench_text, deck, load_post, run  # noqa: E402
+from silicon import estimate  # noqa: E402
+
+
+def main():
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+            "SIGNOFF_PROCESS_INDEX", "SIGNOFF_BAND")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        print(f"silicon_bench: not set: {', '.join(missing)}", file=sys.stderr)
+        return 1
+    top = Path(os.environ["SIGNOFF_DIR"])
+    params = {"vdd": float(os.environ["SIGNOFF_VDD"]),
+              "process_index": int(float(os.environ["SIGNOFF_PROCESS_INDEX"])),
+              "band": int(float(os.environ["SIGNOFF_BAND"]))}
+    try:
+        text, removed = estimate(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+        netlist = top / "silicon.spice"
+        netlist.write_text(text)
+        print(f"silicon_bench: {len(removed)} plate-to-plate capacitors removed", file=sys.stderr)
+        folder = top / "ac"
+        run(folder, deck(os.environ["SIGNOFF_HEADER"], str(netlist), bench_text("ac"), params))
+        out = io.StringIO()
+        with contextlib.redirect_stdout(out):
+            load_post().post_ac(folder)
+        figures = ngspice.read_figures(out.getvalue())
+    except MeasurementError as e:
+        print(f"silicon_bench: {e}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
