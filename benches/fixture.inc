@@ -4,8 +4,9 @@
 * amplifier's own decoupling closes the tank's current on chip. Every on-chip reference, the RF
 * port, the control levels and the mixer load, is the chip's vss. Each deck sets band
 * (0 = 1.85 GHz, 1 = 2.45 GHz) from the row's `at`; the trim code comes from the trim table by
-* process_index. Defaults for running a deck by hand; signoff sets its own after the deck.
-.param vdd=1.8 process_index=0
+* process_index. pd is low (operating) unless a deck sets pd=1 (power-down, for the leakage
+* bench). Defaults for running a deck by hand; signoff sets its own after the deck.
+.param vdd=1.8 process_index=0 pd=0
 .include design/trim.spice
 Lbvdd vdd_pcb vdd_bw 1n
 Rbvdd vdd_bw vdd 0.1
@@ -14,7 +15,7 @@ Rbvss vss_bw 0 0.1
 Eband band vss vdd vss {band}
 Etrim0 trim0 vss vdd vss {trim0_code}
 Etrim1 trim1 vss vdd vss {trim1_code}
-Vpd pd vss 0
+Epd pd vss vdd vss {pd}
 * ibias is sourced into a bench voltage of vdd/2
 Eibias ibias vss vdd vss 0.5
 Xdut rfin out band trim0 trim1 pd ibias vdd vss piano_tank
