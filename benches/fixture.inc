@@ -4,9 +4,10 @@
 * amplifier's own decoupling closes the tank's current on chip. Every on-chip reference, the RF
 * port, the control levels and the mixer load, is the chip's vss. Each deck sets band
 * (0 = 1.85 GHz, 1 = 2.45 GHz) from the row's `at`; the trim code comes from the trim table by
-* process_index. pd is low (operating) unless a deck sets pd=1 (power-down, for the leakage
-* bench). Defaults for running a deck by hand; signoff sets its own after the deck.
-.param vdd=1.8 process_index=0 pd=0
+* process_index. pd is low (operating) unless a deck sets pd=1 (power-down: pd follows the
+* chip's vdd, falling to 0 in 1 ns at pd_release, never by default). Defaults for running a deck
+* by hand; signoff sets its own after the deck.
+.param vdd=1.8 process_index=0 pd=0 pd_release=1
 .include design/trim.spice
 Lbvdd vdd_pcb vdd_bw 1n
 Rbvdd vdd_bw vdd 0.1
@@ -15,7 +16,7 @@ Rbvss vss_bw 0 0.1
 Eband band vss vdd vss {band}
 Etrim0 trim0 vss vdd vss {trim0_code}
 Etrim1 trim1 vss vdd vss {trim1_code}
-Epd pd vss vdd vss {pd}
+Bpd pd vss v = v(vdd, vss) * {pd} * (1 - min(max((time - {pd_release}) / 1e-9, 0), 1))
 * ibias is sourced into a bench voltage of vdd/2
 Eibias ibias vss vdd vss 0.5
 Xdut rfin out band trim0 trim1 pd ibias vdd vss piano_tank
