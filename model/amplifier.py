@@ -26,7 +26,8 @@ Elements, per block, each from its block's short-circuit admittance at the band 
   feedback         Rf + Cc in series (g1-sfb), Mfb's gm_fb (sfb from tank) and Cgs (sfb-tank),
                    its drain current from vdd, sfb's shunt (gm_fb + gmbs + gds + the sinks)
   tank             the coil (L, Rs, Rp, fitted over the grid), Csw (tank-sd), the switch in sd's
-                   shunt (band 0: Ron = 1/G; band 1: Coff), Rsd (sd-vdd), Rq (tank-vdd), lna_cmos
+                   shunt (band 0: Ron = 1/G; band 1: Coff), sd-vdd (Rsd, and in band 0
+                   the switch's gate overlap through the control's pull-up), Rq (tank-vdd), lna_cmos
                    (Rcg in series with Cmos), the core's own junctions and wires (tank's shunt),
                    the floorplan's two wire loads
   output follower  gm_o (out from tank), Cgs_o, the output conductance (out's shunt: gm_o +
@@ -76,14 +77,22 @@ DRIVEN = {("d1", "g1m"): "gm1",            # M1
           ("vdd", "sfb"): "g_fb_drain_s",
           ("out", "tank_o"): "gm_o",       # the output follower
           ("vdd_o", "tank_o"): "gm_o_drain",
-          ("vdd_o", "out"): "g_o_drain_s"}
+          ("vdd_o", "out"): "g_o_drain_s",
+          ("d1", "vdd"): "gm2_vcas",       # the cascode's current follows vcas, and vcas vdd
+          ("tank", "vdd"): "gm2_vcas_tank",
+          ("g1", "vdd"): "ig1_vdd",        # M1's replica current (i_g1) follows vdd
+          ("sd", "vdd"): "sw_gate_vdd"}    # band 0: the switch's gate is the control's vdd
+# A drive known from another pair's: the cascode's current that vcas moves leaves the tank as
+# it enters d1, so the tank-vdd pair, driven both ways (the followers' drains from vdd), splits
+# into Rq's branch and the two drives.
+MIRRORED = {("tank", "vdd"): ("d1", "vdd")}
 # two-terminal elements in series form (the others are G + jwC)
 SERIES = {("g1", "sfb"): "rf_cc", ("vdd", None): "dec", ("tank_m", None): "cmos"}
 NAMES = {("rfin", "g1"): "cin", ("rfin", None): "rfin_plate", ("g1", None): "g1_shunt",
          ("g1", "g1m"): "g1_g1m", ("g1m", None): "cgs1", ("g1m", "d1"): "cgd1",
          ("d1", None): "d1_shunt", ("d1", "tank"): "cascode_out", ("g1", "sfb"): "rf_cc",
          ("tank", "sfb"): "cgs_fb", ("sfb", None): "sfb_shunt", ("tank", "sd"): "csw",
-         ("sd", None): "switch", ("sd", "vdd"): "rsd", ("tank", "vdd"): "rq", ("tank", None):
+         ("sd", None): "switch", ("sd", "vdd"): "sd_vdd", ("tank", "vdd"): "rq", ("tank", None):
          "tank_core", ("vdd", None): "dec", ("sfb", "vdd"): "fb_drain", ("tank_o", "out"):
          "cgs_o", ("out", None): "out_shunt", ("tank_o", "vdd_o"): "cgd_o", ("tank_o", None):
          "tank_o_shunt", ("tank_m", None): "cmos", ("vdd_l", "tank_l"): "coil"}
@@ -194,25 +203,38 @@ def from_block_runs(runs, band, temp_c):
     pidx = {p: i for i, p in enumerate(blocks.PORTS)}
     yc = runs.y[kc]
 
+    def pair(a, b):
+        """A pair of ports as a two-terminal branch and the drives between them:
+        (branch admittance, {(out, ctrl): drive}). Driven one way, the branch is what the
+        undriven side sees; driven both ways, one drive is known from its mirror; not driven,
+        the branch is the pair's symmetric part (the rest is left over)."""
+        def y(p, q):
+            return yc[pidx[p], pidx[q]]
+        for out, ctrl in ((a, b), (b, a)):
+            if (out, ctrl) in MIRRORED:
+                m_out, m_ctrl = MIRRORED[(out, ctrl)]
+                known = -(y(m_out, m_ctrl) - y(m_ctrl, m_out))
+                br = known - y(out, ctrl)
+                drives = {(out, ctrl): known}
+                if (ctrl, out) in DRIVEN:
+                    drives[(ctrl, out)] = y(ctrl, out) + br
+                return br, drives
+        for out, ctrl in ((a, b), (b, a)):
+            if (out, ctrl) in DRIVEN:
+                br = -y(ctrl, out)
+                return br, {(out, ctrl): y(out, ctrl) + br}
+        return -(y(a, b) + y(b, a)) / 2, {}
+
     def branch(a, b):
-        """The pair's two-terminal admittance: from the side that no device drives, or the
-        symmetric part of a pair that no device drives."""
-        i, j = pidx[a], pidx[b]
-        if (a, b) in DRIVEN:
-            return -yc[j, i]
-        if (b, a) in DRIVEN:
-            return -yc[i, j]
-        return -(yc[i, j] + yc[j, i]) / 2
+        return pair(a, b)[0]
 
     elements, fits = [], {}
     for block, ports in BLOCK_PORTS.items():
         for n, a in enumerate(ports):
             for b in ports[n + 1:]:
-                for out, ctrl in ((a, b), (b, a)):
-                    if (out, ctrl) in DRIVEN:
-                        gm = yc[pidx[out], pidx[ctrl]] - yc[pidx[ctrl], pidx[out]]
-                        elements.append(Gm(DRIVEN[(out, ctrl)], node(out), node(ctrl),
-                                           float(gm.real), float(gm.imag / wc)))
+                for (out, ctrl), gm in pair(a, b)[1].items():
+                    elements.append(Gm(DRIVEN[(out, ctrl)], node(out), node(ctrl),
+                                       float(gm.real), float(gm.imag / wc)))
                 if block == "coil":
                     i, j = pidx[a], pidx[b]
                     l, rs, rp, worst = fit_coil(f, -(runs.y[:, i, j] + runs.y[:, j, i]) / 2)

@@ -238,7 +238,12 @@ def _noise_by_device(vec):
     keyed by its instance path (xcore.x49.msky130_fd_pr__nfet_01v8, xcore.x17.x0.rbody); a name
     that extends another (a device's .id, .rg, _thermal parts) is a part of that total."""
     names = [k for k in vec if k.lower().startswith("onoise") and k.lower() != "onoise_spectrum"]
-    totals = [k for k in names if not any(k != q and k.startswith((q + ".", q + "_")) for q in names)]
+    known = set(names)
+
+    def is_part(k):
+        return any(k[:i] in known for i, ch in enumerate(k) if ch in "._" and i > 7)
+
+    totals = [k for k in names if not is_part(k)]
     out = {}
     for k in totals:
         path = re.sub(r"^onoise[._][a-z]\.", "", k.lower())

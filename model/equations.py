@@ -50,7 +50,7 @@ def hand_figures(amp):
 
     def y_tank(w):
             # the switched branch: Csw in series with the switch (Ron in band 0, Coff in band 1)
-        ysw = 1.0 / (1.0 / e["csw"].y(w) + 1.0 / (e["switch"].y(w) + e["rsd"].y(w)))
+        ysw = 1.0 / (1.0 / e["csw"].y(w) + 1.0 / (e["switch"].y(w) + e["sd_vdd"].y(w)))
         return (e["coil"].y(w) + e["rq"].y(w) + e["cmos"].y(w) + e["tank_core"].y(w) + ysw
                 + e["cgs_fb"].y(w) * (1 - a_fb) + e["cgs_o"].y(w) * (1 - a_out)
                 + e["cgd_o"].y(w) + e["tank_o_shunt"].y(w) + e["wire_tank_coil"].y(w)

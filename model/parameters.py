@@ -12,7 +12,8 @@ def named(amp, runs=None):
     p = {
         "cin_pf": e["cin"].c * 1e12,                  # Cin, rfin-g1
         "c_rfin_ff": e["rfin_plate"].c * 1e15,        # Cin's bottom plate and rfin's wires
-        "rb_kohm": 1e-3 / e["g1_shunt"].g,            # Rb into M1's replica (g1's DC return)
+        "r_g1_kohm": 1e-3 / e["g1_shunt"].g,          # g1's return to vss at the centre: Rb into
+                                                      # M1's replica, with its node's capacitance
         "rg1_ohm": 1.0 / e["rg1"].g,                  # plan: M1's gate resistance
         "cgs1_ff": e["cgs1"].c * 1e15,                # M1's gate to vss (Cgs + Cgb)
         "cgd1_ff": e["cgd1"].c * 1e15,                # M1's gate to its drain
@@ -25,8 +26,8 @@ def named(amp, runs=None):
         "gm_fb_ms": -e["gm_fb"].gm * 1e3,             # the feedback follower
         "g_sfb_ms": e["sfb_shunt"].g * 1e3,           # its source: gm + gmbs + gds + the sinks
         "csw_ff": e["csw"].c * 1e15,                  # the switched MIM
-        "rsd_kohm": 1e-3 / e["rsd"].g,
-        "c_tank_core_ff": e["tank_core"].c * 1e15,    # the core's junctions, overlaps, wires on tank
+        "g_sd_vdd_ms": e["sd_vdd"].g * 1e3,           # Rsd; band 0: the switch's gate overlap
+                                                      # through the control's pull-up        "c_tank_core_ff": e["tank_core"].c * 1e15,    # the core's junctions, overlaps, wires on tank
         "cmos_pf": e["cmos"].c * 1e12,                # lna_cmos: Cmos in series with
         "rcg_ohm": e["cmos"].r,                       # Rcg
         "l_nh": e["coil"].l * 1e9,                    # the coil

@@ -15,9 +15,10 @@ from .amplifier import Amplifier
 KINDS = {cls.__name__: cls for cls in (el.Parallel, el.Series, el.Coil, el.SeriesRL, el.Gm)}
 
 
-def save(amp, folder, figures=None):
+def save(amp, folder, figures=None, meta=None):
+    """meta: where the run was (corner, vdd, temperature, process index), for the sweeps."""
     folder = Path(folder)
-    doc = {"fc": amp.fc, "band": amp.band, "temp_c": amp.temp_c, "op": amp.op, "fits": amp.fits,
+    doc = {"meta": meta or {}, "fc": amp.fc, "band": amp.band, "temp_c": amp.temp_c, "op": amp.op, "fits": amp.fits,
            "elements": [{"kind": type(e).__name__, **asdict(e)} for e in amp.elements],
            "noise": [{"name": n.name, "currents": [list(c) for c in n.currents]} for n in amp.noise],
            "taylor": {d: [[m, n, c] for (m, n), c in t.items()] for d, t in amp.taylor.items()},
@@ -27,7 +28,7 @@ def save(amp, folder, figures=None):
 
 
 def load(folder):
-    """The Amplifier and the figures that a model bench run left in its folder."""
+    """The Amplifier, the figures and the run's meta that a model bench run left in its folder."""
     folder = Path(folder)
     try:
         doc = json.loads((folder / "model.json").read_text())
@@ -42,4 +43,4 @@ def load(folder):
     taylor = {d: {(int(m), int(n)): c for m, n, c in t} for d, t in doc["taylor"].items()}
     amp = Amplifier(arrays["f"], doc["fc"], doc["band"], doc["temp_c"], els, arrays["remainder"],
                     noise, doc["op"], taylor, doc["fits"])
-    return amp, doc["figures"]
+    return amp, doc["figures"], doc["meta"]

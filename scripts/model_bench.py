@@ -65,7 +65,8 @@ def transistor_figures(top, header, netlist, params):
     """The ac and noise rows' figures on the transistors, from their own decks and post script."""
     post = load_post()
     figures = {}
-    for name, keys in (("ac", ("gain_db", "s11_db", "peak_error_pct")), ("noise", ("nf_db",))):
+    for name, keys in (("ac", ("gain_db", "s11_db", "peak_error_pct", "peak_offset_pct")),
+                       ("noise", ("nf_db",))):
         folder = top / name
         run(folder, deck(header, netlist, bench_text(name), params))
         got = post_figures(post, name, folder)
@@ -118,10 +119,13 @@ def main():
                                         "model_nf_db", "model_k_min", "model_iip3_dbm")})
     out.update({f"transistor_{k}": v for k, v in tr.items()})
     out["s11_error_db"] = figures["model_s11_db"] - tr["s11_db"]
-    out["peak_error_diff_pct"] = figures["model_peak_error_pct"] - tr["peak_error_pct"]
+    out["peak_offset_diff_pct"] = figures["model_peak_offset_pct"] - tr["peak_offset_pct"]
     out["nf_error_db"] = figures["model_nf_db"] - tr["nf_db"]
     out.update({k: v for k, v in figures.items() if k not in out})
-    store.save(amp, top, out)
+    store.save(amp, top, out, {"corner": os.environ.get("SIGNOFF_CORNER", ""), "vdd": params["vdd"],
+                               "temp_c": temp_c, "process_index": params["process_index"],
+                               "process": os.environ.get("SIGNOFF_PROCESS", ""),
+                               "res": os.environ.get("SIGNOFF_RES", ""), "band": band})
     for key, value in out.items():
         print(f"{key} = {value:.6g}", flush=True)
     return 0
