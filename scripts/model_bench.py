@@ -21,7 +21,11 @@ Prints, as name = value:
     model_nf_db           the model's noise figure at the centre
     model_k_min           the model's least Rollett K over 0.1-6 GHz
     model_iip3_dbm        the model's two-tone IIP3 (tones 50 MHz apart)
-    model_named_gain_db   the model's gain with its named elements alone (no remainder)
+    blocks_gain_error_db  the same distance for the measured blocks joined with the remainder
+                          that the named elements leave (a check of the block runs, no more)
+
+The model's figures are its named elements' (the design equations, element values taken at the
+centre); the remainder (model/amplifier.py) enters only the blocks' check and the sweeps.
     transistor_*          the same figures from the ac and noise decks on the transistors
     hand_*                the architecture's hand equations from the model's elements
     par_*                 the model's parameters (model/parameters.py)
@@ -30,7 +34,6 @@ and writes the model (model/store.py) into $SIGNOFF_DIR for the sweeps. Any fail
 simulation, or a figure that can't be formed, exits 1.
 """
 import contextlib
-import importlib.util
 import io
 import os
 import sys
@@ -40,18 +43,11 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice  # noqa: E402
-from benchdeck import bench_text, deck, run  # noqa: E402
+from benchdeck import bench_text, deck, load_post, run  # noqa: E402
 from model import amplifier, blocks, equations, nonlinear, parameters, store  # noqa: E402
 
 NEED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
         "SIGNOFF_PROCESS_INDEX", "SIGNOFF_BAND")
-
-
-def load_post():
-    spec = importlib.util.spec_from_file_location("bench_post", ROOT / "benches" / "post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def post_figures(post, name, folder):
@@ -78,13 +74,15 @@ def transistor_figures(top, header, netlist, params):
 
 
 def model_figures(amp, runs):
-    """The model's own figures at the centre, its hand equations and its parameters."""
-    ac = amplifier.ac_figures(amp)
+    """The model's own figures at the centre (its named elements: the design equations), its
+    hand equations and its parameters; and the gain of the measured blocks joined with their
+    remainder, which checks that the block runs hold the whole amplifier."""
+    ac = amplifier.ac_figures(amp, named_only=True)
     figures = {f"model_{k}": v for k, v in ac.items()}
-    figures["model_nf_db"], _ = amplifier.noise_figure(amp)
-    figures["model_k_min"], _ = amplifier.k_min(amp)
-    figures["model_iip3_dbm"] = nonlinear.iip3_dbm(amp)
-    figures["model_named_gain_db"] = amplifier.ac_figures(amp, named_only=True)["gain_db"]
+    figures["model_nf_db"], _ = amplifier.noise_figure(amp, named_only=True)
+    figures["model_k_min"], _ = amplifier.k_min(amp, named_only=True)
+    figures["model_iip3_dbm"] = nonlinear.iip3_dbm(amp, tr=nonlinear.Transfers(amp, named_only=True))
+    figures["blocks_gain_db"] = amplifier.ac_figures(amp)["gain_db"]
     figures["model_noise_accounting"] = amplifier.noise_accounting(runs)
     figures.update(equations.hand_figures(amp))
     figures.update({f"par_{k}": v for k, v in parameters.named(amp, runs).items()})
@@ -114,7 +112,8 @@ def main():
     except MeasurementError as e:
         print(f"model_bench: {e}", file=sys.stderr)
         return 1
-    out = {"gain_error_db": abs(figures["model_gain_db"] - tr["gain_db"])}
+    out = {"gain_error_db": abs(figures["model_gain_db"] - tr["gain_db"]),
+           "blocks_gain_error_db": abs(figures["blocks_gain_db"] - tr["gain_db"])}
     out.update({k: figures[k] for k in ("model_gain_db", "model_s11_db", "model_peak_error_pct",
                                         "model_nf_db", "model_k_min", "model_iip3_dbm")})
     out.update({f"transistor_{k}": v for k, v in tr.items()})

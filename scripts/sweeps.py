@@ -16,13 +16,13 @@ that the model bench builds from its block runs at each point (model/).
               add up to the point's peak less tt's.
 
 The grid's four processes are the configuration's corners with those pairings (each with its own
-process_index and so its trim code): ss_hot (ss, high passives), x_ss_low_hot (ss, low), ff_cold
-(ff, low), x_ff_high_cold (ff, high); supply and temperature are set with --at. The runs:
+process_index and so its trim code): ss_hot (ss, high passives), x_ss_low_lv_hot (ss, low), ff_cold
+(ff, low), x_ff_high_hv_cold (ff, high); supply and temperature are set with --at. The runs:
 
     signoff sim signoff/piano_tank.toml model --corner tt --at band=0,1 --samples 0 -j 2
-    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_hot,ff_cold,x_ff_high_cold \\
+    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_lv_hot,ff_cold,x_ff_high_hv_cold \\
         --at band=0 --at vdd=1.62,1.98 --at temp=-40,105 --samples 0 -j 2
-    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_hot,ff_cold,x_ff_high_cold \\
+    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_lv_hot,ff_cold,x_ff_high_hv_cold \\
         --at band=0 --at vdd=1.8 --at temp=-40,27,105 --samples 0 -j 2
 
 Each model bench run leaves its model in its run folder (model/store.py), which is read here
@@ -45,8 +45,8 @@ from rfmeas import BAND_CENTRES_HZ, MeasurementError  # noqa: E402
 from model import amplifier, cascade, nonlinear, store  # noqa: E402
 
 CONFIG = "signoff/piano_tank.toml"
-GRID_CORNERS = ("ss_hot", "x_ss_low_hot", "ff_cold", "x_ff_high_cold")
-PASSIVES = {"ss_hot": "high", "x_ss_low_hot": "low", "ff_cold": "low", "x_ff_high_cold": "high"}
+GRID_CORNERS = ("ss_hot", "x_ss_low_lv_hot", "ff_cold", "x_ff_high_hv_cold")
+PASSIVES = {"ss_hot": "high", "x_ss_low_lv_hot": "low", "ff_cold": "low", "x_ff_high_hv_cold": "high"}
 RUNS = [["--corner", "tt", "--at", "band=0,1"],
         ["--corner", ",".join(GRID_CORNERS), "--at", "band=0", "--at", "vdd=1.62,1.98", "--at", "temp=-40,105"],
         ["--corner", ",".join(GRID_CORNERS), "--at", "band=0", "--at", "vdd=1.8", "--at", "temp=-40,27,105"]]
