@@ -20,15 +20,15 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sfb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {Mfb: 32 fingers of 2.5 um: Vgs low enough at 4.4 mA (ss, low R and C, 1.62 V, 105 C) that every sink keeps 0.17 V over Vdsat; 1/gm_fb 41-44 ohm at 2.1-2.4 mA (tt), 13 % of Rf', so the trim moves Rf' by 1 % (architecture: Trim)} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=Rf W=5.73 L=3.25 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=Rf W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l5 lab=sfb}
 C {lab_pin.sym} 900 30 0 0 {name=l6 lab=rfc}
 C {lab_pin.sym} 880 0 0 0 {name=l7 lab=vss}
-T {Rf: 255 ohm (196 body, 59 head), Rf' about 300 ohm: Re Zin sits under 50 ohm at tt so that ss with high R, hot, where Re Zin is highest (about R^2), keeps S11 under -8 dB over mismatch on the extracted core; lower puts the peak at ff_cold past 6 % and NF at ss, low R, hot past 5.5 dB; Rs/Rf' = 0.17 of F-1} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc W=30 L=30 MF=4 model=cap_mim_m3_1 spiceprefix=X}
+T {Rf: 300 ohm (241 body, 59 head), Rf' about 340 ohm: with Cc's lead, the value that puts the worst S11 of the grid's two ends (low passives, cold, where Re Zin is lowest; high passives, hot, where it is highest) level on both netlists; Rs/Rf' = 0.15 of F-1 (notes/lna_tank-peak-spread.md)} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l8 lab=g1}
 C {lab_pin.sym} 1800 30 0 0 {name=l9 lab=rfc}
-T {Cc: DC block between sfb (0.8 V) and g1 (0.95 V): 7.3 pF, -12 ohm in series with Rf'; top plate on g1} 1860 -20 0 0 0.2 0.2 {}
+T {Cc: one 28 um unit, 1.6 pF: DC block between sfb (0.8 V) and g1 (0.95 V), and the loop's lead: -54 ohm (1.85 GHz) in series with Rf' + Rs advances T by about 8 degrees against the lag that pulls the gain peak up, and advances it more where Rf' and the MIMs are low, which is where the peak sits high; a smaller unit narrows the grid's spread further but costs S11 at low passives, cold (notes/lna_tank-peak-spread.md); top plate on g1} 1860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mref W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l10 lab=i_fb}
 C {lab_pin.sym} 2680 0 0 0 {name=l11 lab=i_fb}

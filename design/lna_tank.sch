@@ -9,11 +9,11 @@ C {iopin.sym} -900 -240 0 0 {name=p1 lab=tank}
 C {ipin.sym} -900 -200 0 0 {name=p2 lab=sw}
 C {iopin.sym} -900 -160 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -900 -120 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Csw W=22.15 L=22.15 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Csw W=21.9 L=21.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sd}
 T {Csw: one 22.15 um unit (MIM spread about +12.5/-11.8 % at this size), 0.99 pF, about half of the band-0 capacitance; with Cmos it centres both bands' gain peaks over the corners on the extracted core; top plate on tank} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw W=320 L=0.15 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw W=270 L=0.15 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l3 lab=sd}
 C {lab_pin.sym} 880 0 0 0 {name=l4 lab=sw}
 C {lab_pin.sym} 920 30 0 1 {name=l5 lab=vss}
