@@ -20,11 +20,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=sfb}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {Mfb: 32 fingers of 2.5 um: Vgs low enough at 4.4 mA (ss, low R and C, 1.62 V, 105 C) that every sink keeps 0.17 V over Vdsat; 1/gm_fb 41-44 ohm at 2.1-2.4 mA (tt), 13 % of Rf', so the trim moves Rf' by 1 % (architecture: Trim)} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=Rf W=5.73 L=4.0 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=Rf W=5.73 L=3.9 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l5 lab=sfb}
 C {lab_pin.sym} 900 30 0 0 {name=l6 lab=rfc}
 C {lab_pin.sym} 880 0 0 0 {name=l7 lab=vss}
-T {Rf: 300 ohm (241 body, 59 head), Rf' about 340 ohm: with Cc's lead, the value that puts the worst S11 of the grid's two ends (low passives, cold, where Re Zin is lowest; high passives, hot, where it is highest) level on both netlists; Rs/Rf' = 0.15 of F-1 (notes/lna_tank-peak-spread.md)} 960 -20 0 0 0.2 0.2 {}
+T {Rf: 294 ohm (235 body, 59 head), Rf' about 335 ohm: with Cc's lead, the value that puts the worst S11 of the grid's two ends (low passives, cold, where Re Zin is lowest; high passives, hot, where it is highest) level on both netlists; Rs/Rf' = 0.15 of F-1 (notes/lna_tank-peak-spread.md)} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc W=28 L=28 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l8 lab=g1}
 C {lab_pin.sym} 1800 30 0 0 {name=l9 lab=rfc}

@@ -22,16 +22,16 @@ C {iopin.sym} -900 -240 0 0 {name=p1 lab=tank}
 C {ipin.sym} -900 -200 0 0 {name=p2 lab=sw}
 C {iopin.sym} -900 -160 0 0 {name=p3 lab=vdd}
 C {iopin.sym} -900 -120 0 0 {name=p4 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Csw W=21.9 L=21.9 MF=1 model=cap_mim_m3_1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Csw W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sd}
-T {Csw: one 21.9 um unit, 0.97 pF (the extraction adds 43 fF of metal4 over its plate, which the silicon estimate removes), 0.51 of C0: the tuning ratio with Coff sets that share, and its MIM corner (+-11 % area, edge +-0.9 % at this size) alone moves band 0 by 6.2 points of the grid's span; one unit, the largest, for the least edge term; sized with Cmos to centre band 0 on the grid's span over both netlists; top plate on tank} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw W=270 L=0.15 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Csw: one 22.2 um unit, 1.00 pF (the extraction adds 43 fF of metal4 over its plate, which the silicon estimate removes), 0.51 of C0: the tuning ratio with Coff sets that share, and its MIM corner (+-11 % area, edge +-0.9 % at this size) alone moves band 0 by 6.2 points of the grid's span; one unit, the largest, for the least edge term; sized with Cmos to centre band 0 on the grid's span over both netlists; top plate on tank} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw W=320 L=0.15 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l3 lab=sd}
 C {lab_pin.sym} 880 0 0 0 {name=l4 lab=sw}
 C {lab_pin.sym} 920 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l6 lab=vss}
-T {Msw: 54 fingers of 5 um: Ron 2.8 ohm, switched branch Q = 1/(w Csw Ron) about 30 at 1.85 GHz, the least the plan allows: a smaller Coff (about 0.13 pF in band 1) needs less Csw for the tuning ratio, so less of C0 follows the MIM corner} 960 -20 0 0 0.2 0.2 {}
+T {Msw: 64 fingers of 5 um: switched branch Q = 1/(w Csw Ron) 31 at 1.85 GHz, tt (blk_tank: 20 at ss_hot, 52 at ff_cold), at the plan's floor of 30; Coff about 0.15 pF in band 1. 54 fingers took 0.1-0.15 points off the grid's span (less Coff, so less Csw for the tuning ratio) at a branch Q of 27: not taken} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=Rsd W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 1800 30 0 0 {name=l8 lab=sd}

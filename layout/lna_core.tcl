@@ -33,7 +33,7 @@ set SIZES {
   lna_input    XCin   cap_mim_m3_1     30    30      1  4
   lna_input    XCvcas cap_mim_m3_1     30    30      1  1
   lna_feedback XMfb   nfet_01v8        80    0.15   32  1
-  lna_feedback XRf    res_high_po      5.73  4.0       1  1
+  lna_feedback XRf    res_high_po      5.73  3.9       1  1
   lna_feedback XCc    cap_mim_m3_1     28    28      1  1
   lna_feedback XMref  nfet_01v8        1.5   0.25    1  1
   lna_feedback XMsref nfet_01v8        6     0.15    1  1
@@ -48,8 +48,8 @@ set SIZES {
   lna_feedback XMst1a nfet_01v8        12    0.15    2  1
   lna_feedback XMt1b  nfet_01v8        3     0.25    2  1
   lna_feedback XMst1b nfet_01v8        12    0.15    2  1
-  lna_tank     XCsw   cap_mim_m3_1     21.9  21.9    1  1
-  lna_tank     XMsw   nfet_01v8        270   0.15   54  1
+  lna_tank     XCsw   cap_mim_m3_1     22.2  22.2    1  1
+  lna_tank     XMsw   nfet_01v8        320   0.15   64  1
   lna_tank     XRsd   res_high_po      0.35  89      1  1
   lna_tank     XRq    res_high_po      5.73  7.2     1  1
   lna_tank     XRdec  res_generic_po   12    1       1  4
@@ -1363,6 +1363,8 @@ proc draw_core {} {
     # gap between the bands, right past the input stage, to the sfb bus
     res rf [hp_gen [dict get $S(Rf) w]] [res_params Rf] [expr {$xg0 + 2.4}] [expr {$ytopb - $rfh - 1.0}]
     lassign [res_end rf 0] x y
+    # on the 5 nm grid: a stack centred off it snaps its vias to 0.255 um, which holds no cut
+    set x [snap5 $x]; set y [snap5 $y]
     stack $x $y m1 m4 0.26 0.26
     lassign $CP(rfc) ra rb
     # Cc's bottom-plate strip (metal4 down its right edge) up to the bar, where Cc's column is
@@ -1377,6 +1379,7 @@ proc draw_core {} {
     m4 [expr {$xcc - 0.26}] [expr {$cy0 + 0.2}] [expr {$xcc + 0.26}] [expr {$py0 + 0.3}]
     m4 $ra [expr {$y - 0.4}] $x [expr {$y + 0.4}]
     lassign [res_end rf 1] x y
+    set x [snap5 $x]; set y [snap5 $y]
     stack $x $y m1 m2 0.26 0.26
     set yj [expr {$ytopb + 0.6}]
     set xj [expr {$ix1 + 1.0}]
