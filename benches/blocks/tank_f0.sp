@@ -28,12 +28,14 @@ op
 let lcoil = @l.xcoil.l1[inductance]
 let rscoil = @r.xcoil.r1[resistance]
 let rpcoil = @r.xcoil.r2[resistance]
-let rcmos = @r.xcmos.rcg[resistance] + @r.xcmos.rpo[resistance]
+* Cmos's branch current is its gate's, jw cgg v(cg) (source, drain and body at AC ground): a
+* resistor's reported value is its nominal one, before tc1 and tc2, so Rcg's would misread hot and cold
+let cgcmos = @m.xcmos.xcmos.msky130_fd_pr__nfet_01v8[cgg]
 let cmim = @c.xtank.xcsw.c1[capacitance]
 set lcoil = $&lcoil
 set rscoil = $&rscoil
 set rpcoil = $&rpcoil
-set rcmos = $&rcmos
+set cgcmos = $&cgcmos
 set cmim = $&cmim
 ac lin 2401 1.2e9 3.6e9
 let zm = mag(v(tank) - v(vss))
@@ -63,7 +65,7 @@ ac lin 1 $&fc $&fc
 let w = 2*pi*fc
 let vt = v(tank) - v(vss)
 let ysw = j(w)*$cmim*(v(tank) - v(xtank.sd))/vt
-let ycm = ((v(tank) - v(xcmos.cg))/$rcmos)/vt
+let ycm = j(w)*$cgcmos*(v(xcmos.cg) - v(vss))/vt
 let ycoil = 1/(j(w)*$lcoil + $rscoil) + 1/$rpcoil
 let yrest = 1/vt - ycoil - ysw - ycm
 let csw_e = real(imag(ysw)/w)
