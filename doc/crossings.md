@@ -2,65 +2,65 @@
 
 # The crossing grid
 
-Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at 1ed8341-dirty, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at aba58cd, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
 
 ## Band 0 (1.85 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 15.23 | -18.25 | -0.17 | 4.26 | 21.32 | 1.09 | -18.44 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 14.76 | -10.97 | 5.45 | 3.50 | 14.34 | 6.93 (miss) | -10.23 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 13.55 | -16.56 | 2.66 | 5.41 (aim) | 22.37 | 4.03 | -14.60 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.04 | -9.93 | 6.23 (miss) | 3.39 | 12.70 | 7.74 (miss) | -9.33 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 14.43 | -13.90 | 3.76 | 4.97 | 17.88 | 5.18 | -12.58 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 15.09 | -10.52 | -4.44 | 3.79 | 28.96 | -3.35 | -11.62 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 14.62 | -9.40 | -4.98 | 5.30 (aim) | 34.55 | -3.90 | -10.30 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.47 | -11.09 | -4.01 | 3.69 | 26.59 | -2.90 | -12.27 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.20 | -10.33 | -4.63 | 5.04 | 30.22 | -3.54 | -11.40 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 14.56 | -11.58 | 5.07 | 3.56 | 13.97 | 6.53 (miss) | -10.72 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 14.25 | -13.68 | 3.93 | 5.03 | 19.48 | 5.36 | -12.40 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 14.77 | -10.70 | 5.69 (aim) | 3.48 | 12.79 | 7.18 (miss) | -9.98 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 14.53 | -12.70 | 4.41 | 4.90 | 17.62 | 5.86 (aim) | -11.62 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 14.48 | -9.65 | -4.82 | 3.97 | 31.22 | -3.74 | -10.64 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 14.21 | -9.23 | -5.14 | 5.53 (miss) | 40.78 | -4.07 | -10.11 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 14.88 | -10.29 | -4.44 | 3.85 | 28.29 | -3.35 | -11.40 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 14.69 | -9.88 | -4.78 | 5.33 (aim) | 36.53 | -3.70 | -10.88 |
+| tt | tt, typical passives, 1.8 V, 27 C | 15.62 | -19.22 | -1.05 | 4.09 | 11.20 | 0.16 | -16.37 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.25 | -10.67 | 3.50 | 3.32 | 5.62 | 4.88 | -9.67 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 13.94 | -12.82 | 1.70 | 5.21 (aim) | 10.63 | 3.02 | -11.45 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.57 | -9.89 | 4.01 | 3.21 | 4.70 | 5.41 | -9.03 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 14.88 | -12.25 | 2.44 | 4.77 | 7.92 | 3.78 | -10.92 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.42 | -10.91 | -4.91 | 3.65 | 17.98 | -3.83 | -12.12 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 14.95 | -9.32 | -5.27 | 5.14 | 22.48 | -4.20 | -10.19 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.82 | -11.77 | -4.55 | 3.55 | 16.28 | -3.46 | -13.18 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.55 | -10.43 | -5.02 | 4.88 | 19.40 | -3.94 | -11.50 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.03 | -10.94 | 3.33 | 3.38 | 5.61 | 4.69 | -9.87 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 14.70 | -12.08 | 2.59 | 4.83 | 8.50 | 3.95 | -10.78 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.27 | -10.34 | 3.79 | 3.31 | 4.99 | 5.17 | -9.38 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 14.99 | -11.60 | 2.93 | 4.69 | 7.47 | 4.30 | -10.39 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 14.80 | -9.80 | -5.12 | 3.83 | 19.87 | -4.05 | -10.81 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 14.53 | -9.13 | -5.38 | 5.36 (aim) | 26.76 | -4.31 | -9.96 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.21 | -10.61 | -4.81 | 3.72 | 17.76 | -3.74 | -11.79 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 15.02 | -9.88 | -5.09 | 5.17 | 23.72 | -4.01 | -10.86 |
 
 ## Band 1 (2.45 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 16.01 | -15.78 | -0.17 | 4.18 | 14.31 | -0.01 | -16.07 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.46 | -11.77 | 2.78 | 3.41 | 13.75 | 3.01 | -11.75 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.29 | -19.32 | -1.02 | 5.34 (aim) | 16.95 | -0.83 | -19.98 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.71 | -10.42 | 3.97 | 3.30 | 12.86 | 4.20 | -10.39 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.16 | -16.79 | 0.71 | 4.89 | 15.21 | 0.91 | -16.75 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 16.32 | -12.45 | -2.33 | 3.69 | 12.94 | -2.21 | -12.64 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 15.98 | -11.74 | -3.06 | 5.19 | 14.68 | -2.95 | -11.89 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 16.65 | -13.03 | -1.50 | 3.59 | 12.29 | -1.38 | -13.23 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 16.48 | -13.12 | -2.39 | 4.94 | 14.30 | -2.28 | -13.31 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.19 | -12.62 | 2.85 | 3.47 | 14.12 | 3.06 | -12.57 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 14.94 | -15.97 | 1.44 | 4.96 | 16.25 | 1.64 | -15.88 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.39 | -11.40 | 3.83 | 3.39 | 12.94 | 4.05 | -11.35 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.21 | -14.16 | 2.19 | 4.82 | 15.78 | 2.39 | -14.08 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.74 | -12.91 | -2.27 | 3.86 | 14.87 | -2.16 | -13.09 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.58 | -12.55 | -2.65 | 5.39 (aim) | 15.29 | -2.55 | -12.71 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.08 | -13.87 | -1.56 | 3.75 | 14.28 | -1.45 | -14.08 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.03 | -13.60 | -1.98 | 5.21 (aim) | 14.61 | -1.87 | -13.79 |
+| tt | tt, typical passives, 1.8 V, 27 C | 16.46 | -21.71 | -0.45 | 4.01 | 11.31 | -0.34 | -21.31 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.92 | -13.41 | 1.41 | 3.24 | 5.65 | 1.55 | -13.25 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.69 | -22.88 | -1.34 | 5.14 | 10.86 | -1.21 | -21.73 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.20 | -11.77 | 2.32 | 3.13 | 4.72 | 2.46 | -11.65 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.60 | -18.45 | 0.01 | 4.69 | 8.03 | 0.14 | -17.93 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 16.77 | -14.75 | -2.17 | 3.54 | 13.60 | -2.08 | -15.06 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 16.43 | -12.80 | -2.70 | 5.02 | 15.14 | -2.61 | -12.98 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.10 | -16.14 | -1.41 | 3.45 | 12.98 | -1.31 | -16.52 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 16.94 | -14.94 | -2.13 | 4.77 | 14.84 | -2.04 | -15.21 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.64 | -13.79 | 1.69 | 3.30 | 5.61 | 1.82 | -13.56 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.38 | -16.84 | 0.70 | 4.76 | 8.54 | 0.83 | -16.41 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.87 | -12.46 | 2.51 | 3.23 | 4.98 | 2.64 | -12.28 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.67 | -15.12 | 1.31 | 4.62 | 7.49 | 1.43 | -14.81 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.18 | -14.71 | -1.90 | 3.72 | 15.49 | -1.81 | -14.95 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.03 | -13.63 | -2.21 | 5.21 (aim) | 15.82 | -2.13 | -13.80 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.53 | -16.55 | -1.25 | 3.61 | 14.91 | -1.16 | -16.89 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.48 | -15.35 | -1.60 | 5.03 | 15.15 | -1.51 | -15.60 |
 
 ## Worst point of each row
 
 | row | limit | aim | worst | where | points that miss the limit | points that miss the aim |
 |---|---|---|---|---|---|---|
-| gain | >= 12 | - | 13.55 | x_ss_low_lv_hot band 0 | none | none |
-| s11 | <= -8 | <= -9 | -9.23 | x_ff_high_lv_hot band 0 | none | none |
-| peak | within +-6 | within +-5.6 | 6.23 | x_ss_low_hv_cold band 0 | x_ss_low_hv_cold b0 (6.23) | ff_cold b0 (5.69) |
-| nf | <= 5.5 | <= 5.2 | 5.53 | x_ff_high_lv_hot band 0 | x_ff_high_lv_hot b0 (5.53) | x_ss_low_lv_hot b0 (5.41), x_ss_low_lv_hot b1 (5.34), ss_hot b0 (5.30), x_ff_high_lv_hot b1 (5.39), x_ff_high_hv_hot b0 (5.33), x_ff_high_hv_hot b1 (5.21) |
-| stability | >= 1 | - | 12.29 | x_ss_high_hv_cold band 1 | none | none |
-| peak_silicon | within +-6 | within +-5.6 | 7.74 | x_ss_low_hv_cold band 0 | x_ss_low_lv_cold b0 (6.93), x_ss_low_hv_cold b0 (7.74), x_ff_low_lv_cold b0 (6.53), ff_cold b0 (7.18) | x_ff_low_hv_hot b0 (5.86) |
-| s11_silicon | <= -8 | <= -9 | -9.33 | x_ss_low_hv_cold band 0 | none | none |
+| gain | >= 12 | - | 13.94 | x_ss_low_lv_hot band 0 | none | none |
+| s11 | <= -8 | <= -9 | -9.13 | x_ff_high_lv_hot band 0 | none | none |
+| peak | within +-6 | within +-5.6 | -5.38 | x_ff_high_lv_hot band 0 | none | none |
+| nf | <= 5.5 | <= 5.2 | 5.36 | x_ff_high_lv_hot band 0 | none | x_ss_low_lv_hot b0 (5.21), x_ff_high_lv_hot b0 (5.36), x_ff_high_lv_hot b1 (5.21) |
+| stability | >= 1 | - | 4.70 | x_ss_low_hv_cold band 0 | none | none |
+| peak_silicon | within +-6 | within +-5.6 | 5.41 | x_ss_low_hv_cold band 0 | none | none |
+| s11_silicon | <= -8 | <= -9 | -9.03 | x_ss_low_hv_cold band 0 | none | none |
 
 ## Band 0's peak span over the grid
 
-Extraction: -5.14 to +6.23 %; silicon estimate: -4.07 to +7.74 %. Over both netlists -5.14 to +7.74 %: a span of 12.88 % about a midpoint of +1.30 %, so that a tank centred there reads at most 6.44 % at the grid's ends.
+Extraction: -5.38 to +4.01 %; silicon estimate: -4.31 to +5.41 %. Over both netlists -5.38 to +5.41 %: a span of 10.79 % about a midpoint of +0.01 %, so that a tank centred there reads at most 5.39 % at the grid's ends.
 
