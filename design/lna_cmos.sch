@@ -12,7 +12,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vss}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=cg}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Cmos: inverted nfet gate, 40 fingers of 1.98 x 1 um, 0.61 pF, 0.33 of C0 and 0.60 of C1: the tank's fixed capacitance, which with Csw centres both bands on the grid's spans over both netlists; one finger moves band 0 by -0.43 % and band 1 by -0.78 % (lna_tank's text has the recipe); the kit's MOS corners do not move it; L 1 um keeps the channel's RC small} 60 -20 0 0 0.2 0.2 {}
+T {Cmos: inverted nfet gate, 40 fingers of 1.98 x 1 um, 0.61 pF, 0.32 of C0 and 0.58 of C1: the tank's fixed capacitance, which with Csw centres both bands on the grid's spans over both netlists; one finger moves band 0 by -0.43 % and band 1 by -0.77 % (lna_tank's text has the recipe); the kit's MOS corners do not move it; L 1 um keeps the channel's RC small} 60 -20 0 0 0.2 0.2 {}
 C {res.sym} 900 0 0 0 {name=Rcg value="'572 * (1 / 79.2) / vdd * (sw_tox_lv_corner / 4.148e-9) / sw_u0_sky130_fd_pr__nfet_01v8' tc1=4.42e-3 tc2=2.41e-6" m=1}
 C {lab_pin.sym} 900 -30 0 0 {name=l5 lab=tank}
 C {lab_pin.sym} 900 30 0 0 {name=l6 lab=cgp}

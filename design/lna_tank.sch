@@ -6,18 +6,18 @@ S {}
 E {}
 T {lna_tank: the switched bank (Csw to sd, band switch Msw from sd to vss, Rsd holding sd at vdd), the Q-setting Rq, and the core's supply decoupling. band 0: sw = vdd, Csw in; band 1: sw = 0, Csw in series with Coff. The tank's fixed capacitance is lna_cmos.} -900 -460 0 0 0.25 0.25 {}
 T {The tank's capacitance at tt (the whole amplifier on the extracted core, from the shift of the tank's own resonance under 20 fF added on tank):
-band 0, C0 = 1.89 pF: Csw 0.51 (0.97 pF and 43 fF of plate overlap), Cmos 0.33 (0.63 pF), wires and overlaps on tank 0.05 (91 fF: 40 fF to M1's drain under M2, 31 fF to vss,
-7.5 fF to sfb, 6.2 fF to vcas, 4.7 fF to vdd; 15 fF more of the top level's coil and follower ports), M2's drain, Mfb's and Mo's gates and the loop 0.08 (0.15 pF).
-band 1, C1 = 1.04 pF: Cmos 0.60, the switched branch (Csw in series with Coff) 0.15, the rest as in band 0.
+band 0, C0 = 1.89 pF: Csw 0.55 (1.00 pF and 44 fF of plate overlap), Cmos 0.32 (0.61 pF), wires and overlaps on tank 0.05 (90 fF: 40 fF to M1's drain under M2, 31 fF to vss,
+7.5 fF to sfb, 6.2 fF to vcas, 4.7 fF to vdd; 15 fF more of the top level's coil and follower ports), M2's drain, Mfb's and Mo's gates and the loop 0.07 (0.14 pF).
+band 1, C1 = 1.04 pF: Cmos 0.58, the switched branch (Csw in series with Coff) 0.19, the rest as in band 0.
 The band-0 gain peak's span over the crossing grid and both netlists (doc/crossings.md), split by walking from its top point (ss, low passives, 1.98 V, -40 C, silicon)
 to its bottom point (ff, high passives, 1.62 V, 105 C, extraction) one factor at a time (notes/lna_tank-peak-spread.md), this design against the first drawn one:
-MIM corner 6.61 (7.25): Csw's own, 6.2 of it at tt, which the tuning ratio fixes; resistor corner 1.77 (2.98): Rf and the bias resistors through the loop gain, Rq none;
-netlist gap (the MIMs' plate overlap) 1.36 (1.52); temperature 0.47 (0.60), but 1.6 (2.5) at low passives, where gm1 falls 19 % from -40 to 105 C; supply 0.25 (0.35);
-MOS corner, with the junctions on tank, 0.14 (0.18). Span 10.60 (12.88) %, predicted at the ends +-5.3 % about a midpoint at +0.02 %.
+MIM corner 6.76 (7.25): Csw's own, 6.4 of it at tt, which the tuning ratio fixes; resistor corner 1.79 (2.98): Rf and the bias resistors through the loop gain, Rq none;
+netlist gap (the MIMs' plate overlap) 1.39 (1.52); temperature 0.46 (0.60), but 1.6 (2.5) at low passives, where gm1 falls 19 % from -40 to 105 C; supply 0.25 (0.35);
+MOS corner, with the junctions on tank, 0.14 (0.18). Span 10.79 (12.88) %, predicted at the ends +-5.4 % about a midpoint at +0.01 %.
 The loop pulls the gain peak above the tank by T' sin(phi) / (2 Q_L), T' the loop gain with the source, phi its lag: Rq cancels out of it, and the lead of Cc against Rf' + Rs
 cuts phi where T' is largest.
-Re-centring (tt, gain peak): one Cmos finger more moves band 0 by -0.43 % and band 1 by -0.78 %; Csw 0.05 um larger (one grid step) moves band 0 by -0.12 % and band 1 by -0.01 %.
-So move band 1 with Cmos first, then band 0 with Csw: n = -d1/0.78, then w = (d0 + 0.43 n) / -2.44 um, d0 and d1 the shifts of the peaks wanted, in % (minus the midpoints of the grid's spans). Csw is drawn, so its change needs make layout extract.} -900 -1300 0 0 0.2 0.2 {}
+Re-centring (tt, gain peak): one Cmos finger more moves band 0 by -0.43 % and band 1 by -0.77 %; Csw 0.05 um larger (one grid step) moves band 0 by -0.12 % and band 1 by -0.01 %.
+So move band 1 with Cmos first, then band 0 with Csw: n = -d1/0.77, then w = (d0 + 0.43 n) / -2.47 um, d0 and d1 the shifts of the peaks wanted, in % (minus the midpoints of the grid's spans). Csw is drawn, so its change needs make layout extract.} -900 -1300 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -240 0 0 {name=p1 lab=tank}
 C {ipin.sym} -900 -200 0 0 {name=p2 lab=sw}
 C {iopin.sym} -900 -160 0 0 {name=p3 lab=vdd}
@@ -25,13 +25,13 @@ C {iopin.sym} -900 -120 0 0 {name=p4 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=Csw W=22.2 L=22.2 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=tank}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=sd}
-T {Csw: one 22.2 um unit, 1.00 pF (the extraction adds 43 fF of metal4 over its plate, which the silicon estimate removes), 0.51 of C0: the tuning ratio with Coff sets that share, and its MIM corner (+-11 % area, edge +-0.9 % at this size) alone moves band 0 by 6.2 points of the grid's span; one unit, the largest, for the least edge term; sized with Cmos to centre band 0 on the grid's span over both netlists; top plate on tank} 60 -20 0 0 0.2 0.2 {}
+T {Csw: one 22.2 um unit, 1.00 pF (the extraction adds 44 fF of metal4 over its plate, which the silicon estimate removes), 0.53 of C0: the tuning ratio with Coff sets that share, and its MIM corner (+-11 % area, edge +-0.9 % at this size) alone moves band 0 by 6.4 points of the grid's span; one unit, the largest, for the least edge term; sized with Cmos to centre band 0 on the grid's span over both netlists; top plate on tank} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Msw W=320 L=0.15 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l3 lab=sd}
 C {lab_pin.sym} 880 0 0 0 {name=l4 lab=sw}
 C {lab_pin.sym} 920 30 0 1 {name=l5 lab=vss}
 C {lab_pin.sym} 920 0 0 1 {name=l6 lab=vss}
-T {Msw: 64 fingers of 5 um: switched branch Q = 1/(w Csw Ron) 31 at 1.85 GHz, tt (blk_tank: 20 at ss_hot, 52 at ff_cold), at the plan's floor of 30; Coff about 0.15 pF in band 1. 54 fingers took 0.1-0.15 points off the grid's span (less Coff, so less Csw for the tuning ratio) at a branch Q of 27: not taken} 960 -20 0 0 0.2 0.2 {}
+T {Msw: 64 fingers of 5 um: switched branch Q = 1/(w Csw Ron) 31 at 1.85 GHz, tt (blk_tank: 20 at ss_hot, 51 at ff_cold), at the plan's floor of 30; Coff about 0.15 pF in band 1. 54 fingers took 0.1-0.15 points off the grid's span (less Coff, so less Csw for the tuning ratio) at a branch Q of 27: not taken} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=Rsd W=0.35 L=89 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 -30 0 0 {name=l7 lab=vdd}
 C {lab_pin.sym} 1800 30 0 0 {name=l8 lab=sd}
