@@ -4,9 +4,10 @@
 # sky130::*); this script places them and draws every wire, via, tap ring and label itself.
 #
 # Floorplan (x to the right, y up; um as drawn from the current table; make layout logs them):
-#   the core, 310 x 174 um. Bottom band (y 0 - 136): Cin | Cc, two columns of four 30 um units
-#   (x 0 - 65: rfin on Cin's bottom plates at the left edge, g1 the top plates joined by metal4
-#   bars, rfc on Cc's bottom plates at its right); the gap column with Rf; Csw (x 78 - 101, its
+#   the core, 310 x 174 um. Bottom band (y 0 - 136): Cin | Cc, a column of four 30 um units and
+#   one of a 28 um unit at its foot (x 0 - 64: rfin on Cin's bottom plates at the left edge, g1 the
+#   top plates joined by metal4 bars, rfc on Cc's bottom-plate strip at its right, up to Rf's
+#   end); the gap column with Rf; Csw (x 77 - 101, its
 #   top at the band's top) over Msw's ring (two rows of 32 fingers, 23 x 19 um); the supply
 #   decoupling (x 102 - 310, 208 x 135 um): Mdec's 4 rows, a tap strip either side of each, under
 #   a 6 x 4 array of Cdec and Cg, whose bottom plates are one vss sheet. Top band (y 138 - 174):

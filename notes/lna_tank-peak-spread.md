@@ -65,8 +65,8 @@ midpoint +0.01 %), band 1 -2.70 to +2.64 % (5.34 %, was 7.26 %); worst S11 -9.03
 (x_ss_low_hv_cold, band 0, silicon estimate) and -9.13 dB (x_ff_high_lv_hot, extraction); least
 gain 13.94 dB (was 13.54); NF at x_ff_high_lv_hot 5.36 dB (was 5.53); K at least 4.7 (was 12.7;
 its minimum is at 0.22 GHz, the supply's resonance); loop_pm at least 112 degrees; fb_floor 1.54
-and fb_headroom 0.14 V at their worst points; IIP3 at x_ff_high_hv_cold band 1 -1.6 dBm (scratch
-at 8519da2; -1.2 before). S11 over 30 samples at ss_hot: -8.31 dB (was -8.38); on seed 7
+and fb_headroom 0.14 V at their worst points; IIP3 band 1 -1.53 dBm at x_ff_high_hv_cold and
++5.28 dBm at ff_cold (-1.24 and +5.16 before). S11 over 30 samples at ss_hot: -8.31 dB (was -8.38); on seed 7
 -7.66 dB (was -7.85, a miss before too).
 
 Not reached (three attempts each, best figure):
