@@ -82,6 +82,14 @@ Not reached (three attempts each, best figure):
   overlap 0.07. Attempts: none that moved the span (the 40 fF to d1 moved to vss, scratch; a
   smaller Msw; a one-unit Cc): in this kit that capacitance does not move with the corners.
 
+What would reach further (scratch, outside the tank's files): S11 at the grid's two ends is
+what stops a smaller Cc, and Re Zin there spans 27 to about 80 ohm over the resistor corner while
+the trim moves Rf' by about 1 % a step (1/gm_fb is 13 % of it), its codes at 00 and 11 at the two
+ends. With Rf' set per process corner as a trim of that reach would (Rf 5.4 um at low passives,
+3.3 um at high, about +19/-14 % of Rf'), Cc one 22 um unit, Csw 22.05 um, Cmos 38 fingers: band 0
+spans 9.10 % (-4.58 to +4.52 %), band 1 3.22 %, worst S11 -9.00 dB (x_ss_low_hv_cold, silicon)
+and -11.83 dB at the high-passive end. A stronger trim on Re Zin is lna_feedback's and lna_ctrl's.
+
 Run: the grid, `make crossings CROSSINGS_JOBS=2` (doc/crossings.md); one point,
 `signoff sim signoff/crossings.toml ac --corner x_ss_low_hv_cold --samples 0 --at band=0,1`. The
 splits were scratch decks built from that run's deck, the kit's parameter files swapped per
