@@ -4,9 +4,10 @@
 # sky130::*); this script places them and draws every wire, via, tap ring and label itself.
 #
 # Floorplan (x to the right, y up; um as drawn from the current table; make layout logs them):
-#   the core, 310 x 174 um. Bottom band (y 0 - 136): Cin | Cc, two columns of four 30 um units
-#   (x 0 - 65: rfin on Cin's bottom plates at the left edge, g1 the top plates joined by metal4
-#   bars, rfc on Cc's bottom plates at its right); the gap column with Rf; Csw (x 78 - 101, its
+#   the core, 310 x 174 um. Bottom band (y 0 - 136): Cin | Cc, a column of four 30 um units and
+#   one of a 28 um unit at its foot (x 0 - 64: rfin on Cin's bottom plates at the left edge, g1 the
+#   top plates joined by metal4 bars, rfc on Cc's bottom-plate strip at its right, up to Rf's
+#   end); the gap column with Rf; Csw (x 77 - 101, its
 #   top at the band's top) over Msw's ring (two rows of 32 fingers, 23 x 19 um); the supply
 #   decoupling (x 102 - 310, 208 x 135 um): Mdec's 4 rows, a tap strip either side of each, under
 #   a 6 x 4 array of Cdec and Cg, whose bottom plates are one vss sheet. Top band (y 138 - 174):
@@ -33,8 +34,8 @@ set SIZES {
   lna_input    XCin   cap_mim_m3_1     30    30      1  4
   lna_input    XCvcas cap_mim_m3_1     30    30      1  1
   lna_feedback XMfb   nfet_01v8        80    0.15   32  1
-  lna_feedback XRf    res_high_po      5.73  3.25      1  1
-  lna_feedback XCc    cap_mim_m3_1     30    30      1  4
+  lna_feedback XRf    res_high_po      5.73  3.9       1  1
+  lna_feedback XCc    cap_mim_m3_1     28    28      1  1
   lna_feedback XMref  nfet_01v8        1.5   0.25    1  1
   lna_feedback XMsref nfet_01v8        6     0.15    1  1
   lna_feedback XCg    cap_mim_m3_1     30    30      1  2
@@ -48,7 +49,7 @@ set SIZES {
   lna_feedback XMst1a nfet_01v8        12    0.15    2  1
   lna_feedback XMt1b  nfet_01v8        3     0.25    2  1
   lna_feedback XMst1b nfet_01v8        12    0.15    2  1
-  lna_tank     XCsw   cap_mim_m3_1     22.15 22.15   1  1
+  lna_tank     XCsw   cap_mim_m3_1     22.2  22.2    1  1
   lna_tank     XMsw   nfet_01v8        320   0.15   64  1
   lna_tank     XRsd   res_high_po      0.35  89      1  1
   lna_tank     XRq    res_high_po      5.73  7.2     1  1
@@ -1363,10 +1364,23 @@ proc draw_core {} {
     # gap between the bands, right past the input stage, to the sfb bus
     res rf [hp_gen [dict get $S(Rf) w]] [res_params Rf] [expr {$xg0 + 2.4}] [expr {$ytopb - $rfh - 1.0}]
     lassign [res_end rf 0] x y
+    # on the 5 nm grid: a stack centred off it snaps its vias to 0.255 um, which holds no cut
+    set x [snap5 $x]; set y [snap5 $y]
     stack $x $y m1 m4 0.26 0.26
     lassign $CP(rfc) ra rb
+    # Cc's bottom-plate strip (metal4 down its right edge) up to the bar, where Cc's column is
+    # shorter than Cin's (one unit)
+    if {[lindex $G(cc,y) 1] < $y + 0.4} {bot_stub cc [expr {$y + 0.4}]}
+    # and its top-plate stubs (g1) joined to the plate itself, which sits further inside the
+    # cell's outline than a 30 um unit's does
+    lassign [bbox_of $G(cc,plates)] - py0 - py1
+    lassign $G(cc,y) cy0 cy1
+    set xcc [lindex $G(cc,units) 0 0]
+    m4 [expr {$xcc - 0.26}] [expr {$py1 - 0.3}] [expr {$xcc + 0.26}] [expr {$cy1 - 0.2}]
+    m4 [expr {$xcc - 0.26}] [expr {$cy0 + 0.2}] [expr {$xcc + 0.26}] [expr {$py0 + 0.3}]
     m4 $ra [expr {$y - 0.4}] $x [expr {$y + 0.4}]
     lassign [res_end rf 1] x y
+    set x [snap5 $x]; set y [snap5 $y]
     stack $x $y m1 m2 0.26 0.26
     set yj [expr {$ytopb + 0.6}]
     set xj [expr {$ix1 + 1.0}]
