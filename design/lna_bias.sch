@@ -14,41 +14,51 @@ C {ipin.sym} -900 -40 0 0 {name=p6 lab=pd}
 C {ipin.sym} -900 0 0 0 {name=p7 lab=pd_b}
 C {iopin.sym} -900 40 0 0 {name=p8 lab=vdd}
 C {iopin.sym} -900 80 0 0 {name=p9 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 W=5.7 L=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=nb}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=nb}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {MN1: reference diode, one M1 finger (2.5/0.15) at Iref: M1's replica runs at its density} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2a W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN1: reference diode, 5.7/0.9 at Iref 56 uA: W/L per unit current as one M1 finger had at 171 uA, so Vov and the pair's I Rs stay, on 14 times the gate area; the pair's threshold mismatch set the S11 spread under mismatch (0.48 dB sigma at ss_hot, 0.09 with MN1 and MN2 held to nominal), and falls as one over the root of the area. Long channel, near square law: gm_ref Rs 0.78-0.87 over the corners} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MN2a W=5.7 L=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=nx}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=nb}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=ns}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=vss}
-T {MN2a: K = 4 side, unit 1 of 4 (own instance, own mismatch draw)} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2b W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN2a: K = 4 side, unit 1 of 4, MN1's size (own instance, own mismatch draw)} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=MN2b W=5.7 L=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=nx}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=nb}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=ns}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=vss}
-T {MN2b: K = 4 side, unit 2 of 4 (own instance, own mismatch draw)} 1860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MN2c W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN2b: K = 4 side, unit 2 of 4, MN1's size (own instance, own mismatch draw)} 1860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=MN2c W=5.7 L=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l13 lab=nx}
 C {lab_pin.sym} 2680 0 0 0 {name=l14 lab=nb}
 C {lab_pin.sym} 2720 30 0 1 {name=l15 lab=ns}
 C {lab_pin.sym} 2720 0 0 1 {name=l16 lab=vss}
-T {MN2c: K = 4 side, unit 3 of 4 (own instance, own mismatch draw)} 2760 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN2d W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {MN2c: K = 4 side, unit 3 of 4, MN1's size (own instance, own mismatch draw)} 2760 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=MN2d W=5.7 L=0.9 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l17 lab=nx}
 C {lab_pin.sym} -20 260 0 0 {name=l18 lab=nb}
 C {lab_pin.sym} 20 290 0 1 {name=l19 lab=ns}
 C {lab_pin.sym} 20 260 0 1 {name=l20 lab=vss}
-T {MN2d: K = 4 side, unit 4 of 4 (own instance, own mismatch draw)} 60 240 0 0 0.2 0.2 {}
+T {MN2d: K = 4 side, unit 4 of 4, MN1's size (own instance, own mismatch draw)} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 260 0 0 {name=RS W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 230 0 0 {name=l21 lab=ns}
-C {lab_pin.sym} 900 290 0 0 {name=l22 lab=vss}
+C {lab_pin.sym} 900 290 0 0 {name=l22 lab=ns2}
 C {lab_pin.sym} 880 260 0 0 {name=l23 lab=vss}
-T {RS: Rs_bias 0.69 kohm with its heads: Iref 171 uA at tt (i_fb 57 uA holds the feedback follower at ff_cold, i_g1 sets M1's density); gm_ref Rs 0.57-0.71 over the corners (constant gm)} 960 240 0 0 0.2 0.2 {}
+T {RS: Rs_bias, unit 1 of 3 in series, 2.07 kohm with heads: Iref 56 uA at tt (one mirror unit); the units are the replica stack's RX, so vx = 2 units x 6 RX = 4 Iref Rs as before} 960 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 4160 0 0 {name=RS2 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 4130 0 0 {name=l212 lab=ns2}
+C {lab_pin.sym} 900 4190 0 0 {name=l213 lab=ns3}
+C {lab_pin.sym} 880 4160 0 0 {name=l214 lab=vss}
+T {RS2: Rs_bias, unit 2 of 3} 960 4140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1800 4160 0 0 {name=RS3 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 1800 4130 0 0 {name=l215 lab=ns3}
+C {lab_pin.sym} 1800 4190 0 0 {name=l216 lab=vss}
+C {lab_pin.sym} 1780 4160 0 0 {name=l217 lab=vss}
+T {RS3: Rs_bias, unit 3 of 3} 1860 4140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=MC2 W=40 L=0.5 nf=8 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 1 {name=l24 lab=y}
 C {lab_pin.sym} 1780 260 0 0 {name=l25 lab=vcn}
@@ -60,73 +70,37 @@ C {lab_pin.sym} 2720 230 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 2680 260 0 0 {name=l29 lab=vpb}
 C {lab_pin.sym} 2720 290 0 1 {name=l30 lab=nb}
 C {lab_pin.sym} 2720 260 0 1 {name=l31 lab=vdd}
-T {PA1: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 2760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 520 0 0 {name=PA2 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 490 0 1 {name=l32 lab=vdd}
-C {lab_pin.sym} -20 520 0 0 {name=l33 lab=vpb}
-C {lab_pin.sym} 20 550 0 1 {name=l34 lab=nb}
-C {lab_pin.sym} 20 520 0 1 {name=l35 lab=vdd}
-T {PA2: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 60 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 520 0 0 {name=PA3 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 490 0 1 {name=l36 lab=vdd}
-C {lab_pin.sym} 880 520 0 0 {name=l37 lab=vpb}
-C {lab_pin.sym} 920 550 0 1 {name=l38 lab=nb}
-C {lab_pin.sym} 920 520 0 1 {name=l39 lab=vdd}
-T {PA3: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 960 500 0 0 0.2 0.2 {}
+T {PA1: Iref's source, one mirror unit (56 uA at tt): a third of the first cut's reference current, so the block's own current is 0.24 mA and with ibias 0.30 mA at tt (architecture: Budgets, power); W/L 80 keeps Vdsat near 0.2 V at the highest-current crossing; L 2 for output resistance} 2760 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=PB1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1780 520 0 0 {name=l41 lab=vpb}
 C {lab_pin.sym} 1820 550 0 1 {name=l42 lab=y}
 C {lab_pin.sym} 1820 520 0 1 {name=l43 lab=vdd}
-T {PB1: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 1860 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 520 0 0 {name=PB2 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2720 490 0 1 {name=l44 lab=vdd}
-C {lab_pin.sym} 2680 520 0 0 {name=l45 lab=vpb}
-C {lab_pin.sym} 2720 550 0 1 {name=l46 lab=y}
-C {lab_pin.sym} 2720 520 0 1 {name=l47 lab=vdd}
-T {PB2: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 2760 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 780 0 0 {name=PB3 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 750 0 1 {name=l48 lab=vdd}
-C {lab_pin.sym} -20 780 0 0 {name=l49 lab=vpb}
-C {lab_pin.sym} 20 810 0 1 {name=l50 lab=y}
-C {lab_pin.sym} 20 780 0 1 {name=l51 lab=vdd}
-T {PB3: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 60 760 0 0 0.2 0.2 {}
+T {PB1: K side's source, one mirror unit, as PA1} 1860 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=PG1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 750 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 880 780 0 0 {name=l53 lab=vpb}
 C {lab_pin.sym} 920 810 0 1 {name=l54 lab=i_g1}
 C {lab_pin.sym} 920 780 0 1 {name=l55 lab=vdd}
-T {PG1: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 960 760 0 0 0.2 0.2 {}
+T {PG1: i_g1, mirror unit 1 (56 uA at tt)} 960 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=PG2 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 750 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 1780 780 0 0 {name=l57 lab=vpb}
 C {lab_pin.sym} 1820 810 0 1 {name=l58 lab=i_g1}
 C {lab_pin.sym} 1820 780 0 1 {name=l59 lab=vdd}
-T {PG2: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 1860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 780 0 0 {name=PG3 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PG2: i_g1, mirror unit 2} 1860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 780 0 0 {name=PG3 W=120 L=2 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 750 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 2680 780 0 0 {name=l61 lab=vpb}
 C {lab_pin.sym} 2720 810 0 1 {name=l62 lab=i_g1}
 C {lab_pin.sym} 2720 780 0 1 {name=l63 lab=vdd}
-T {PG3: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 2760 760 0 0 0.2 0.2 {}
+T {PG3: i_g1, 24 of a unit's 32 fingers: i_g1 = 2.75 units = 154 uA at tt, which runs M1's 64 fingers at 8.1 mA (the replica's density less M1's DIBL at its lower Vds)} 2760 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=PI1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l65 lab=vpb}
 C {lab_pin.sym} 20 1070 0 1 {name=l66 lab=ibias}
 C {lab_pin.sym} 20 1040 0 1 {name=l67 lab=vdd}
-T {PI1: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 60 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 1040 0 0 {name=PI2 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 920 1010 0 1 {name=l68 lab=vdd}
-C {lab_pin.sym} 880 1040 0 0 {name=l69 lab=vpb}
-C {lab_pin.sym} 920 1070 0 1 {name=l70 lab=ibias}
-C {lab_pin.sym} 920 1040 0 1 {name=l71 lab=vdd}
-T {PI2: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 960 1020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 1040 0 0 {name=PI3 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 1010 0 1 {name=l72 lab=vdd}
-C {lab_pin.sym} 1780 1040 0 0 {name=l73 lab=vpb}
-C {lab_pin.sym} 1820 1070 0 1 {name=l74 lab=ibias}
-C {lab_pin.sym} 1820 1040 0 1 {name=l75 lab=vdd}
-T {PI3: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 1860 1020 0 0 0.2 0.2 {}
+T {PI1: ibias: a 1:1 copy of Iref, one unit (architecture: ports)} 60 1020 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 1040 0 0 {name=PO1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 1010 0 1 {name=l76 lab=vdd}
 C {lab_pin.sym} 2680 1040 0 0 {name=l77 lab=vpb}
@@ -187,42 +161,42 @@ C {lab_pin.sym} -20 1820 0 0 {name=l113 lab=vpb}
 C {lab_pin.sym} 20 1850 0 1 {name=l114 lab=vcas}
 C {lab_pin.sym} 20 1820 0 1 {name=l115 lab=vdd}
 T {PC2: vcas stack source, unit 2 of 2} 60 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=M2R W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1820 0 0 {name=M2R W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1790 0 1 {name=l116 lab=vcas}
 C {lab_pin.sym} 880 1820 0 0 {name=l117 lab=vcas}
 C {lab_pin.sym} 920 1850 0 1 {name=l118 lab=vx}
 C {lab_pin.sym} 920 1820 0 1 {name=l119 lab=vss}
-T {M2R: one M2 finger as a diode at 2 units, about M2's density: vcas - vx tracks Vgs2 with its body effect} 960 1800 0 0 0.2 0.2 {}
+T {M2R: one M2 finger as a diode (nfet_01v8_lvt, as M2) at 2 units, near M2's density: vcas - vx tracks Vgs2 with its body effect and threshold, so M1's Vds stays near vx wherever vcas is not clipped} 960 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 1820 0 0 {name=RX1 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1790 0 0 {name=l120 lab=vx}
 C {lab_pin.sym} 1800 1850 0 0 {name=l121 lab=vx1}
 C {lab_pin.sym} 1780 1820 0 0 {name=l122 lab=vss}
-T {RX1: unit 1 of 6, Rs's geometry: vx = 2 units x 6 Rs = 4 Iref Rs, which tracks M1's Vdsat (1.2-1.4 Iref Rs) and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips it} 1860 1800 0 0 0.2 0.2 {}
+T {RX1: unit 1 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 1860 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 1820 0 0 {name=RX2 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1790 0 0 {name=l123 lab=vx1}
 C {lab_pin.sym} 2700 1850 0 0 {name=l124 lab=vx2}
 C {lab_pin.sym} 2680 1820 0 0 {name=l125 lab=vss}
-T {RX2: unit 2 of 6, Rs's geometry: vx = 2 units x 6 Rs = 4 Iref Rs, which tracks M1's Vdsat (1.2-1.4 Iref Rs) and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips it} 2760 1800 0 0 0.2 0.2 {}
+T {RX2: unit 2 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 2760 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=RX3 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2050 0 0 {name=l126 lab=vx2}
 C {lab_pin.sym} 0 2110 0 0 {name=l127 lab=vx3}
 C {lab_pin.sym} -20 2080 0 0 {name=l128 lab=vss}
-T {RX3: unit 3 of 6, Rs's geometry: vx = 2 units x 6 Rs = 4 Iref Rs, which tracks M1's Vdsat (1.2-1.4 Iref Rs) and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips it} 60 2060 0 0 0.2 0.2 {}
+T {RX3: unit 3 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 60 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 2080 0 0 {name=RX4 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 2050 0 0 {name=l129 lab=vx3}
 C {lab_pin.sym} 900 2110 0 0 {name=l130 lab=vx4}
 C {lab_pin.sym} 880 2080 0 0 {name=l131 lab=vss}
-T {RX4: unit 4 of 6, Rs's geometry: vx = 2 units x 6 Rs = 4 Iref Rs, which tracks M1's Vdsat (1.2-1.4 Iref Rs) and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips it} 960 2060 0 0 0.2 0.2 {}
+T {RX4: unit 4 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 960 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 2080 0 0 {name=RX5 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 2050 0 0 {name=l132 lab=vx4}
 C {lab_pin.sym} 1800 2110 0 0 {name=l133 lab=vx5}
 C {lab_pin.sym} 1780 2080 0 0 {name=l134 lab=vss}
-T {RX5: unit 5 of 6, Rs's geometry: vx = 2 units x 6 Rs = 4 Iref Rs, which tracks M1's Vdsat (1.2-1.4 Iref Rs) and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips it} 1860 2060 0 0 0.2 0.2 {}
+T {RX5: unit 5 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 1860 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 2080 0 0 {name=RX6 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 2050 0 0 {name=l135 lab=vx5}
 C {lab_pin.sym} 2700 2110 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 2680 2080 0 0 {name=l137 lab=vss}
-T {RX6: unit 6 of 6, Rs's geometry: vx = 2 units x 6 Rs = 4 Iref Rs, which tracks M1's Vdsat (1.2-1.4 Iref Rs) and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips it} 2760 2060 0 0 0.2 0.2 {}
+T {RX6: unit 6 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 2760 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=SP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} -20 2340 0 0 {name=l139 lab=pd}
@@ -347,3 +321,11 @@ C {capa.sym} 0 3900 0 0 {name=Cw_vx m=1 value=3f}
 C {lab_pin.sym} 0 3870 0 0 {name=l210 lab=vx}
 C {lab_pin.sym} 0 3930 0 0 {name=l211 lab=vss}
 T {Cw_vx: wire load, 30 um along the stack} 60 3880 0 0 0.2 0.2 {}
+C {capa.sym} 2700 4160 0 0 {name=Cw_ns2 m=1 value=2f}
+C {lab_pin.sym} 2700 4130 0 0 {name=l218 lab=ns2}
+C {lab_pin.sym} 2700 4190 0 0 {name=l219 lab=vss}
+T {Cw_ns2: wire load, between Rs_bias units, 20 um} 2760 4140 0 0 0.2 0.2 {}
+C {capa.sym} 0 4420 0 0 {name=Cw_ns3 m=1 value=2f}
+C {lab_pin.sym} 0 4390 0 0 {name=l220 lab=ns3}
+C {lab_pin.sym} 0 4450 0 0 {name=l221 lab=vss}
+T {Cw_ns3: wire load, between Rs_bias units, 20 um} 60 4400 0 0 0.2 0.2 {}
