@@ -12,24 +12,24 @@ C {iopin.sym} -900 -120 0 0 {name=p4 lab=tank}
 C {ipin.sym} -900 -80 0 0 {name=p5 lab=vcas}
 C {ipin.sym} -900 -40 0 0 {name=p6 lab=i_g1}
 C {iopin.sym} -900 0 0 0 {name=p7 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=150 L=0.15 nf=60 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1 W=160 L=0.15 nf=64 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1m}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 60 fingers of 2.5 um at the replica's density: gm1 about 52 mS at tt and 44 at ss_hot, where the noise figure needs it; gate contacted at both finger ends} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2 W=210 L=0.15 nf=84 mult=1 model=nfet_01v8 spiceprefix=X}
+T {M1: 64 fingers of 2.5 um at 8.1 mA (tt): gm1 54 mS at tt, 49 at ss_hot; four more fingers than the first cut at the same current raise gm/Id, which takes NF at ss_hot under 5.2 dB; more fingers add Cgs1 and T, which move the gain peak up at ff_cold (72 fingers: 7.5 %); gate contacted at both finger ends} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 W=180 L=0.15 nf=72 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=tank}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=d1}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=vss}
-T {M2: cascode, 84 fingers: at the highest-current crossing (16 mA) its Vgs leaves M1 0.13 V over Vdsat under the vcas that the bias can reach from 1.62 V} 960 -20 0 0 0.2 0.2 {}
+T {M2: cascode, 72 fingers of nfet_01v8_lvt: its lower Vgs leaves M1 0.23 V over Vdsat at the highest-current crossing (14.5 mA, vcas clipped at 1.49 V), and 12 fingers fewer than the first cut take 6 um2 of drain and its overlap off the tank} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mrep W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=i_g1}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=i_g1}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=vss}
-T {Mrep: one finger of M1 as a diode at i_g1 = 150 uA: M1 runs at the constant-gm reference's density} 1860 -20 0 0 0.2 0.2 {}
+T {Mrep: one finger of M1 as a diode at i_g1 = 154 uA: M1 runs at the constant-gm reference's density. One finger is enough: holding Mrep and Mref to nominal leaves the S11 spread under mismatch as it is (the bias pair sets it)} 1860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 0 0 0 {name=Rb W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 -30 0 0 {name=l13 lab=i_g1}
 C {lab_pin.sym} 2700 30 0 0 {name=l14 lab=g1}

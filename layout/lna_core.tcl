@@ -10,8 +10,8 @@
 #   top at the band's top) over Msw's ring (two rows of 32 fingers, 23 x 19 um); the supply
 #   decoupling (x 102 - 310, 208 x 135 um): Mdec's 4 rows, a tap strip either side of each, under
 #   a 6 x 4 array of Cdec and Cg, whose bottom plates are one vss sheet. Top band (y 138 - 174):
-#   the vss foot bus (metal3); the input stage (x 43 - 94, 51 x 16 um in its tap ring, as wide
-#   as M2's row) ending left of the right part of Csw's plate, so the tank bus (metal4 over the
+#   the vss foot bus (metal3); the input stage (x 50 - 94, 44 x 16 um in its tap ring, as wide
+#   as its wider row) ending left of the right part of Csw's plate, so the tank bus (metal4 over the
 #   stage) drops straight onto it; Csw's column sits as far right as the stage needs to clear
 #   Cvcas, so any Csw unit from 19 to 24 um draws from its row alone. Over the stage Rq and the
 #   tank port, Mfb beside (a tap strip under it); Rsd; the sink array (62 x 18 um in its ring);
@@ -26,8 +26,8 @@
 # stops on a difference, so a resize is a change of one row here. Layout choices follow below.
 # ----------------------------------------------------------------------------------------------
 set SIZES {
-  lna_input    XM1    nfet_01v8        150   0.15   60  1
-  lna_input    XM2    nfet_01v8        210   0.15   84  1
+  lna_input    XM1    nfet_01v8        160   0.15   64  1
+  lna_input    XM2    nfet_01v8_lvt    180   0.15   72  1
   lna_input    XMrep  nfet_01v8        2.5   0.15    1  1
   lna_input    XRb    res_high_po      0.35  3.5     1  1
   lna_input    XCin   cap_mim_m3_1     30    30      1  4
@@ -101,7 +101,7 @@ proc check_sizes {} {
         if {$nmodel ne $model || abs($nW - $W) > 1e-6 || abs($nL - $L) > 1e-6 || $nnf != $nf || $nm != $m} {
             lappend bad "$block $inst: netlist $nmodel W=$nW L=$nL nf=$nnf m=$nm, table $model W=$W L=$L nf=$nf m=$m"
         }
-        set S([string range $inst 1 end]) [dict create w $W l $L nf $nf m $m wf [expr {double($W) / $nf}]]
+        set S([string range $inst 1 end]) [dict create model $model w $W l $L nf $nf m $m wf [expr {double($W) / $nf}]]
     }
     foreach block [array names nl] {
         foreach inst [dict keys $nl($block)] {
@@ -362,7 +362,7 @@ proc input_rows {} {
     foreach nf [list 1 [expr {$n / 2}] [dict get $S(Mrep) nf] [expr {$n - $n / 2}] 1] {
         set x [expr {$x + [lindex [size_of [make sky130_fd_pr__nfet_01v8 [nmos $w $l $nf]]] 0]}]
     }
-    set g2 [make sky130_fd_pr__nfet_01v8 [nmos [dict get $S(M2) wf] [dict get $S(M2) l] [dict get $S(M2) nf] topc 0 botc 1]]
+    set g2 [make sky130_fd_pr__[dict get $S(M2) model] [nmos [dict get $S(M2) wf] [dict get $S(M2) l] [dict get $S(M2) nf] topc 0 botc 1]]
     list $x [lindex [size_of $g2] 0]
 }
 # the ring's outer width: the wider row inside a 1.6 um channel either side
@@ -405,7 +405,7 @@ proc draw_input {X0 Y0} {
     set gR [make sky130_fd_pr__nfet_01v8 [nmos $w $l [dict get $S(Mrep) nf]]]
     set gD [make sky130_fd_pr__nfet_01v8 [nmos $w $l 1]]
     set w2 [dict get $S(M2) wf]; set n2 [dict get $S(M2) nf]
-    set g2 [make sky130_fd_pr__nfet_01v8 [nmos $w2 [dict get $S(M2) l] $n2 topc 0 botc 1]]
+    set g2 [make sky130_fd_pr__[dict get $S(M2) model] [nmos $w2 [dict get $S(M2) l] $n2 topc 0 botc 1]]
     set ring 0.6
     set gap 0.35
     # x: the row, left to right, centred in the ring (which M2's row may make the wider)
