@@ -10,28 +10,38 @@ C {opin.sym} -900 -200 0 0 {name=p2 lab=out}
 C {iopin.sym} -900 -160 0 0 {name=p3 lab=i_out}
 C {iopin.sym} -900 -120 0 0 {name=p4 lab=vdd}
 C {iopin.sym} -900 -80 0 0 {name=p5 lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mo W=100 L=0.15 nf=20 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mo W=160 L=0.15 nf=32 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=tank}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {Mo: follower, 20 fingers of 5 um: gm about 32 mS at 3.4 mA (tt), about -1.9 dB into the mixer; small gate load on the tank} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Md W=8 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Mo: follower, 32 fingers of 5 um at 2.4 mA (tt): gm 32 mS, -1.6 dB into the mixer; its share of F - 1 is gamma/gm referred through the gain ahead, so the width buys gm/Id at less current; its gate adds 16 fF to the tank over 20 fingers, which M2's 12 fingers fewer take off} 60 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=Md W=12 L=0.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=i_out}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=i_out}
-C {lab_pin.sym} 920 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 920 30 0 1 {name=l7 lab=nsd}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=vss}
-T {Md: reference diode at i_out (114 uA at tt); same finger and length as Ms, ratio 27 (Ms 54 fingers to Md 2)} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Ms W=216 L=0.5 nf=54 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Md: reference diode at i_out (112 uA at tt), 2 fingers of Ms's 6/0.5 finger over Rdo} 960 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Ms W=276 L=0.5 nf=46 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=out}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=i_out}
-C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=nso}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=vss}
-T {Ms: sink, 27 x Md: 3.3 mA at tt, which pays for Mb1's extra 0.4 mA in band 1 (the power row holds 28 mW at tt), 5.7 mA at the highest-current crossing; L 0.5 keeps it over Vdsat there} 1860 -20 0 0 0.2 0.2 {}
+T {Ms: sink, 46 fingers (23 x Md) over Rso: 2.4 mA at tt, 4.0 mA at the highest-current crossing with 0.17 V over Vdsat (out at 0.63 V); 6 um fingers for a low Vdsat that leaves Rso its drop} 1860 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=Rso W=5.73 L=0.8 model=res_high_po spiceprefix=X mult=2}
+C {lab_pin.sym} 0 490 0 0 {name=l19 lab=nso}
+C {lab_pin.sym} 0 550 0 0 {name=l20 lab=vss}
+C {lab_pin.sym} -20 520 0 0 {name=l21 lab=vss}
+T {Rso: sink degeneration, 2 x 5.73/0.8 in parallel, 59 ohm: gm_s Rso about 1.4, so the sink's current noise at out, which the follower refers to the tank as gamma gm_s/gm_o^2, falls to about a third (with Rso's own 4kT/R)} 60 500 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 900 520 0 0 {name=Rdo W=2.85 L=9.2 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 900 490 0 0 {name=l22 lab=nsd}
+C {lab_pin.sym} 900 550 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 880 520 0 0 {name=l24 lab=vss}
+T {Rdo: the diode's degeneration, 2.85/9.2, 1.19 kohm, about Rso times the mirror ratio: mirror ratio 21.2 at tt, 20.9 at the highest-current crossing} 960 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Cfo W=30 L=30 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 0 {name=l13 lab=i_out}
 C {lab_pin.sym} 2700 30 0 0 {name=l14 lab=vss}
-T {Cfo: 1.8 pF on the mirror gate: a pole near 100 MHz keeps the reference's noise, mirrored 35 times, off the bands} 2760 -20 0 0 0.2 0.2 {}
+T {Cfo: 1.8 pF on the mirror gate: a pole well under 100 MHz keeps the reference's noise, mirrored 21 times, off the bands} 2760 -20 0 0 0.2 0.2 {}
 C {capa.sym} 0 260 0 0 {name=Cw_out m=1 value=20f}
 C {lab_pin.sym} 0 230 0 0 {name=l15 lab=out}
 C {lab_pin.sym} 0 290 0 0 {name=l16 lab=vss}
@@ -40,3 +50,11 @@ C {capa.sym} 900 260 0 0 {name=Cw_i_out m=1 value=3f}
 C {lab_pin.sym} 900 230 0 0 {name=l17 lab=i_out}
 C {lab_pin.sym} 900 290 0 0 {name=l18 lab=vss}
 T {Cw_i_out: wire load, the sink's gate line, 30 um} 960 240 0 0 0.2 0.2 {}
+C {capa.sym} 1800 260 0 0 {name=Cw_nso m=1 value=3f}
+C {lab_pin.sym} 1800 230 0 0 {name=l25 lab=nso}
+C {lab_pin.sym} 1800 290 0 0 {name=l26 lab=vss}
+T {Cw_nso: wire load, Ms's sources to Rso, 30 um} 1860 240 0 0 0.2 0.2 {}
+C {capa.sym} 2700 260 0 0 {name=Cw_nsd m=1 value=2f}
+C {lab_pin.sym} 2700 230 0 0 {name=l27 lab=nsd}
+C {lab_pin.sym} 2700 290 0 0 {name=l28 lab=vss}
+T {Cw_nsd: wire load, Md's source to Rdo, 20 um} 2760 240 0 0 0.2 0.2 {}
