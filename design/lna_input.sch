@@ -17,7 +17,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=d1}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1m}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {M1: 64 fingers of 2.5 um at 8.1 mA (tt): gm1 54 mS at tt, 49 at ss_hot; four more fingers than the first cut at the same current raise gm/Id, which takes NF at ss_hot under 5.2 dB; more fingers add Cgs1 and T, which move the gain peak up at ff_cold (72 fingers: 7.5 %); gate contacted at both finger ends} 60 -20 0 0 0.2 0.2 {}
+T {M1: 64 fingers of 2.5 um at 8.1 mA (tt): gm1 54 mS at tt, 45.5 at ss_hot, 50 at ff with high passives, 1.62 V, 105 C; four more fingers than the first cut at the same current raise gm/Id for the noise figure, but add Cgs1 and T, which move the gain peak up at ff_cold (72 fingers: 7.5 %); gate contacted at both finger ends} 60 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 W=180 L=0.15 nf=72 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=tank}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=vcas}

@@ -31,6 +31,15 @@ fingers took off, so the grid sits where it sat: NF 5.10 dB at worst (ss_hot ban
 5.77 % (ff_cold band 0), band-0 span 10.61 % on the extraction and 12.10 % over both netlists
 (12.88 before).
 
+The input stage's budget line (architecture: Budgets, noise: about 0.93 of F - 1 at tt, band 0,
+gm1 up about 15 %) is not met: its share on the schematic core reads 1.05 at tt (1.07 before;
+gm1 54 mS against 52), 1.00 at 72 fingers (gm1 57.6 mS, +11 %), and 0.93 would need about 80
+fingers, which by the table above moves the gain peak at ff_cold up by some 2.5 %. The
+new reference moves gm1 most where the first cut's was least: against the first cut, gm1 reads
++21 % at ff, high passives, 1.62 V, 105 C (50.1 against 41.5 mS), +3 % at ss_hot (45.5 against
+44.0) and +3 % at tt (53.6 against 52.1); NF at ss_hot came down mostly through the output stage
+and the lvt cascode.
+
 Runs: for each size, after `make netlist layout extract`:
 `signoff sim signoff/crossings.toml ac --corner ff_cold,x_ss_low_hv_cold,ss_hot,tt --samples 0
 --at band=0`, `signoff sim signoff/crossings.toml noise --corner x_ss_low_lv_hot,ss_hot
