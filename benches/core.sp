@@ -8,7 +8,7 @@
 *               170.0 uA, i_fb 57.0 / 57.7 / 56.7 uA, vcas 1.436 / 1.486 / 1.321 V)
 *   follower    its gate as 50 fF on tank; the top level's tank wires to the coil and the
 *               follower, 10 fF and 5 fF
-*   Rg1         M1's gate resistance between g1 and g1m, as the top level joins them: 2.81 ohm
+*   Rg1         M1's gate resistance between g1 and g1m, as the top level joins them: 2.62 ohm
 *               as drawn (make layout: 60 fingers contacted at both ends, two licons an end:
 *               licons 0.74, distributed poly 1.12, stems 0.34, mcon 0.08, straps, vias and
 *               g1m lines 0.53 ohm)
@@ -19,7 +19,7 @@
 .param vdd=1.8 process_index=0 band=0
 .param fc={1.85e9 + 0.6e9*band}
 .csparam fc={fc}
-.param rg1=2.81
+.param rg1=2.62
 .param vcas_v={process_index == 0 ? 1.436 : process_index == 1 ? 1.486 : 1.321}
 .param ig1={process_index == 0 ? 170.9e-6 : process_index == 1 ? 173.0e-6 : 170.0e-6}
 .param ifb={process_index == 0 ? 57.0e-6 : process_index == 1 ? 57.7e-6 : 56.7e-6}

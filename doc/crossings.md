@@ -2,65 +2,65 @@
 
 # The crossing grid
 
-Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at aba58cd, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at 4211055, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
 
 ## Band 0 (1.85 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 15.62 | -19.22 | -1.05 | 4.09 | 11.20 | 0.16 | -16.37 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.25 | -10.67 | 3.50 | 3.32 | 5.62 | 4.88 | -9.67 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 13.94 | -12.82 | 1.70 | 5.21 (aim) | 10.63 | 3.02 | -11.45 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.57 | -9.89 | 4.01 | 3.21 | 4.70 | 5.41 | -9.03 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 14.88 | -12.25 | 2.44 | 4.77 | 7.92 | 3.78 | -10.92 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 15.42 | -10.91 | -4.91 | 3.65 | 17.98 | -3.83 | -12.12 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 14.95 | -9.32 | -5.27 | 5.14 | 22.48 | -4.20 | -10.19 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.82 | -11.77 | -4.55 | 3.55 | 16.28 | -3.46 | -13.18 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.55 | -10.43 | -5.02 | 4.88 | 19.40 | -3.94 | -11.50 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.03 | -10.94 | 3.33 | 3.38 | 5.61 | 4.69 | -9.87 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 14.70 | -12.08 | 2.59 | 4.83 | 8.50 | 3.95 | -10.78 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.27 | -10.34 | 3.79 | 3.31 | 4.99 | 5.17 | -9.38 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 14.99 | -11.60 | 2.93 | 4.69 | 7.47 | 4.30 | -10.39 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 14.80 | -9.80 | -5.12 | 3.83 | 19.87 | -4.05 | -10.81 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 14.53 | -9.13 | -5.38 | 5.36 (aim) | 26.76 | -4.31 | -9.96 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.21 | -10.61 | -4.81 | 3.72 | 17.76 | -3.74 | -11.79 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 15.02 | -9.88 | -5.09 | 5.17 | 23.72 | -4.01 | -10.86 |
+| tt | tt, typical passives, 1.8 V, 27 C | 15.87 | -18.63 | -0.96 | 3.93 | 10.24 | 0.26 | -15.94 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.25 | -11.21 | 3.25 | 3.37 | 5.92 | 4.62 | -10.08 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.86 | -12.64 | 2.48 | 4.79 | 8.07 | 3.83 | -11.23 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.47 | -10.66 | 3.72 | 3.32 | 5.41 | 5.10 | -9.63 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.35 | -11.86 | 2.91 | 4.56 | 6.58 | 4.28 | -10.59 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.31 | -10.38 | -5.06 | 3.65 | 18.84 | -3.99 | -11.50 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 15.29 | -9.61 | -5.16 | 4.94 | 20.71 | -4.09 | -10.54 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.67 | -11.09 | -4.75 | 3.57 | 17.36 | -3.67 | -12.37 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.74 | -10.46 | -4.89 | 4.79 | 18.56 | -3.81 | -11.56 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.31 | -10.67 | 3.31 | 3.19 | 4.91 | 4.67 | -9.65 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.31 | -11.32 | 3.12 | 4.31 | 6.10 | 4.49 | -10.19 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.51 | -10.19 | 3.74 | 3.13 | 4.46 | 5.12 | -9.26 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.54 | -10.78 | 3.40 | 4.22 | 5.42 | 4.78 | -9.75 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.38 | -11.20 | -5.14 | 3.46 | 16.41 | -4.07 | -12.41 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.57 | -11.41 | -5.08 | 4.60 | 18.64 | -4.00 | -12.58 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.74 | -12.01 | -4.84 | 3.37 | 14.99 | -3.76 | -13.41 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 15.96 | -12.17 | -4.79 | 4.48 | 16.95 | -3.70 | -13.53 |
 
 ## Band 1 (2.45 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 16.46 | -21.71 | -0.45 | 4.01 | 11.31 | -0.34 | -21.31 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.92 | -13.41 | 1.41 | 3.24 | 5.65 | 1.55 | -13.25 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.69 | -22.88 | -1.34 | 5.14 | 10.86 | -1.21 | -21.73 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.20 | -11.77 | 2.32 | 3.13 | 4.72 | 2.46 | -11.65 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.60 | -18.45 | 0.01 | 4.69 | 8.03 | 0.14 | -17.93 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 16.77 | -14.75 | -2.17 | 3.54 | 13.60 | -2.08 | -15.06 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 16.43 | -12.80 | -2.70 | 5.02 | 15.14 | -2.61 | -12.98 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.10 | -16.14 | -1.41 | 3.45 | 12.98 | -1.31 | -16.52 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 16.94 | -14.94 | -2.13 | 4.77 | 14.84 | -2.04 | -15.21 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.64 | -13.79 | 1.69 | 3.30 | 5.61 | 1.82 | -13.56 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.38 | -16.84 | 0.70 | 4.76 | 8.54 | 0.83 | -16.41 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.87 | -12.46 | 2.51 | 3.23 | 4.98 | 2.64 | -12.28 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.67 | -15.12 | 1.31 | 4.62 | 7.49 | 1.43 | -14.81 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.18 | -14.71 | -1.90 | 3.72 | 15.49 | -1.81 | -14.95 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.03 | -13.63 | -2.21 | 5.21 (aim) | 15.82 | -2.13 | -13.80 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.53 | -16.55 | -1.25 | 3.61 | 14.91 | -1.16 | -16.89 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.48 | -15.35 | -1.60 | 5.03 | 15.15 | -1.51 | -15.60 |
+| tt | tt, typical passives, 1.8 V, 27 C | 16.72 | -20.39 | -0.34 | 3.89 | 9.08 | -0.23 | -20.04 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.95 | -14.65 | 1.08 | 3.33 | 5.92 | 1.22 | -14.44 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.64 | -21.29 | -0.13 | 4.76 | 8.18 | 0.01 | -20.40 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.15 | -13.24 | 1.95 | 3.27 | 5.41 | 2.08 | -13.07 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.09 | -16.87 | 0.75 | 4.52 | 6.64 | 0.88 | -16.47 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 16.71 | -14.09 | -2.45 | 3.58 | 7.98 | -2.36 | -14.36 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 16.78 | -13.33 | -2.53 | 4.88 | 8.78 | -2.44 | -13.54 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.02 | -15.37 | -1.76 | 3.51 | 7.63 | -1.67 | -15.71 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.16 | -15.12 | -1.92 | 4.73 | 8.49 | -1.83 | -15.40 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.90 | -13.30 | 1.54 | 3.14 | 4.90 | 1.67 | -13.09 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.99 | -14.68 | 1.35 | 4.27 | 6.13 | 1.48 | -14.39 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 16.09 | -12.25 | 2.32 | 3.08 | 4.45 | 2.45 | -12.08 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.20 | -13.32 | 1.90 | 4.18 | 5.45 | 2.03 | -13.10 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.64 | -16.97 | -2.13 | 3.39 | 9.62 | -2.04 | -17.31 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.92 | -17.76 | -1.91 | 4.54 | 9.86 | -1.82 | -18.11 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.95 | -18.63 | -1.52 | 3.31 | 9.25 | -1.44 | -19.10 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.27 | -19.42 | -1.31 | 4.42 | 9.45 | -1.22 | -19.92 |
 
 ## Worst point of each row
 
 | row | limit | aim | worst | where | points that miss the limit | points that miss the aim |
 |---|---|---|---|---|---|---|
-| gain | >= 12 | - | 13.94 | x_ss_low_lv_hot band 0 | none | none |
-| s11 | <= -8 | <= -9 | -9.13 | x_ff_high_lv_hot band 0 | none | none |
-| peak | within +-6 | within +-5.6 | -5.38 | x_ff_high_lv_hot band 0 | none | none |
-| nf | <= 5.5 | <= 5.2 | 5.36 | x_ff_high_lv_hot band 0 | none | x_ss_low_lv_hot b0 (5.21), x_ff_high_lv_hot b0 (5.36), x_ff_high_lv_hot b1 (5.21) |
-| stability | >= 1 | - | 4.70 | x_ss_low_hv_cold band 0 | none | none |
-| peak_silicon | within +-6 | within +-5.6 | 5.41 | x_ss_low_hv_cold band 0 | none | none |
-| s11_silicon | <= -8 | <= -9 | -9.03 | x_ss_low_hv_cold band 0 | none | none |
+| gain | >= 12 | - | 14.86 | x_ss_low_lv_hot band 0 | none | none |
+| s11 | <= -8 | <= -9 | -9.61 | ss_hot band 0 | none | none |
+| peak | within +-6 | within +-5.6 | -5.16 | ss_hot band 0 | none | none |
+| nf | <= 5.5 | <= 5.2 | 4.94 | ss_hot band 0 | none | none |
+| stability | >= 1 | - | 4.45 | ff_cold band 1 | none | none |
+| peak_silicon | within +-6 | within +-5.6 | 5.12 | ff_cold band 0 | none | none |
+| s11_silicon | <= -8 | <= -9 | -9.26 | ff_cold band 0 | none | none |
 
 ## Band 0's peak span over the grid
 
-Extraction: -5.38 to +4.01 %; silicon estimate: -4.31 to +5.41 %. Over both netlists -5.38 to +5.41 %: a span of 10.79 % about a midpoint of +0.01 %, so that a tank centred there reads at most 5.39 % at the grid's ends.
+Extraction: -5.16 to +3.74 %; silicon estimate: -4.09 to +5.12 %. Over both netlists -5.16 to +5.12 %: a span of 10.28 % about a midpoint of -0.02 %, so that a tank centred there reads at most 5.14 % at the grid's ends.
 
