@@ -38,6 +38,7 @@ sys.path.insert(0, str(ROOT))
 from rfmeas import ngspice  # noqa: E402
 
 DEFAULT_CONFIG = "signoff/piano_tank.toml"
+ALL_CORNERS = "signoff/crossings.toml"   # every corner of the project (it includes the sign-off's)
 CODES = ("00", "01", "10", "11")
 BANDS = (0, 1)
 # Figures the trim bench prints (bench_name) that a row may judge, and their places in a record.
@@ -170,6 +171,12 @@ def main(argv):
                 name, pidx, code, rest = m.groups()
                 records.setdefault(name, (int(pidx), {}))[1][code] = parse_record(rest)
                 pname.setdefault(int(pidx), "?")
+    # a record of a corner that no configuration holds any more (renamed or dropped) is not the
+    # design's: it goes, so that it can't pick a code
+    known = {c["name"] for c in load(ALL_CORNERS)[0]} | set(names)
+    for name in [n for n in records if n not in known]:
+        print(f"trim.py: dropped the records of {name}, a corner of no configuration")
+        del records[name]
     for line in (out.read_text().splitlines() if out.is_file() else []):
         m = re.match(r"^\* process (\d+) \(([^;]+); corners", line)
         if m and pname.get(int(m.group(1))) == "?":

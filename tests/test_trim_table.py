@@ -30,3 +30,18 @@ def test_trim_table_without_a_record_fails(tmp_path):
     proc = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim.py"), "--from-table",
                            "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
     assert proc.returncode != 0 and "no record of tt" in proc.stderr
+
+
+def test_a_record_of_no_corner_is_dropped(tmp_path):
+    """A record under a corner that no configuration holds (renamed or dropped) can't pick a code:
+    the table written back is the committed one, without it."""
+    committed = (ROOT / "design" / "trim.spice").read_text()
+    stray = [x.replace("* record tt ", "* record x_gone ", 1) for x in committed.splitlines()
+             if x.startswith("* record tt ")]
+    out = tmp_path / "trim.spice"
+    out.write_text(committed + "\n".join(stray) + "\n")
+    proc = subprocess.run([sys.executable, str(ROOT / "scripts" / "trim.py"), "--from-table",
+                           "--out", str(out)], cwd=ROOT, capture_output=True, text=True)
+    assert proc.returncode == 0, proc.stdout + proc.stderr
+    assert "dropped the records of x_gone" in proc.stdout
+    assert out.read_text() == committed
