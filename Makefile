@@ -89,8 +89,9 @@ doc/lna_core_layout.png: build/layout/lna_core.gds layout/png.py
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
 
 # The model's sweeps, outside CI (scripts/sweeps.py): the blocker, the cascade with a mixer and
-# the band-0 peak's shares over the crossing grid, from 30 runs of the model bench on 2 cores
-# (about 20 minutes); writes doc/sweeps.md and doc/sweeps.png.
+# the band-0 peak's shares over the crossing grid, from 30 runs of the model bench on
+# SWEEPS_JOBS cores (about 20 minutes on 2); writes doc/sweeps.md and doc/sweeps.png.
+SWEEPS_JOBS ?= 2
 .PHONY: sweeps
 sweeps: deps extract
-	$(PYTHON) scripts/sweeps.py
+	SWEEPS_JOBS=$(SWEEPS_JOBS) $(PYTHON) scripts/sweeps.py

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Prints the README's table of results from a sign-off run's values.csv: every row of the
+"""Prints the README's tables of results from a sign-off run's values.csv: every row of the
 specification at tt in both bands, and its worst value over the corners, with the netlist kind
-(the configuration's extracted cells named).
+(the configuration's extracted cells named); then the same for the project's own rows.
 
 usage: python3 scripts/results_table.py [build/signoff/piano_tank/spec/values.csv]
 """
@@ -23,9 +23,15 @@ def main(path):
     values = {}
     for r in csv.DictReader(open(path)):
         values.setdefault(r["row"], []).append(r)
+    print_rows(limits["spec"], values, drawn)
+    print()
+    print_rows(config.get("spec", []), values, drawn)
+
+
+def print_rows(specs, values, drawn):
     print("| row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |")
     print("|---|---|---|---|---|---|")
-    for spec in limits["spec"]:
+    for spec in specs:
         name = spec["name"]
         unit = spec.get("unit", "")
         limit = " and ".join(x for x in (f">= {spec['min']:g}" if "min" in spec else "",
@@ -34,7 +40,7 @@ def main(path):
         if not rows:
             print(f"| {name} | {limit} {unit} | not built | not built | not built | - |")
             continue
-        digits = 4 if name == "startup" else 2
+        digits = 4 if name in ("startup", "pd_wake") else 2
         pick = min if "min" in spec else max
 
         def at(where):
@@ -46,6 +52,8 @@ def main(path):
         if name == "startup":
             t0, t1 = at("tt tramp=1e-08"), at("tt tramp=0.0001")
             cells = (f"{t0} (10 ns ramp)", f"{t1} (100 us ramp)")
+        elif "at" not in spec:
+            cells = (f"{at('tt')} (no band)", "-")
         else:
             cells = (at("tt band=0"), at("tt band=1"))
         print(f"| {name} | {limit} {unit} | {cells[0]} | {cells[1]} | "

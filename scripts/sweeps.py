@@ -19,17 +19,18 @@ The grid's four processes are the configuration's corners with those pairings (e
 process_index and so its trim code): ss_hot (ss, high passives), x_ss_low_lv_hot (ss, low), ff_cold
 (ff, low), x_ff_high_hv_cold (ff, high); supply and temperature are set with --at. The runs:
 
-    signoff sim signoff/piano_tank.toml model --corner tt --at band=0,1 --samples 0 -j 2
+    signoff sim signoff/piano_tank.toml model --corner tt --at band=0,1 --samples 0 -j $SWEEPS_JOBS
     signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_lv_hot,ff_cold,x_ff_high_hv_cold \\
-        --at band=0 --at vdd=1.62,1.98 --at temp=-40,105 --samples 0 -j 2
+        --at band=0 --at vdd=1.62,1.98 --at temp=-40,105 --samples 0 -j $SWEEPS_JOBS
     signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_lv_hot,ff_cold,x_ff_high_hv_cold \\
-        --at band=0 --at vdd=1.8 --at temp=-40,27,105 --samples 0 -j 2
+        --at band=0 --at vdd=1.8 --at temp=-40,27,105 --samples 0 -j $SWEEPS_JOBS
 
 Each model bench run leaves its model in its run folder (model/store.py), which is read here
 before the next run empties the folder. Writes doc/sweeps.md (the tables) and doc/sweeps.png (the
 plot), each saying what made it and from which runs.
 """
 import datetime
+import os
 import subprocess
 import sys
 from pathlib import Path
@@ -65,8 +66,11 @@ PLAN = ("wire_tank_coil", "wire_tank_out", "rg1", "bond_wires")   # the model's 
 SHARES = ("mim", "oxide", "junctions", "rest", "temperature", "supply")
 
 
+JOBS = os.environ.get("SWEEPS_JOBS", "2")   # cores for the model bench's runs (one thread each)
+
+
 def command(extra):
-    return ["signoff", "sim", CONFIG, "model", *extra, "--samples", "0", "-j", "2"]
+    return ["signoff", "sim", CONFIG, "model", *extra, "--samples", "0", "-j", JOBS]
 
 
 def run_and_load(extra):

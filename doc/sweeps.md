@@ -5,9 +5,9 @@ Every figure here is the Python model's (`model/`), built by the model bench fro
 runs on the extracted core at each point, except the column marked as the transistors'
 (the same bench's .ac run of the whole amplifier). Made by `scripts/sweeps.py` from:
 
-    signoff sim signoff/piano_tank.toml model --corner tt --at band=0,1 --samples 0 -j 2
-    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_hot,ff_cold,x_ff_high_cold --at band=0 --at vdd=1.62,1.98 --at temp=-40,105 --samples 0 -j 2
-    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_hot,ff_cold,x_ff_high_cold --at band=0 --at vdd=1.8 --at temp=-40,27,105 --samples 0 -j 2
+    signoff sim signoff/piano_tank.toml model --corner tt --at band=0,1 --samples 0 -j 8
+    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_lv_hot,ff_cold,x_ff_high_hv_cold --at band=0 --at vdd=1.62,1.98 --at temp=-40,105 --samples 0 -j 8
+    signoff sim signoff/piano_tank.toml model --corner ss_hot,x_ss_low_lv_hot,ff_cold,x_ff_high_hv_cold --at band=0 --at vdd=1.8 --at temp=-40,27,105 --samples 0 -j 8
 
 ![the model's sweeps](sweeps.png)
 
@@ -24,26 +24,26 @@ available power from the 50 ohm port.
 
 | band | blocker offset (MHz) | blocker for 1 dB compression (dBm) | compression at -20 dBm (dB) |
 |---|---|---|---|
-| 0 | -500 | -2.7 | 0.019 |
-| 0 | -400 | -0.3 | 0.013 |
-| 0 | -300 | above 0 | 0.007 |
-| 0 | -200 | above 0 | 0.001 |
-| 0 | -100 | above 0 | -0.002 |
-| 0 | +100 | above 0 | 0.011 |
-| 0 | +200 | above 0 | 0.021 |
-| 0 | +300 | -3.8 | 0.028 |
-| 0 | +400 | -5.0 | 0.034 |
-| 0 | +500 | -5.7 | 0.039 |
-| 1 | -500 | above 0 | 0.009 |
-| 1 | -400 | above 0 | 0.007 |
-| 1 | -300 | above 0 | 0.005 |
-| 1 | -200 | above 0 | 0.004 |
-| 1 | -100 | above 0 | 0.005 |
-| 1 | +100 | above 0 | 0.017 |
-| 1 | +200 | above 0 | 0.024 |
-| 1 | +300 | above 0 | 0.029 |
-| 1 | +400 | above 0 | 0.034 |
-| 1 | +500 | above 0 | 0.038 |
+| 0 | -500 | -5.0 | 0.031 |
+| 0 | -400 | -3.7 | 0.025 |
+| 0 | -300 | above 0 | 0.018 |
+| 0 | -200 | above 0 | 0.014 |
+| 0 | -100 | above 0 | 0.013 |
+| 0 | +100 | above 0 | 0.026 |
+| 0 | +200 | -3.8 | 0.036 |
+| 0 | +300 | -5.8 | 0.045 |
+| 0 | +400 | -6.7 | 0.051 |
+| 0 | +500 | -7.3 | 0.055 |
+| 1 | -500 | above 0 | 0.031 |
+| 1 | -400 | above 0 | 0.032 |
+| 1 | -300 | above 0 | 0.034 |
+| 1 | -200 | above 0 | 0.038 |
+| 1 | -100 | above 0 | 0.043 |
+| 1 | +100 | above 0 | 0.057 |
+| 1 | +200 | above 0 | 0.065 |
+| 1 | +300 | above 0 | 0.070 |
+| 1 | +400 | above 0 | 0.075 |
+| 1 | +500 | above 0 | 0.078 |
 
 ## Cascade with a mixer (model, tt)
 
@@ -55,13 +55,13 @@ into the mixer's 1 kohm (`model/cascade.py`).
 
 | band | amplifier NF (dB) | amplifier IIP3 (dBm) | available gain (dB) | transducer gain (dB) | output impedance (ohm) | chain NF (dB) | chain IIP3 (dBm) |
 |---|---|---|---|---|---|---|---|
-| 0 | 4.26 | 6.21 | 11.87 | 2.20 | 29.0 -1.7j | 5.60 | -12.26 |
-| 1 | 4.18 | 3.91 | 12.62 | 2.98 | 29.4 -1.2j | 5.36 | -13.07 |
+| 0 | 3.91 | 3.63 | 12.66 | 2.88 | 28.2 -1.3j | 5.14 | -12.98 |
+| 1 | 3.87 | 0.16 | 13.44 | 3.73 | 28.7 -0.4j | 4.93 | -13.90 |
 
 ## Band-0 peak over the crossing grid (model)
 
-The model's peak offset at tt is -0.06 %
-(transistors -0.17 %). Shares in percent of
+The model's peak offset at tt is -0.98 %
+(transistors -0.93 %). Shares in percent of
 1.85 GHz, from tt's model to the point's, one group at a time taken from the point's
 process at 1.8 V and 27 C: the MIM (Csw); the oxide (lna_cmos's Cmos with its Rcg); the
 junctions (the capacitance of every other element on tank and on the switch's drain:
@@ -75,21 +75,21 @@ They add up to the model's offset less tt's. The transistors' offset is the same
 
 | MOS | passives | vdd (V) | temp (C) | model peak (%) | transistors' peak (%) | mim | oxide | junctions | rest | temperature | supply | gain error (dB) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss | high | 1.62 | -40 | -4.40 | -4.44 | -3.09 | +0.04 | -0.17 | -1.25 | +0.38 | -0.26 | 0.0012 |
-| ss | high | 1.98 | -40 | -4.03 | -4.01 | -3.09 | +0.04 | -0.17 | -1.25 | +0.38 | +0.11 | 0.0012 |
-| ss | high | 1.62 | 105 | -4.91 | -4.98 | -3.09 | +0.04 | -0.17 | -1.25 | -0.30 | -0.09 | 0.0005 |
-| ss | high | 1.98 | 105 | -4.61 | -4.63 | -3.09 | +0.04 | -0.17 | -1.25 | -0.30 | +0.21 | 0.0015 |
-| ss | low | 1.62 | -40 | +5.40 | +5.45 | +3.08 | +0.04 | -0.14 | +2.13 | +0.90 | -0.57 | 0.0000 |
-| ss | low | 1.98 | -40 | +6.24 | +6.23 | +3.08 | +0.04 | -0.14 | +2.13 | +0.90 | +0.28 | 0.0000 |
-| ss | low | 1.62 | 105 | +2.69 | +2.66 | +3.08 | +0.04 | -0.14 | +2.13 | -1.60 | -0.77 | 0.0003 |
-| ss | low | 1.98 | 105 | +3.75 | +3.76 | +3.08 | +0.04 | -0.14 | +2.13 | -1.60 | +0.29 | 0.0003 |
-| ff | low | 1.62 | -40 | +5.12 | +5.07 | +3.08 | -0.02 | +0.11 | +2.02 | +0.13 | -0.14 | 0.0001 |
-| ff | low | 1.98 | -40 | +5.92 | +5.69 | +3.08 | -0.02 | +0.11 | +2.02 | +0.13 | +0.66 | 0.0003 |
-| ff | low | 1.62 | 105 | +3.89 | +3.93 | +3.08 | -0.02 | +0.11 | +2.02 | -0.88 | -0.36 | 0.0001 |
-| ff | low | 1.98 | 105 | +4.29 | +4.41 | +3.08 | -0.02 | +0.11 | +2.02 | -0.88 | +0.04 | 0.0004 |
-| ff | high | 1.62 | -40 | -4.83 | -4.82 | -3.09 | -0.06 | +0.13 | -1.64 | +0.07 | -0.18 | 0.0015 |
-| ff | high | 1.98 | -40 | -4.52 | -4.44 | -3.09 | -0.06 | +0.13 | -1.64 | +0.07 | +0.13 | 0.0012 |
-| ff | high | 1.62 | 105 | -5.09 | -5.14 | -3.09 | -0.06 | +0.13 | -1.64 | -0.20 | -0.17 | 0.0004 |
-| ff | high | 1.98 | 105 | -4.80 | -4.78 | -3.09 | -0.06 | +0.13 | -1.64 | -0.20 | +0.11 | 0.0008 |
+| ss | high | 1.62 | -40 | -5.05 | -5.06 | -3.14 | +0.02 | -0.05 | -0.87 | +0.07 | -0.20 | 0.0150 |
+| ss | high | 1.98 | -40 | -4.81 | -4.75 | -3.14 | +0.02 | -0.05 | -0.87 | +0.07 | +0.04 | 0.0166 |
+| ss | high | 1.62 | 105 | -5.14 | -5.16 | -3.14 | +0.02 | -0.05 | -0.87 | -0.06 | -0.16 | 0.0127 |
+| ss | high | 1.98 | 105 | -4.88 | -4.90 | -3.14 | +0.02 | -0.05 | -0.87 | -0.06 | +0.10 | 0.0168 |
+| ss | low | 1.62 | -40 | +3.09 | +3.25 | +3.28 | +0.07 | -0.15 | +0.86 | +0.31 | -0.41 | 0.0339 |
+| ss | low | 1.98 | -40 | +3.58 | +3.71 | +3.28 | +0.07 | -0.15 | +0.86 | +0.31 | +0.08 | 0.0370 |
+| ss | low | 1.62 | 105 | +2.47 | +2.47 | +3.28 | +0.07 | -0.15 | +0.86 | -0.43 | -0.28 | 0.0202 |
+| ss | low | 1.98 | 105 | +2.91 | +2.91 | +3.28 | +0.07 | -0.15 | +0.86 | -0.43 | +0.16 | 0.0295 |
+| ff | low | 1.62 | -40 | +3.42 | +3.30 | +3.28 | -0.06 | +0.21 | +0.99 | -0.00 | -0.11 | 0.0369 |
+| ff | low | 1.98 | -40 | +3.61 | +3.73 | +3.28 | -0.06 | +0.21 | +0.99 | -0.00 | +0.07 | 0.0394 |
+| ff | low | 1.62 | 105 | +2.98 | +3.11 | +3.28 | -0.06 | +0.21 | +0.99 | -0.47 | -0.09 | 0.0306 |
+| ff | low | 1.98 | 105 | +3.49 | +3.40 | +3.28 | -0.06 | +0.21 | +0.99 | -0.47 | +0.42 | 0.0369 |
+| ff | high | 1.62 | -40 | -5.08 | -5.14 | -3.14 | -0.02 | +0.07 | -0.86 | -0.10 | -0.14 | 0.0154 |
+| ff | high | 1.98 | -40 | -4.87 | -4.84 | -3.14 | -0.02 | +0.07 | -0.86 | -0.10 | +0.07 | 0.0166 |
+| ff | high | 1.62 | 105 | -4.99 | -5.08 | -3.14 | -0.02 | +0.07 | -0.86 | -0.03 | -0.12 | 0.0152 |
+| ff | high | 1.98 | 105 | -4.75 | -4.79 | -3.14 | -0.02 | +0.07 | -0.86 | -0.03 | +0.12 | 0.0189 |
 
-Span of the model's band-0 peak over the grid: -5.09 to +6.24 % (transistors -5.14 to +6.23 %).
+Span of the model's band-0 peak over the grid: -5.14 to +3.61 % (transistors -5.16 to +3.73 %).

@@ -95,3 +95,13 @@ Run: the grid, `make crossings CROSSINGS_JOBS=2` (doc/crossings.md); one point,
 splits were scratch decks built from that run's deck, the kit's parameter files swapped per
 factor, single resistors or MIMs replaced by copies of the kit's subcircuits at fixed parameters
 (not kept).
+
+After the merge with the noise and power redesign (the bias's reference pair on 14 times the
+gate area at a third of the current, M1 64 fingers, the lvt cascode) and the trim table renewed
+on it, the grid (`make crossings`, doc/crossings.md) reads band 0's temperature span at most
+0.80 % on the extraction and 0.82 % on the silicon estimate (x_ss_low_hv_cold to _hot) and its
+supply span at most 0.46 / 0.48 % (x_ss_low_lv_cold to _hv_cold): both budget lines are met
+there, the gm1 drift at low resistors being the bias's, which that redesign changed. Band 0 spans
+-5.16 to +5.11 % over both netlists (10.28 %, midpoint -0.03 %); band 1 -2.53 to +2.45 %. The
+junctions-and-overlaps line stays missed (about 0.12 of C0 with the devices' gates and drains),
+with no effect found on the span in this kit.
