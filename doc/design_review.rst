@@ -2,33 +2,37 @@ piano-tank design review table
 ==============================
 
 Each finding of the design review of the architecture (R1-R6), the case of the second review of
-the plan, and each finding of the review of the first cut (F1-F10): its failing case, severity,
-the fix or the reason for none, the test or run that guards it, and the figure that run printed.
-The severities of F1-F10 are the review's; those of R1-R6 and the case are this table's.
+the plan, each finding of the review of the first cut (F1-F10) and of the review of the drawn
+core (F11-F20): its failing case, severity, the fix or the reason for none, the test or run that
+guards it, and the figure that run printed. The severities of F1-F20 are the reviews'; those of
+R1-R6 and the case are this table's.
 
-Runs named below, all on the design as committed with this table (2026-12-24); the run, core,
-trim and crossing runs simulate the drawn core extracted (capacitance only) with the other blocks
-as schematics:
+Runs named below, all on the design as committed with this table (2026-12-24); every run but
+pytest and shares simulates the drawn core extracted (capacitance only) with the other blocks as
+schematics:
 
-- **run**: ``signoff run signoff/piano_tank.toml`` (every row at the nine corners of the
-  configuration, SIGNOFF OPEN with only the model row open).
+- **run**: ``signoff run signoff/piano_tank.toml`` (every row at the twelve corners of the
+  configuration, and its four planted faults).
 - **core**: ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, the core's own row and
   its layout fault; SIGNOFF PASS).
-- **trim**: ``python3 scripts/trim.py signoff/crossings.toml`` (every code at the ten corners
-  of the configuration and its crossing; the records in the trim table).
-- **blocks**: ``signoff sim signoff/piano_tank.toml BENCH --corner x_ss_low_hot --samples 0``
+- **grid**: ``make crossings`` (ac, noise, sp and the silicon estimate at the 16 crossings of
+  the specification's ranges and tt, both bands; ``doc/crossings.md``), and once, on the same
+  design, ``signoff sim signoff/crossings.toml follower loop`` and ``... iip3`` at the same 17
+  points, both bands (``--samples 0 --at band=0,1``).
+- **trim**: ``make trim TRIM_CONFIG=signoff/crossings.toml`` (every code at the 18 corners of the
+  crossings configuration; the records in the trim table).
+- **seed 7**: ``signoff sim signoff/piano_tank.toml ac --corner ss_hot --samples 60 --at
+  band=0,1 --seed 7`` (the second seed of S11 under mismatch, outside CI).
+- **blocks**: ``signoff sim signoff/piano_tank.toml BENCH --corner x_ss_low_lv_hot --samples 0``
   for each block bench (``--schematic`` for ``blk_input_fb_vcas``, which reads devices inside the
-  core); ``signoff sim signoff/piano_tank.toml tank --samples 0`` at every corner. These
-  simulate their blocks as schematics: the tank bench the coil, lna_tank, lna_cmos and the
-  output follower; ``blk_input_fb_vcas`` the whole amplifier with the core's schematic.
-- **crossing**: ``signoff sim signoff/crossings.toml BENCH --corner x_ff_high_hot --samples 0``
-  (extracted core).
+  core); ``signoff sim signoff/piano_tank.toml tank --samples 0 --at band=0,1`` at every corner.
+  These simulate their blocks as schematics.
+- **shares**: ``signoff sim signoff/piano_tank.toml noise --corner tt,ss_hot,x_ff_high_lv_hot
+  --schematic --at band=0 --samples 0``: the core as its schematic, so that the noise bench
+  splits F-1 into the input stage, feedback and tank (on the flat extraction they count as one).
+- **sweeps**: ``make sweeps`` (the model's runs; ``doc/sweeps.md``).
 - **pytest**: ``python3 -m pytest -q tests`` (part of ``make test``): known-answer cases of the
-  measurement code, no circuit of the design.
-
-NF shares: on the extracted core the input stage, feedback and tank are one flat netlist, so the
-noise bench prints their share of F-1 together (``nf_share_core``); the figures below are
-``benches/post.py noise`` on the run's noise folders.
+  measurement code and the model, the netlist, trim-table and silicon-estimate checks.
 
 .. list-table::
    :header-rows: 1
@@ -44,11 +48,12 @@ noise bench prints their share of F-1 together (``nf_share_core``); the figures 
    * - R1
      - ss_hot, both bands: M1 sized from a noise equation 4x low, NF about 6.9 dB
      - high
-     - equation corrected; gm1 about 45 mS; ZL held by Rq
-     - noise bench, each block's share of F-1, every corner (run)
-     - tt band 0: core 1.35, output 0.19, coil 0.036, Cmos 0.005, bias 0.004, Rg1 and bond
-       wires 0.083; F-1 1.67 against the 0.92 budget, NF 4.26 dB. ss_hot band 0: core 1.89,
-       output 0.32, NF 5.30 dB. Worst NF 5.41 dB (x_ss_low_hot band 0) against 5.5
+     - equation corrected; gm1 about 50 mS (M1 64 fingers at 8.1 mA); ZL held by Rq
+     - noise bench, each block's share of F-1 (shares; the nf row at every corner, run)
+     - tt band 0: input stage 1.02, feedback 0.18, output 0.11, tank 0.037, coil 0.033, Cmos
+       0.004, bias 0.002, Rg1 and bond wires 0.073; F-1 1.46 against the restated 1.35 budget.
+       ss_hot band 0: input stage 1.47, feedback 0.20, output 0.19. Worst NF 4.93 dB (ss_hot
+       band 0) against 5.5
      - row met; budget line missed (pending)
    * - R2
      - one gain budget for both bands: band 0 9-10 dB at ss_hot, or IIP3 under -12 dBm at
@@ -56,30 +61,31 @@ noise bench prints their share of F-1 together (``nf_share_core``); the figures 
      - high
      - Rq dominates ZL; gain and IIP3 budgeted per band
      - gain at ss_hot and IIP3 at ff_cold, both bands (run)
-     - gain at ss_hot 14.62 / 15.98 dB; IIP3 at ff_cold 6.56 / 5.16 dBm. Least gain 13.55 dB
-       (x_ss_low_hot band 0), least IIP3 -1.24 dBm (x_ff_high_cold band 1)
+     - gain at ss_hot 15.29 / 16.78 dB; IIP3 at ff_cold 5.64 / 1.95 dBm. Least gain 14.86 dB
+       (x_ss_low_lv_hot band 0), least IIP3 -6.01 dBm (ss_cold band 1; also the grid's least)
      - fixed
    * - R3
      - ff_cold band 0 with the tank 6 % high: S11 -7.2 dB at 1.80 GHz; the trim can't remove
        reactance
      - high
-     - loaded Q 3.5-4.5 by Rq; tank within 5 %; Rf 255 ohm
+     - loaded Q 3.3-4.5 by Rq; the tank centred on the grid's span; Rf 294 ohm
      - the trim search's S11 for every code and process (trim); the s11 row's worst frequency
        (run)
-     - worst S11 by code 00 / 01 / 10 / 11: tt -15.68 / -15.72 / -15.75 / -15.78 dB; ss
-       -9.25 / -9.30 / -9.35 / -9.40; ff, low R and C -10.70 / -10.65 / -10.62 / -10.58; ss,
-       typical -14.25 ... -14.34; ss, low -10.97 ... -10.89; ff, high -9.66 ... -9.88. Row's
-       worst -9.40 dB at 1.90 GHz, ss_hot band 0
-     - row met; trim out of range (F10)
+     - worst S11 by code 00 / 01 / 10 / 11: tt -18.90 / -18.80 / -18.70 / -18.61 dB; ss, high
+       passives -9.47 / -9.53 / -9.57 / -9.62; ff, low -10.18 ... -10.08; ss, typical -19.55 ...
+       -19.71; ss, low -10.65 ... -10.54; ff, high -10.97 ... -11.21. Row's worst -9.62 dB
+       (ss_hot band 0)
+     - row met; trim out of range (pending)
    * - R4
      - band 0 at ss_hot (and ff_cold): peak -6.6 to -6.8 %
      - medium
-     - Csw from units of 20 um or more; fixed capacitance from a MOS gate; no junctions on tank
+     - Csw of one 22.2 um unit; fixed capacitance from a MOS gate; the tank centred on the
+       grid's span over both netlists (F16)
      - tank bench, f0 of the loaded tank at every corner (blocks); peak row (run)
-     - bare tank, band 0: tt -3.06 %, ss_hot -6.00, ss_cold -6.11, ff_cold 0.00, x_ss_low_hot
-       +0.39, x_ff_high_cold -6.32 % (the loop moves the gain peak up). Peak row's worst 5.69 %
-       (ff_cold band 0)
-     - row met; 4 % margin aim missed
+     - bare tank, band 0: tt -2.98 %, ss_hot -5.94, ss_cold -6.05, ff_cold +0.12,
+       x_ss_low_lv_hot +0.49, x_ff_high_hv_cold -6.25 % (the loop moves the gain peak up). Peak
+       row's worst 5.16 % (ss_hot band 0)
+     - row met
    * - R5
      - every corner: tones between FFT bins, IM3 swamped
      - high
@@ -100,51 +106,53 @@ noise bench prints their share of F-1 together (``nf_share_core``); the figures 
    * - case 1
      - a long-channel Cmos detunes and damps the tank; the quasi-static model hides it
      - medium
-     - Cmos of 1 um channels, source and drain grounded; Rcg at each corner's value
+     - Cmos of short channels (40 fingers of 1.98 um), source and drain grounded; Rcg at each
+       corner's value
      - rows cmos_channel and cmos_rcg (run); ``blk_cmos_channel`` (blocks)
-     - cmos_channel least 99.58 % (ss_hot); cmos_rcg 1.12 (ss_hot) to 1.30 (ff_cold). At
-       x_ss_low_hot a 4 um channel keeps 64 % / 53 % (Q 1.28 in band 1), a 1 um one 99.7 /
-       99.5 %
+     - cmos_channel least 99.58 % (ss_hot); cmos_rcg 1.12 (ss_hot) to 1.29 (x_ff_high_hv_cold)
      - fixed
    * - F1
      - ss MOS, low R and C, 1.62 V, 105 C: bias 23.9 mA, M1 in triode, gain 11.93 dB, NF 6.3 dB
      - high
-     - cascode, follower and sinks sized for current density there; vcas from a replica stack
-       in lna_bias; the crossing kept as corner x_ss_low_hot (process_index 4)
-     - every row at x_ss_low_hot and fb_headroom at every corner (run);
-       ``blk_input_fb_vcas`` (blocks)
-     - x_ss_low_hot: gain 13.55 / 14.29 dB, NF 5.41 / 5.34 dB, fb_headroom 0.17 / 0.14 V (the
-       row's least). M1's Vds - Vdsat 0.13 V, M2's 0.88 V, the output sink's 0.19 V; supply
-       current 27.7 mA (schematic core)
+     - cascode, follower and sinks sized for current density there; vcas from a replica stack;
+       the cascode an lvt device, so that M1 keeps its margin where the supply clips vcas; the
+       crossing kept as corner x_ss_low_lv_hot
+     - every row at x_ss_low_lv_hot and fb_headroom at every corner (run);
+       ``blk_input_fb_vcas``, ``blk_bias_op`` (blocks)
+     - x_ss_low_lv_hot: gain 14.86 / 15.64 dB, NF 4.78 / 4.75 dB, fb_headroom 0.19 V (the row's
+       least, also over the grid). M1's Vds - Vdsat 0.23 V, M2's 0.77 V, the output sink's 0.17
+       V, supply current 23.1 mA (``blk_input_fb_vcas``, schematic core); vcas clipped at 1.50
+       V (pending)
      - fixed
    * - F2
      - ff MOS, high R and C, 1.98 V, -40 C, band 1: code 00 reads IIP3 -12.43 dBm
      - high
-     - the search judges every row and prints IIP3 for each code; band 1's base sink 48 units
-     - the trim search (trim); row fb_floor at every corner at its own code (run)
-     - at x_ff_high_cold band 1 IIP3 -1.59 dBm at code 00 and -1.28 dBm at 11 (the search's
-       short transient); the iip3 row -1.24 dBm there. fb_floor least 1.55 (x_ff_high_cold
-       band 1, code 11); 1.40 at code 00 there, which the search refuses
+     - the search judges every row and prints IIP3 for each code; the follower's floor held at
+       every corner's own code
+     - the trim search (trim); row fb_floor at every corner at its own code (run, grid)
+     - at x_ff_high_hv_cold band 1 IIP3 -4.58 dBm at code 00 and -4.57 dBm at 11 (the search's
+       short transient); the iip3 row -4.55 dBm there. fb_floor least 1.53 (x_ff_high_lv_cold
+       band 1, code 11); 1.38 at code 00 there, which the search refuses
      - row fixed; the rule at the input's own 1 dB point and code 00 still open (pending)
    * - F3
      - ss_hot band 0: M1's gate resistance in neither netlist, NF about 0.2 dB low; Rcg held at
        its ss value
      - high
-     - M1's fingers contacted at both ends; Rg1 2.81 ohm from the drawn geometry between g1
-       and g1m; Rcg at each corner's value
+     - M1's fingers contacted at both ends; Rg1 2.62 ohm from the drawn geometry (64 fingers)
+       between g1 and g1m; Rcg at each corner's value
      - noise at ss_hot with Rg1; iip3 at ff_cold (run)
-     - NF at ss_hot 5.30 / 5.19 dB; Rg1 and the bond wires 0.08-0.10 of F-1; IIP3 at ff_cold
-       6.56 / 5.16 dBm
+     - NF at ss_hot 4.93 / 4.87 dB; Rg1 and the bond wires 0.07-0.09 of F-1 (shares); IIP3 at
+       ff_cold 5.64 / 1.95 dBm
      - fixed
    * - F4
      - the loop row can't break the loop inside a drawn core; 21.6 pF Cin's bottom plate on
        rfin
      - medium
      - g1m a port of the core, the loop broken between g1 and g1m; Cin 7.3 pF
-     - row loop_pm (Tian, 50 ohm port) and stretch row loop_pm_open, every corner, extracted
-       core (run)
-     - loop_pm least 104.6 degrees (ff_cold band 1); no crossover (180) at five of the nine
-       corners in both bands. Port open: 29.3 (ss_cold band 1) to 43.6 degrees
+     - row loop_pm (Tian, 50 ohm port) and stretch row loop_pm_open, every corner (run, grid)
+     - loop_pm least 117.6 degrees (x_ss_low_hv_cold band 1); no crossover (180) at tt and
+       other corners. Port open: 33.3 degrees (run) and 31.9 (grid, x_ss_high_hv_cold band 1)
+       to 45.1
      - fixed; port-open margin under 45 (stretch, pending)
    * - F5
      - ff_cold band 0: the tank's current returns through an ideal supply; peak about 8.5 %
@@ -153,7 +161,8 @@ noise bench prints their share of F-1 together (``nf_share_core``); the figures 
      - 0.15 nF of MOS gates and 40 pF of MIM behind 1 ohm in the core; 1 nH, 0.1 ohm bond
        wires in every bench
      - every row with the bond wires; row supply_q (run)
-     - peak's worst 5.69 % (ff_cold band 0); supply_q 2.02 (ss_hot) to 2.69 (ff_cold)
+     - peak's worst 5.16 % (ss_hot band 0); supply_q 2.05 (x_ff_high_lv_hot) to 2.84
+       (x_ss_low_lv_cold)
      - fixed
    * - F6
      - every row: no wire loads on the schematics
@@ -167,31 +176,127 @@ noise bench prints their share of F-1 together (``nf_share_core``); the figures 
      - medium
      - Cmos with Rcg in lna_cmos, a schematic leaf beside the core
      - rows cmos_rcg (run); LVS of lna_core (core)
-     - cmos_rcg 1.12-1.30; LVS matches
+     - cmos_rcg 1.12-1.29; LVS matches
      - fixed
    * - F8
      - block benches name the kit's path and reach other corners by editing
      - low
      - block benches are benches of the configuration; .ci/run takes the kit from PDK_ROOT
-     - each block bench at x_ss_low_hot (blocks); ``tests/test_no_install_path.py`` (pytest)
-     - all eleven block benches ran there; no committed file names an install path
+     - each block bench at x_ss_low_lv_hot (blocks); ``tests/test_no_install_path.py`` (pytest)
+     - all eleven block benches ran there (for example the bias's own current 0.35 mA, the
+       output follower -1.67 dB, its intercept +20.7 dBm at -10 dBm, the decode's 16 vectors
+       with no error); no committed file names an install path
      - fixed
    * - F9
      - no row of the main function at typical alone
      - low
      - the locked row gain_typical
      - the row (run)
-     - 15.23 / 16.01 dB at tt
+     - 15.91 / 16.75 dB at tt
      - fixed
    * - F10
      - every process's best code at an end of the range; S11 -8.37 dB over mismatch at ss_hot
      - medium
-     - Rf 255 ohm for S11 at ss_hot; none for the range: Re Zin goes as about R squared and the
-       trim moves only 1/gm_fb, 13 % of Rf'
-     - the trim search (trim); row s11_mismatch_worst, 30 samples at ss_hot (run)
-     - best codes tt 11, ss 11, ff low 00, ss typical 11, ss low 00, ff high 11, all at an end.
-       s11_mismatch_worst -8.38 dB (ss_hot band 0, sample 22)
+     - the bias's reference pair enlarged (F14); none for the range: Re Zin goes with the
+       resistor corner and the trim moves only 1/gm_fb, about 13 % of Rf'
+     - the trim search (trim); row s11_mismatch_worst, 60 samples at ss_hot (run)
+     - best codes tt 00, ss high 11, ff low 00, ss typical 10, ss low 00, ff high 11: five at an
+       end. s11_mismatch_worst -9.21 dB (ss_hot band 0, sample 28)
      - S11 row fixed; trim range open (pending)
+   * - F11
+     - ss MOS, low passives, 1.98 V, -40 C, band 0: peak 6.23 % on the extraction; 30 of 32
+       grid points met
+     - high
+     - ``make crossings`` runs the 16-point grid and tt; its worst points and the earlier misses
+       kept as corners (x_ss_low_hv_cold, x_ff_high_lv_hot, x_ff_high_lv_cold, and four more);
+       the peak's spread narrowed (F16)
+     - the grid's table (grid); every row at the kept corners (run)
+     - every row met at all 17 points, both bands, on both netlists; worst: gain 14.86 dB,
+       S11 -9.62 dB, peak 5.16 %, NF 4.93 dB, K 4.45, peak on the silicon estimate 5.11 %, S11
+       there -9.25 dB; fb_floor 1.53, fb_headroom 0.19 V, loop_pm 117.6 degrees, IIP3 -6.01 dBm
+     - fixed
+   * - F12
+     - ff_cold band 0: the tank centred on the extraction's MIM plate overlap; 7.18 % with it
+       removed (7.74 % at F11's point)
+     - high
+     - ``make extract`` and the silicon bench write the extraction less the signal MIMs'
+       plate-to-plate capacitance (``scripts/silicon.py``); rows peak_silicon and s11_silicon
+       at every corner; the tank centred on both netlists' span
+     - rows peak_silicon and s11_silicon (run, grid); ``tests/test_silicon.py`` (pytest)
+     - peak_silicon worst 5.11 % and s11_silicon -9.25 dB (ff_cold band 0); removed: 44 fF
+       beside Csw, 69 fF beside Cc, 318 fF beside Cin
+     - fixed; the 'tool:' row stays open with this check standing in
+   * - F13
+     - ff MOS, high passives, 1.62 V, 105 C, band 0: NF 5.53 dB
+     - high
+     - the output sink degenerated by 59 ohm, the follower 32 fingers at 2.4 mA; M1 64 fingers
+       at 8.1 mA; Rf 294 ohm (Rs/Rf' lower)
+     - noise at the grid's worst point with shares (grid, shares)
+     - 4.60 dB there (shares: input stage 1.32, feedback 0.20, output 0.17, against 1.64, 0.24,
+       0.44); the grid's worst 4.93 dB (ss_hot band 0)
+     - fixed; output share 0.11 at tt against 0.08 (pending)
+   * - F14
+     - ss_hot band 0, 60 samples on seed 7: S11 -7.64 dB
+     - high
+     - the spread traced to the bias's reference pair (held to nominal, sigma 0.44 -> 0.09 dB;
+       the core's replicas held, 0.47 dB): the pair on 14 times the gate area at a third of the
+       current. The replicas stay one finger, against the plan (pending); ``mult`` equal to
+       ``m`` on the joined extraction's lines
+     - row s11_mismatch_worst over 60 samples (run); seed 7; ``tests/test_merge_fingers.py``
+       (pytest)
+     - -9.21 dB (default seed) and -9.06 dB (seed 7), ss_hot band 0; the locked s11_mismatch
+       row -18.28 dB at tt
+     - fixed
+   * - F15
+     - tt band 1: power 27.88 mW against 28
+     - medium
+     - the bias block's own current 0.47 -> 0.24 mA at tt; the output follower 2.4 mA
+     - row power (run)
+     - 23.95 / 24.65 mW at tt
+     - fixed
+   * - F16
+     - the peak budget can't close as written: 6.7-7 % at the crossings
+     - high
+     - Cc one 28 um unit as the loop's lead; Rf 294 ohm; the bias's gm1 drift at low resistors
+       cut (F14's pair); the tank centred on the midpoint of the grid's span over both netlists
+     - the grid on both netlists (grid)
+     - band 0 -5.16 to +5.11 % (10.28 %, midpoint -0.03 %); temperature span at most 0.80 /
+       0.82 %, supply span at most 0.46 / 0.48 % (extraction / silicon); band 1 -2.53 to
+       +2.45 %
+     - fixed; junctions and overlaps on tank 0.12 of C0 against 0.05 (pending)
+   * - F17
+     - the model had no rails: its 1 dB row starts 0.3 dB down
+     - medium
+     - the model (``model/``) carries the bond wires and the core's decoupling; its figures are
+       its named elements', taken from block runs at each corner
+     - row model at every corner (run); fault wire_load_typo (run); ``tests/test_model.py``
+       (pytest)
+     - gain_error_db at most 0.039 dB (ff_cold band 0); the fault fails the row, as it must
+     - fixed
+   * - F18
+     - the power-down current read the bench's DC block: 4-6 uA after 1 us
+     - medium
+     - the leakage row: the vdd pin's current less what leaves through out and ibias, over
+       5-6 us after a supply ramp with pd high; pd's release as a start-up row
+     - rows pd_leak and pd_wake (run); fault pd_sink_tied_on (run)
+     - pd_leak at most 1.86 uA (x_ff_high_lv_hot); pd_wake 0.9998-1.0000; the fault fails
+       pd_leak, as it must
+     - fixed
+   * - F19
+     - the follower's floor left no current to move to M1
+     - medium
+     - M1 at 8.1 mA, the follower at its floor, the bias 0.24 mA
+     - fb_floor (run, grid); the noise shares (shares); the power row (run)
+     - fb_floor least 1.53 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 24.65 mW
+     - fixed
+   * - F20
+     - the flow's rows judged a decode that the amplifier does not simulate
+     - medium
+     - not built: the control RTL, its flow and the typed-out netlist are the next part
+     - none yet
+     - none
+     - open (pending: ctrl_rtl)
 
 The planted layout fault ``mrep_finger_width`` (the replica drawn at another finger width) fails
-LVS in the core run, as it must.
+LVS in the core run, as it must; the planted faults ``no_startup``, ``band_decode_inverted``,
+``pd_sink_tied_on`` and ``wire_load_typo`` fail their rows in the run.

@@ -8,6 +8,7 @@ Used by the trim search's bench (scripts/trim_bench.py), the follower bench
 (scripts/follower_bench.py) and the silicon bench (scripts/silicon_bench.py).
 """
 import importlib.util
+import os
 import re
 import subprocess
 from pathlib import Path
@@ -23,6 +24,21 @@ def bench_text(name):
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     return re.sub(r"^(\.include\s+)(?!/)(\S+)", lambda m: f"{m.group(1)}{ROOT / m.group(2)}",
                   text, flags=re.MULTILINE)
+
+
+def signoff_run():
+    """(run folder, header, netlist, the corner's and band's params) of a command bench run at one
+    corner and band, from signoff's environment; MeasurementError naming what is not set."""
+    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
+            "SIGNOFF_PROCESS_INDEX", "SIGNOFF_BAND")
+    missing = [k for k in need if not os.environ.get(k)]
+    if missing:
+        raise MeasurementError(f"not set: {', '.join(missing)}")
+    params = {"vdd": float(os.environ["SIGNOFF_VDD"]),
+              "process_index": int(float(os.environ["SIGNOFF_PROCESS_INDEX"])),
+              "band": int(float(os.environ["SIGNOFF_BAND"]))}
+    return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
+            os.environ["SIGNOFF_NETLIST"], params)
 
 
 def load_post():

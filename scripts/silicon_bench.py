@@ -10,7 +10,6 @@ bench's own figures (benches/post.py ac). It fails on a netlist whose core holds
 """
 import contextlib
 import io
-import os
 import sys
 from pathlib import Path
 
@@ -18,28 +17,19 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 from rfmeas import MeasurementError, ngspice  # noqa: E402
-from benchdeck import bench_text, deck, load_post, run  # noqa: E402
+from benchdeck import bench_text, deck, load_post, run, signoff_run  # noqa: E402
 from silicon import estimate  # noqa: E402
 
 
 def main():
-    need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
-            "SIGNOFF_PROCESS_INDEX", "SIGNOFF_BAND")
-    missing = [k for k in need if not os.environ.get(k)]
-    if missing:
-        print(f"silicon_bench: not set: {', '.join(missing)}", file=sys.stderr)
-        return 1
-    top = Path(os.environ["SIGNOFF_DIR"])
-    params = {"vdd": float(os.environ["SIGNOFF_VDD"]),
-              "process_index": int(float(os.environ["SIGNOFF_PROCESS_INDEX"])),
-              "band": int(float(os.environ["SIGNOFF_BAND"]))}
     try:
-        text, removed = estimate(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
-        netlist = top / "silicon.spice"
-        netlist.write_text(text)
+        top, header, netlist, params = signoff_run()
+        text, removed = estimate(Path(netlist).read_text())
+        estimate_path = top / "silicon.spice"
+        estimate_path.write_text(text)
         print(f"silicon_bench: {len(removed)} plate-to-plate capacitors removed", file=sys.stderr)
         folder = top / "ac"
-        run(folder, deck(os.environ["SIGNOFF_HEADER"], str(netlist), bench_text("ac"), params))
+        run(folder, deck(header, str(estimate_path), bench_text("ac"), params))
         out = io.StringIO()
         with contextlib.redirect_stdout(out):
             load_post().post_ac(folder)

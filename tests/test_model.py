@@ -3,6 +3,8 @@ shunt-feedback input Zin = Rf'/(1 + A) against a direct nodal solve, the model's
 scikit-rf both ways, a cubic's IIP3, a resistor's noise figure, the cascade formulas, the netlist
 finder on both forms of the core, and block runs that are missing or garbled, which must raise.
 No ngspice: the block runs are written here as the files ngspice writes."""
+import re
+
 import numpy as np
 import pytest
 import skrf
@@ -209,7 +211,10 @@ def test_core_nets_found_in_the_schematic_core(tmp_path):
     path.write_text((ROOT / "design" / "lna_core.spice").read_text())
     c = netlist.core_nets(path)
     assert (c.d1, c.sfb, c.sd) == ("xcore.xin.d1", "xcore.xfb.sfb", "xcore.xtank.sd")
-    assert c.m1.path == "xcore.xin.xm1" and c.m1.params["nf"] == "60"
+    # M1 is the device with its gate on g1m, whatever its size: its fingers as lna_input has them
+    nf = re.search(r"^XM1 d1 g1m .* nf=(\d+)", (ROOT / "design" / "lna_input.spice").read_text(),
+                   re.MULTILINE).group(1)
+    assert c.m1.path == "xcore.xin.xm1" and c.m1.params["nf"] == nf
     mo, sink = netlist.output_follower(ROOT / "design" / "lna_output.spice")
     assert (mo.path, sink.path) == ("xout.xmo", "xout.xms")
 

@@ -9,8 +9,9 @@ capacitor; a constant-gm beta multiplier biases it. It runs from one 1.62-1.98 V
 Every block is transistors on the kit. The core (input stage, feedback, switched bank, Rq and
 the supply decoupling) is drawn by a Magic Tcl script, checked by DRC and LVS, and every row is
 simulated on its extraction (capacitance only); the coil, the tank's MOS capacitor, the output
-follower, the bias and the control are schematics. The control RTL, the Python model and the
-datasheet are not built yet (`signoff/pending`).
+follower, the bias and the control are schematics. A Python model of the amplifier as its
+design equations (`model/`) is checked against the transistors at every corner. The control RTL
+and the datasheet are not built yet (`signoff/pending`).
 
 ## Block diagram
 
@@ -37,7 +38,7 @@ Blocks, one a file under `design/`: `lna_input`, `lna_feedback`, `lna_tank`, `ln
 device's size beside it) and their generated netlists (`.spice`, `make netlist`); `lna_core` is
 the xschem schematic of the drawn core, holding `lna_input`, `lna_feedback` and `lna_tank`
 through their symbols. `design/piano_tank.spice` is the hand-written top level: it joins g1 to
-M1's gate g1m through `Rg1`, M1's gate resistance from the drawn geometry (2.81 ohm), which
+M1's gate g1m through `Rg1`, M1's gate resistance from the drawn geometry (2.62 ohm), which
 neither the kit's model nor a capacitance-only extraction holds, and carries the floorplan's wire
 from the core to the coil and the output follower. `design/trim.spice` is the generated trim
 table (`make trim`). `layout/lna_core.tcl` draws the core (`make layout`, into `build/layout/`).
@@ -49,40 +50,80 @@ of MIM, behind 1 ohm).
 ## Results
 
 Every row of the specification, from `signoff run signoff/piano_tank.toml` on 2026-12-24 on the
-design as committed here (SIGNOFF OPEN: every row met, the model row not built), after trim
-(codes tt 11, ss 11, ff 00). "Extracted" means that the run simulated the drawn core's extraction
-(capacitance only; `make extract`, which signoff matches against the schematic) with the other
-blocks as schematics with their wire loads. The corners are the four of the locked limits and five
-crossings of the specification's ranges kept as corners (ss, typical passives, 1.62 V, -40 C; ff
-and ss with low passives; ff with high passives, 1.98 V, -40 C); the sixth crossing, ff with high
-passives at 105 C, is in `signoff/crossings.toml`. The table is printed by
-`scripts/results_table.py` from that run's `build/signoff/piano_tank/spec/values.csv`.
+design as committed here (every row met, every planted fault caught; the pending list holds only
+items of the project's own), after trim (codes tt 00, ss with high passives 11, ff with low 00).
+"Extracted" means that the run simulated the drawn core's extraction (capacitance only; `make
+extract`, which signoff matches against the schematic) with the other blocks as schematics with
+their wire loads. The twelve corners are the four of the locked limits and eight crossings of
+the specification's ranges kept as corners: the worst point of each row over the crossing grid
+and the points where a row missed on an earlier design (`signoff/piano_tank.toml`). The table
+is printed by `scripts/results_table.py` from that run's `build/signoff/piano_tank/spec/values.csv`.
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 15.23 | 16.01 | 13.55 (x_ss_low_hot band=0) | extracted lna_core, other blocks schematic |
-| gain_typical | >= 12 dB | 15.23 | 16.01 | 15.23 (tt band=0) | extracted lna_core, other blocks schematic |
-| s11 | <= -8 dB | -18.25 | -15.78 | -9.40 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| peak | <= 6 % | 0.17 | 0.17 | 5.69 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| nf | <= 5.5 dB | 4.26 | 4.18 | 5.41 (x_ss_low_hot band=0) | extracted lna_core, other blocks schematic |
-| iip3 | >= -12 dBm | 5.99 | 3.60 | -1.24 (x_ff_high_cold band=1) | extracted lna_core, other blocks schematic |
-| stability | >= 1  | 21.32 | 14.31 | 12.79 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| startup | >= 0.95 and <= 1.05  | 1.0000 (10 ns ramp) | 1.0000 (100 us ramp) | 0.9999 (x_ss_low_hot tramp=1e-08) | extracted lna_core, other blocks schematic |
-| power | <= 28 mW | 27.17 | 27.88 | 27.88 (tt band=1) | extracted lna_core, other blocks schematic |
-| model | <= 1 dB | not built | not built | not built | - |
-| gain_mismatch | >= 12 dB | 14.51 | 15.30 | 14.51 (tt band=0 sample 24) | extracted lna_core, other blocks schematic |
-| s11_mismatch | <= -8 dB | -15.69 | -14.01 | -14.01 (tt band=1 sample 11) | extracted lna_core, other blocks schematic |
-| nf_stretch | <= 3.5 dB | 4.26 | 4.18 | 4.26 (tt band=0) | extracted lna_core, other blocks schematic |
-| s11_stretch | <= -12 dB | -18.25 | -15.78 | -9.40 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| gain | >= 12 dB | 15.91 | 16.75 | 14.86 (x_ss_low_lv_hot band=0) | extracted lna_core, other blocks schematic |
+| gain_typical | >= 12 dB | 15.91 | 16.75 | 15.91 (tt band=0) | extracted lna_core, other blocks schematic |
+| s11 | <= -8 dB | -18.90 | -20.68 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| peak | <= 6 % | 0.93 | 0.29 | 5.16 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| nf | <= 5.5 dB | 3.91 | 3.87 | 4.93 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| iip3 | >= -12 dBm | 3.10 | -0.43 | -6.01 (ss_cold band=1) | extracted lna_core, other blocks schematic |
+| stability | >= 1  | 10.29 | 9.01 | 4.45 (ff_cold band=1) | extracted lna_core, other blocks schematic |
+| startup | >= 0.95 and <= 1.05  | 1.0000 (10 ns ramp) | 1.0000 (100 us ramp) | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | extracted lna_core, other blocks schematic |
+| power | <= 28 mW | 23.95 | 24.65 | 24.65 (tt band=1) | extracted lna_core, other blocks schematic |
+| model | <= 1 dB | 0.03 | 0.03 | 0.04 (ff_cold band=0) | extracted lna_core, other blocks schematic |
+| gain_mismatch | >= 12 dB | 15.62 | 16.49 | 15.62 (tt band=0 sample 24) | extracted lna_core, other blocks schematic |
+| s11_mismatch | <= -8 dB | -18.28 | -18.90 | -18.28 (tt band=0 sample 27) | extracted lna_core, other blocks schematic |
+| nf_stretch | <= 3.5 dB | 3.91 | 3.87 | 3.91 (tt band=0) | extracted lna_core, other blocks schematic |
+| s11_stretch | <= -12 dB | -18.90 | -20.68 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
 
-Beside the locked rows the configuration holds the project's own: the follower's bias floor and
-headroom (`fb_floor`, `fb_headroom`), the feedback loop's phase margin by Tian's method broken
-between g1 and g1m (`loop_pm`, and `loop_pm_open` as a stretch), S11 over 30 mismatch samples at
-ss_hot (`s11_mismatch_worst`: -8.38 dB), the tank MOS capacitor's channel (`cmos_channel`,
-`cmos_rcg`), the supply resonance's Q (`supply_q`) and the trim table's freshness (`trim_table`).
-All are met but `loop_pm_open` (stretch). `signoff run signoff/lna_core.toml` on the same day
-(DRC, LVS, extraction, the core's gain at tt and two extremes, and a planted layout fault that LVS
-must catch) ends in SIGNOFF PASS.
+The project's own rows, from the same run: the tank MOS capacitor's channel, the supply
+resonance's Q, the peak and S11 on the silicon estimate (below), power-down leakage and wake-up,
+the trim table's freshness, the feedback follower's floor and headroom, the shunt-feedback loop's
+phase margin by Tian's method (with the 50 ohm port, and with the port open as a stretch), and
+S11 over 60 mismatch samples at ss_hot, the corner where S11 is worst (-9.06 dB on a second seed,
+7, run outside CI with `--seed 7`).
+
+| row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
+|---|---|---|---|---|---|
+| cmos_channel | >= 98 % | 99.83 (no band) | - | 99.58 (ss_hot) | extracted lna_core, other blocks schematic |
+| cmos_rcg | >= 1 and <= 1.5  | 1.20 (no band) | - | 1.12 (ss_hot) | extracted lna_core, other blocks schematic |
+| supply_q | <= 3  | 2.45 (no band) | - | 2.84 (x_ss_low_lv_cold) | extracted lna_core, other blocks schematic |
+| peak_silicon | <= 6 % | 0.29 | 0.18 | 5.11 (ff_cold band=0) | extracted lna_core, other blocks schematic |
+| s11_silicon | <= -8 dB | -16.13 | -20.34 | -9.25 (ff_cold band=0) | extracted lna_core, other blocks schematic |
+| pd_leak | <= 10 uA | 0.02 (no band) | - | 1.86 (x_ff_high_lv_hot) | extracted lna_core, other blocks schematic |
+| pd_wake | >= 0.95 and <= 1.05  | 1.0000 (no band) | - | 0.9998 (x_ss_low_lv_hot) | extracted lna_core, other blocks schematic |
+| trim_table | <= 0  | 0.00 (no band) | - | 0.00 (tt) | extracted lna_core, other blocks schematic |
+| fb_floor | >= 1.5  | 2.17 | 2.13 | 1.53 (x_ff_high_lv_cold band=1) | extracted lna_core, other blocks schematic |
+| fb_headroom | >= 0.05 V | 0.61 | 0.59 | 0.19 (x_ss_low_lv_hot band=1) | extracted lna_core, other blocks schematic |
+| loop_pm | >= 45 deg | 180.00 | 180.00 | 117.62 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
+| loop_pm_open | >= 45 deg | 40.87 | 34.11 | 33.25 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
+| s11_mismatch_worst | <= -8 dB | - | - | -9.21 (ss_hot band=0 sample 28) | extracted lna_core, other blocks schematic |
+
+All are met but the stretch rows (`signoff/pending`). `signoff run signoff/lna_core.toml` on the
+same day (DRC, LVS, extraction, the core's gain at tt and two extremes, 17.24 dB at least, and a
+planted layout fault that LVS must catch) ends in SIGNOFF PASS.
+
+**The crossing grid.** Resistors and capacitors vary apart from the MOS devices, so every row is
+also run at the 16 crossings of ss and ff MOS, low and high passives, 1.62 and 1.98 V, -40 and
+105 C (`make crossings`, a minute on 8 cores, writes `doc/crossings.md`). On this design every
+point meets every row in both bands on both netlists: worst gain 14.86 dB, S11 -9.62 dB, peak
+5.16 %, NF 4.93 dB, K 4.45. The follower, loop and IIP3 rows were run once at the same points
+(worst fb_floor 1.53, loop_pm 117.6 degrees, IIP3 -6.01 dBm).
+
+**The silicon estimate.** The kit's Magic rules count the metal4 over metal3 overlap under each
+MIM's top plate, which the plate shields on silicon. `make extract` also writes the extraction
+without the capacitance between each signal MIM's own two plates (`scripts/silicon.py`), and the
+`silicon` bench runs the ac deck on it at every corner (rows `peak_silicon`, `s11_silicon`). The
+tank is centred on the midpoint of band 0's span over both netlists: -5.16 to +5.11 % over the
+grid.
+
+**The model.** `model/` writes the amplifier as its nodal equations (M1's gm and Cgs, the cascode,
+the feedback's Rf, Cc and follower, the tank's L, Csw with the switch's Ron or Coff, Cmos, Rq, the
+output follower, the mixer load and the rails), every element taken from block runs at the
+corner (`scripts/model_bench.py`). The locked `model` row compares its gain with the transistors'
+at every corner: 0.039 dB apart at most. `make sweeps` (outside CI) uses it for an out-of-band
+blocker, the cascade with a mixer and the band-0 peak's spread split into its causes
+(`doc/sweeps.md`, `doc/sweeps.png`); every figure there is the model's.
 
 ![gain and S11 at tt](doc/ac_tt.png)
 
@@ -91,8 +132,8 @@ Gain and S11 against frequency at tt, both bands, on the extracted core (`make p
 
 ![the drawn core](doc/lna_core_layout.png)
 
-The drawn core, 310 x 174 um (`make layout-png`): the input capacitors and feedback capacitors at
-the left, the switched capacitor over its switch, the decoupling array at the right, and along the
+The drawn core, 308 x 174 um (`make layout-png`): the input capacitor's four units and the
+feedback capacitor's one at the left, the switched capacitor over its switch, the decoupling array at the right, and along the
 top the input stage, the feedback follower and its sinks.
 
 The mismatch rows are the worst of 30 samples at tt. The stretch rows gate nothing and are not
@@ -117,10 +158,11 @@ failed is on the pending list, `signoff/pending`, which holds every row not met 
 built yet; it is not a sign-off.
 
 Other targets: `make netlist` (the xschem netlists), `make layout` (the drawn core, into
-`build/layout/`), `make extract` (its extraction, each device's fingers joined into one instance),
-`make trim` (the trim search: every code's figures at every corner, then `design/trim.spice`;
-`make trim TRIM_CONFIG=signoff/crossings.toml` adds the crossing's corner), `make plots` and
-`make layout-png` (the two pictures). One bench at one corner, while designing:
+`build/layout/`), `make extract` (its extraction, each device's fingers joined into one instance, and the silicon
+estimate), `make trim` (the trim search: every code's figures at every corner, then
+`design/trim.spice`; `make trim TRIM_CONFIG=signoff/crossings.toml` searches the crossings'
+corners too), `make crossings` (the crossing grid, `doc/crossings.md`), `make sweeps` (the
+model's sweeps, `doc/sweeps.md`), `make plots` and `make layout-png` (the two pictures). One bench at one corner, while designing:
 `signoff sim signoff/piano_tank.toml ac --corner tt --at band=0,1 --samples 0`.
 
 ## Files
@@ -130,15 +172,19 @@ Other targets: `make netlist` (the xschem netlists), `make layout` (the drawn co
 - `layout/`: `lna_core.tcl`, the Magic script that draws the core; `extract.tcl`, its extraction;
   `png.py`, its picture.
 - `benches/`: one deck per row that transistors answer (`ac`, `noise`, `iip3`, `sp`, `startup`,
-  `power`, `tank`, `cmos`, `supply`, `loop`), their fixture and post script; `benches/blocks/`:
+  `power`, `tank`, `cmos`, `supply`, `loop`, `pd_leak`, `pd_wake`), their fixture and post
+  script; `benches/blocks/`:
   the block benches, each a bench of the configuration (`signoff sim ... blk_NAME --corner X`).
 - `scripts/`: the netlister, the trim search and its bench, the follower bench, the finger merge,
-  the README's table and plots. `rfmeas/`: strict ngspice raw reader, S-parameters, K and mu,
+  the silicon estimate and its bench, the model bench, the crossing grid, the sweeps, the README's
+  table and plots. `model/`: the Python model (numpy, scikit-rf): its block runs, its elements
+  and nodal equations, the hand equations, the nonlinear terms and the cascade. `rfmeas/`: strict ngspice raw reader, S-parameters, K and mu,
   noise figure, two-tone IIP3, worst-case pickers, Tian's loop gain.
-- `tests/`: known-answer cases of the measurement code, the netlist and trim-table checks, and the
+- `tests/`: known-answer cases of the measurement code and the model, the netlist, trim-table and
+  silicon-estimate checks, and the
   planted faults (`tests/faults/*.patch`) that signoff applies to a copy; `tests/cases/` holds the
   inputs the tests write from.
 - `signoff/`: the configurations (`piano_tank.toml`, `lna_core.toml`, `crossings.toml`), the
   locked limits (a copy of the specification's, never edited) and the pending list.
-- `doc/`: the review table and the two pictures. `notes/`: one note per design failure met, with
+- `doc/`: the review table, the crossing grid's table, the model's sweeps and the pictures. `notes/`: one note per design failure met, with
   its cause, fix and run.
