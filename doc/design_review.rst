@@ -8,8 +8,8 @@ guards it, and the figure that run printed. The severities of F1-F20 are the rev
 R1-R6 and the case are this table's.
 
 Runs named below, all on the design as committed with this table (2026-12-24); every run but
-pytest and shares simulates the drawn core extracted (capacitance only) with the other blocks as
-schematics:
+pytest, blocks and shares simulates the drawn core extracted (capacitance only) with the other
+blocks as schematics:
 
 - **run**: ``signoff run signoff/piano_tank.toml`` (every row at the twelve corners of the
   configuration, and its four planted faults).
