@@ -7,13 +7,15 @@ element to an inner net is written with the schematic's names and renamed here t
 Used by the trim search's bench (scripts/trim_bench.py), the follower bench
 (scripts/follower_bench.py) and the silicon bench (scripts/silicon_bench.py).
 """
+import contextlib
 import importlib.util
+import io
 import os
 import re
 import subprocess
 from pathlib import Path
 
-from rfmeas import MeasurementError
+from rfmeas import MeasurementError, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 CORE_INNER = re.compile(r"\bxdut\.xcore\.(x\w+)\.(\w+)")
@@ -47,6 +49,14 @@ def load_post():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+def post_figures(post, name, folder):
+    """The figures that benches/post.py's function for bench `name` prints from a run folder."""
+    out = io.StringIO()
+    with contextlib.redirect_stdout(out):
+        post.POSTS[name](folder)
+    return ngspice.read_figures(out.getvalue())
 
 
 def core_is_flat(netlist):

@@ -23,18 +23,16 @@ Prints, as name = value:
     model_iip3_dbm        the model's two-tone IIP3 (tones 50 MHz apart)
     blocks_gain_error_db  the same distance for the measured blocks joined with the remainder
                           that the named elements leave (a check of the block runs, no more)
-
-The model's figures are its named elements' (the design equations, element values taken at the
-centre); the remainder (model/amplifier.py) enters only the blocks' check and the sweeps.
     transistor_*          the same figures from the ac and noise decks on the transistors
     hand_*                the architecture's hand equations from the model's elements
     par_*                 the model's parameters (model/parameters.py)
 
 and writes the model (model/store.py) into $SIGNOFF_DIR for the sweeps. Any failed or garbled
 simulation, or a figure that can't be formed, exits 1.
+
+The model's figures are its named elements' (the design equations, element values taken at the
+centre); the remainder (model/amplifier.py) enters only the blocks' check and the sweeps.
 """
-import contextlib
-import io
 import os
 import sys
 from pathlib import Path
@@ -42,20 +40,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice  # noqa: E402
-from benchdeck import bench_text, deck, load_post, run  # noqa: E402
+from rfmeas import BAND_CENTRES_HZ, MeasurementError  # noqa: E402
+from benchdeck import bench_text, deck, load_post, post_figures, run, signoff_run  # noqa: E402
 from model import amplifier, blocks, equations, nonlinear, parameters, store  # noqa: E402
-
-NEED = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP",
-        "SIGNOFF_PROCESS_INDEX", "SIGNOFF_BAND")
-
-
-def post_figures(post, name, folder):
-    out = io.StringIO()
-    with contextlib.redirect_stdout(out):
-        post.POSTS[name](folder)
-    return ngspice.read_figures(out.getvalue())
-
 
 def transistor_figures(top, header, netlist, params):
     """The ac and noise rows' figures on the transistors, from their own decks and post script."""
@@ -90,18 +77,12 @@ def model_figures(amp, runs):
 
 
 def main():
-    missing = [k for k in NEED if not os.environ.get(k)]
-    if missing:
-        print(f"model_bench: not set: {', '.join(missing)}", file=sys.stderr)
-        return 1
-    top = Path(os.environ["SIGNOFF_DIR"])
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    band = int(float(os.environ["SIGNOFF_BAND"]))
-    temp_c = float(os.environ["SIGNOFF_TEMP"])
-    params = {"vdd": float(os.environ["SIGNOFF_VDD"]),
-              "process_index": int(float(os.environ["SIGNOFF_PROCESS_INDEX"])), "band": band}
-    fc = BAND_CENTRES_HZ[band]
     try:
+        top, header, netlist, params = signoff_run()
+        if not os.environ.get("SIGNOFF_TEMP"):
+            raise MeasurementError("not set: SIGNOFF_TEMP")
+        band, temp_c = params["band"], float(os.environ["SIGNOFF_TEMP"])
+        fc = BAND_CENTRES_HZ[band]
         probes = blocks.probes(netlist)
         folder = top / "blocks"
         log = run(folder, blocks.deck(header, netlist, probes, fc, params))

@@ -8,16 +8,14 @@ deck on it at the corner and band between signoff's header and that netlist, and
 bench's own figures (benches/post.py ac). It fails on a netlist whose core holds no such overlap
 (a schematic), since the estimate is of the extraction.
 """
-import contextlib
-import io
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from rfmeas import MeasurementError, ngspice  # noqa: E402
-from benchdeck import bench_text, deck, load_post, run, signoff_run  # noqa: E402
+from rfmeas import MeasurementError  # noqa: E402
+from benchdeck import bench_text, deck, load_post, post_figures, run, signoff_run  # noqa: E402
 from silicon import estimate  # noqa: E402
 
 
@@ -30,10 +28,7 @@ def main():
         print(f"silicon_bench: {len(removed)} plate-to-plate capacitors removed", file=sys.stderr)
         folder = top / "ac"
         run(folder, deck(header, str(estimate_path), bench_text("ac"), params))
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out):
-            load_post().post_ac(folder)
-        figures = ngspice.read_figures(out.getvalue())
+        figures = post_figures(load_post(), "ac", folder)
     except MeasurementError as e:
         print(f"silicon_bench: {e}", file=sys.stderr)
         return 1

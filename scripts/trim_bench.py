@@ -28,8 +28,6 @@ committed table's (design/trim.spice): trim_stale = the number of codes whose re
 (0 to 4; 4 where the table has no record of the corner), each difference printed beside it. The
 row trim_table holds it at 0, so a table left behind by a change to the design fails the run.
 """
-import contextlib
-import io
 import os
 import re
 import sys
@@ -39,7 +37,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice, twotone  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
-from benchdeck import bench_text, deck, load_post, run  # noqa: E402
+from benchdeck import bench_text, deck, load_post, post_figures, run  # noqa: E402
 
 CODES = (0, 1, 2, 3)
 BANDS = (0, 1)
@@ -61,10 +59,7 @@ def iip3_text():
 def figures_of(post, name, folder, log):
     """A bench's figures: its post function's, or the 'name = value' lines its deck printed."""
     if name in post.POSTS:
-        out = io.StringIO()
-        with contextlib.redirect_stdout(out):
-            post.POSTS[name](folder)
-        return ngspice.read_figures(out.getvalue())
+        return post_figures(post, name, folder)
     return ngspice.read_figures(log)
 
 
