@@ -95,3 +95,10 @@ SWEEPS_JOBS ?= 2
 .PHONY: sweeps
 sweeps: deps extract
 	SWEEPS_JOBS=$(SWEEPS_JOBS) $(PYTHON) scripts/sweeps.py
+
+# The datasheet (doc/datasheet.md) from its text (doc/datasheet.md.in) and the runs it reads:
+# the sign-off runs of both configurations and the crossing grid, which must be of the files as
+# they stand (make signoff and make crossings first; scripts/datasheet.py says which runs).
+.PHONY: datasheet
+datasheet: deps
+	$(PYTHON) scripts/datasheet.py
