@@ -2,7 +2,7 @@
 """Post scripts of piano-tank's benches: read what a deck wrote in $SIGNOFF_DIR (or the folder
 given as the second argument) and print its figures as 'name = value' lines.
 
-usage: python3 benches/post.py ac|noise|iip3|sp|tank|cmos|supply|loop [RUN_DIR]
+usage: python3 benches/post.py ac|noise|iip3|sp|tank|cmos|supply|loop|ctrl [RUN_DIR]
 """
 import os
 import sys
@@ -257,9 +257,92 @@ def post_loop(run):
         say(f"return_min{tag}", float(np.min(np.abs(1 + t))))
 
 
+# lna_ctrl's truth table, which the RTL bench (rtl/tb_lna_ctrl.sv) reads too, and the transistor
+# decode's levels that benches/blocks/ctrl_vectors.sp writes beside it.
+CTRL_TRUTH = Path(__file__).resolve().parent.parent / "tests" / "cases" / "lna_ctrl_truth.csv"
+CTRL_INPUTS = ("band", "trim0", "trim1", "pd")
+CTRL_OUTPUTS = ("sw", "en_b0", "en_b1", "en_t0", "en_t1", "pd_b")
+CTRL_RAIL_SHARE = 0.1       # a level within 10 % of the supply from its rail
+
+
+def ctrl_table(path, output):
+    """A control table: '#' comments, the header band,...,pd_b, then one row per input vector,
+    the 16 vectors of band, trim0, trim1 and pd each once. Inputs are 0 or 1; output(text, where)
+    reads an output field. Returns {(band, trim0, trim1, pd): (sw, en_b0, en_b1, en_t0, en_t1,
+    pd_b)}; a missing file, another header, a short or long row, a vector given twice or missing
+    raises MeasurementError."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    header = ",".join(CTRL_INPUTS + CTRL_OUTPUTS)
+    rows = {}
+    seen_header = False
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        where = f"{path}:{n}"
+        if line.startswith("#"):
+            continue
+        if not seen_header:
+            if line.strip() != header:
+                raise MeasurementError(f"{where}: the header is not {header}")
+            seen_header = True
+            continue
+        fields = line.strip().split(",")
+        if len(fields) != len(CTRL_INPUTS) + len(CTRL_OUTPUTS):
+            raise MeasurementError(f"{where}: not {len(CTRL_INPUTS) + len(CTRL_OUTPUTS)} fields: {line!r}")
+        if any(f not in ("0", "1") for f in fields[:len(CTRL_INPUTS)]):
+            raise MeasurementError(f"{where}: an input that is not 0 or 1: {line!r}")
+        vector = tuple(int(f) for f in fields[:len(CTRL_INPUTS)])
+        if vector in rows:
+            raise MeasurementError(f"{where}: vector {vector} given twice")
+        rows[vector] = tuple(output(f, where) for f in fields[len(CTRL_INPUTS):])
+    if not seen_header:
+        raise MeasurementError(f"{path}: no header line")
+    if len(rows) != 2 ** len(CTRL_INPUTS):
+        raise MeasurementError(f"{path}: {len(rows)} vectors, not the {2 ** len(CTRL_INPUTS)} each once")
+    return rows
+
+
+def ctrl_bit(text, where):
+    if text not in ("0", "1"):
+        raise MeasurementError(f"{where}: an output that is not 0 or 1: {text!r}")
+    return int(text)
+
+
+def ctrl_level(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasurementError(f"{where}: a level that is not a number: {text!r}") from None
+    if not np.isfinite(value):
+        raise MeasurementError(f"{where}: a level that is not finite: {text!r}")
+    return value
+
+
+def ctrl_truth(path=CTRL_TRUTH):
+    """lna_ctrl's truth table: {(band, trim0, trim1, pd): the six outputs, 0 or 1}."""
+    return ctrl_table(path, ctrl_bit)
+
+
+def post_ctrl(run):
+    """Every vector's six levels (fractions of the supply) against the truth table: a 1 must be
+    within 10 % of vdd, a 0 within 10 % of vss."""
+    truth = ctrl_truth()
+    levels = ctrl_table(run / "ctrl_levels.txt", ctrl_level)
+    errors = 0
+    for vector, want in sorted(truth.items()):
+        for name, bit, level in zip(CTRL_OUTPUTS, want, levels[vector]):
+            if abs(level - bit) > CTRL_RAIL_SHARE:
+                errors += 1
+                inputs = " ".join(f"{k} {v}" for k, v in zip(CTRL_INPUTS, vector))
+                print(f"vector {inputs}: {name} at {level:.3f} of vdd, the table says {bit}",
+                      file=sys.stderr)
+    say("ctrl_vectors", len(levels))
+    say("ctrl_vector_errors", errors)
+
+
 POSTS = {"ac": post_ac, "noise": post_noise, "iip3": post_iip3, "sp": post_sp,
          "tank": post_tank, "cmos": post_cmos,
-         "supply": post_supply, "loop": post_loop}
+         "supply": post_supply, "loop": post_loop, "ctrl": post_ctrl}
 
 
 def main(argv):

@@ -1,9 +1,12 @@
 * blk_ctrl: lna_ctrl at one corner. Every one of the 16 input vectors (band, trim0, trim1, pd) from
-* an operating point, each output judged within 10 % of its rail against the decode
-*   pd_b = !pd, sw = en_b0 = !pd & !band, en_b1 = !pd & band, en_t0 = !pd & trim0, en_t1 = !pd & trim1;
-* then a transient with band and pd edges: the delays from each edge (50 %) to sw at 10 % / 90 %,
-* with 0.5 pF on sw (the band switch's gate) and 20 fF on every other output.
-* Prints ctrl_vector_errors (0 when every level of every vector is right) and the four delays.
+* an operating point; the deck writes each vector's output levels, as fractions of the supply, to
+* ctrl_levels.txt in its run folder, and the post script (benches/post.py ctrl) judges each within
+* 10 % of its rail against the decode's truth table, tests/cases/lna_ctrl_truth.csv, the table
+* that the RTL bench reads. Then a transient with band and pd edges: the delays from each edge
+* (50 %) to sw at 10 % / 90 %, with 0.5 pF on sw (the band switch's gate) and 20 fF on every
+* other output.
+* Prints the four delays; the post script prints ctrl_vectors (16) and ctrl_vector_errors (0 when
+* every level of every vector is right).
 * Run: signoff sim signoff/piano_tank.toml blk_ctrl --corner X --samples 0
 Vdd vdd 0 {vdd}
 Vband band 0 dc 0 pulse(0 {vdd} 2n 50p 50p 4n 40n)
@@ -21,8 +24,9 @@ Cpd_b pd_b 0 20f
 op
 let vs = v(vdd)
 set vsup = $&vs
-* Each op is a new plot, so the loop's state lives in shell variables.
-set errors = 0
+* Each op is a new plot, so the loop's state lives in shell variables. Vector k holds band in
+* bit 0, trim0 in bit 1, trim1 in bit 2 and pd in bit 3, the truth table's order.
+echo "band,trim0,trim1,pd,sw,en_b0,en_b1,en_t0,en_t1,pd_b" > ctrl_levels.txt
 set k = 0
 repeat 16
   let b = $k - 2*floor($k/2)
@@ -42,19 +46,16 @@ repeat 16
   alter vtrim1 dc = $&v1
   alter vpd dc = $&vp
   op
-  let bad = (abs(v(pd_b)/$vsup - (1 - $p)) gt 0.1) + (abs(v(sw)/$vsup - (1 - $p)*(1 - $b)) gt 0.1)
-  let bad = bad + (abs(v(en_b0)/$vsup - (1 - $p)*(1 - $b)) gt 0.1) + (abs(v(en_b1)/$vsup - (1 - $p)*$b) gt 0.1)
-  let bad = bad + (abs(v(en_t0)/$vsup - (1 - $p)*$t0) gt 0.1) + (abs(v(en_t1)/$vsup - (1 - $p)*$t1) gt 0.1)
-  if bad gt 0
-    echo "vector $k (band $b trim0 $t0 trim1 $t1 pd $p): $&bad outputs wrong"
-  end
-  let e = $errors + bad
-  set errors = $&e
+  let l_sw = v(sw)/$vsup
+  let l_b0 = v(en_b0)/$vsup
+  let l_b1 = v(en_b1)/$vsup
+  let l_t0 = v(en_t0)/$vsup
+  let l_t1 = v(en_t1)/$vsup
+  let l_pdb = v(pd_b)/$vsup
+  echo "$b,$t0,$t1,$p,$&l_sw,$&l_b0,$&l_b1,$&l_t0,$&l_t1,$&l_pdb" >> ctrl_levels.txt
   let kn = $k + 1
   set k = $&kn
 end
-echo "ctrl_vectors = $k"
-echo "ctrl_vector_errors = $errors"
 alter vband dc = 0
 alter vtrim0 dc = 0
 alter vtrim1 dc = 0
