@@ -70,3 +70,25 @@ def two_port_from_vectors(vectors):
         for j in range(2):
             s[:, i, j] = vector(vectors, f"s_{i + 1}_{j + 1}")
     return f, s
+
+
+def loaded_voltage_gain(s, gamma_load):
+    """Voltage gain V2 / v_avail of a two-port (nfreq, 2, 2) driven from a z0 source and loaded
+    by a reflection gamma_load (nfreq,) at port 2, v_avail being half the source's EMF.
+
+    With the source matched to z0, a1 = v_avail / sqrt(z0) whatever b1 is; a2 = gamma_load b2
+    gives b2 = S21 a1 / (1 - S22 gamma_load), and V2 = sqrt(z0) (a2 + b2), so
+
+        V2 / v_avail = S21 (1 + gamma_load) / (1 - S22 gamma_load)
+    """
+    s = np.asarray(s, dtype=complex)
+    g = np.asarray(gamma_load, dtype=complex)
+    return s[:, 1, 0] * (1 + g) / (1 - s[:, 1, 1] * g)
+
+
+def input_reflection(s, gamma_load):
+    """Reflection at port 1 of a two-port (nfreq, 2, 2) loaded by gamma_load (nfreq,) at port 2:
+    S11 + S12 S21 gamma_load / (1 - S22 gamma_load)."""
+    s = np.asarray(s, dtype=complex)
+    g = np.asarray(gamma_load, dtype=complex)
+    return s[:, 0, 0] + s[:, 0, 1] * s[:, 1, 0] * g / (1 - s[:, 1, 1] * g)
