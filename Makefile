@@ -95,3 +95,19 @@ SWEEPS_JOBS ?= 2
 .PHONY: sweeps
 sweeps: deps extract
 	SWEEPS_JOBS=$(SWEEPS_JOBS) $(PYTHON) scripts/sweeps.py
+
+# The integrator's two-port (architecture: Datasheet): the sp bench at every corner of
+# signoff/piano_tank.toml, both bands, on TOUCHSTONE_JOBS cores, written as Touchstone files
+# build/touchstone/piano_tank_<corner>_band<b>.s2p by scikit-rf (scripts/touchstone.py).
+TOUCHSTONE_JOBS ?= 2
+.PHONY: touchstone
+touchstone: deps extract
+	$(PYTHON) scripts/touchstone.py --jobs $(TOUCHSTONE_JOBS)
+
+# The datasheet's curves, outside CI (scripts/datasheet_plots.py): gain and S11, NF and the
+# two-tone spectrum at tt and the extreme corners, each from a signoff sim run of its own on
+# DATASHEET_JOBS cores into build/datasheet/; writes doc/datasheet_*.png.
+DATASHEET_JOBS ?= 2
+.PHONY: datasheet-plots
+datasheet-plots: deps extract
+	$(PYTHON) scripts/datasheet_plots.py --jobs $(DATASHEET_JOBS)
