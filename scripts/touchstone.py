@@ -102,11 +102,13 @@ def main(argv=None):
     out.mkdir(parents=True, exist_ok=True)
     for net in nets:
         net.write_touchstone(filename=net.name, dir=str(out), form="ri")
-        band = int(net.name[-1])
-        k = int(np.argmin(np.abs(net.f - BAND_CENTRES_HZ[band])))
-        print(f"wrote {out / (net.name + '.s2p')}: {len(net.f)} points "
-              f"{net.f[0] / 1e9:g}-{net.f[-1] / 1e9:g} GHz; at {net.f[k] / 1e9:.4f} GHz "
-              f"|S21| {sparams.db20(net.s[k, 1, 0]):.2f} dB, S11 {sparams.db20(net.s[k, 0, 0]):.2f} dB")
+        fc = BAND_CENTRES_HZ[int(net.name[-1])]
+        at_fc = net.interpolate(skrf.Frequency.from_f([fc], unit="hz"), kind="cubic").s[0]
+        path = out / (net.name + ".s2p")
+        shown_path = path.relative_to(ROOT) if path.is_relative_to(ROOT) else path
+        print(f"wrote {shown_path}: {len(net.f)} points {net.f[0] / 1e9:g}-{net.f[-1] / 1e9:g} GHz; "
+              f"at {fc / 1e9:.2f} GHz (cubic between points) |S21| {sparams.db20(at_fc[1, 0]):.2f} dB, "
+              f"S11 {sparams.db20(at_fc[0, 0]):.2f} dB, S22 {sparams.db20(at_fc[1, 1]):.2f} dB")
     return 0
 
 
