@@ -9,9 +9,16 @@ capacitor; a constant-gm beta multiplier biases it. It runs from one 1.62-1.98 V
 Every block is transistors on the kit. The core (input stage, feedback, switched bank, Rq and
 the supply decoupling) is drawn by a Magic Tcl script, checked by DRC and LVS, and every row is
 simulated on its extraction (capacitance only); the coil, the tank's MOS capacitor, the output
-follower, the bias and the control are schematics. A Python model of the amplifier as its
-design equations (`model/`) is checked against the transistors at every corner. The control RTL
-and the datasheet are not built yet (`signoff/pending`).
+follower and the bias are schematics, and the control decode is SystemVerilog taken through the
+OpenROAD flow onto sky130_fd_sc_hd cells, whose routed netlist, typed out in SPICE, is what the
+amplifier simulates. A Python model of the amplifier as its design equations (`model/`) is
+checked against the transistors at every corner.
+
+**For an integrator: the datasheet, [`doc/datasheet.md`](doc/datasheet.md)** (pins, operating
+conditions, every row's least, typical and greatest figure over the corners and the crossing
+grid, the curves, the trim table, power-down, the control logic's timing, area, and what is not
+met). `make touchstone` writes the two-port as Touchstone files per corner and band into
+`build/touchstone/`.
 
 ## Block diagram
 
@@ -30,7 +37,7 @@ and the datasheet are not built yet (`signoff/pending`).
   vcas, i_g1, i_fb┤ lna_bias: constant-gm beta multiplier, vcas replica stack, ├── ibias
                   │ start-up, pd gates                                       │
                   └──────────────────────────────────────────────────────────┘
- band, trim0, trim1, pd ── lna_ctrl (static CMOS) ── sw, en_b0, en_b1, en_t0, en_t1, pd_b
+ band, trim0, trim1, pd ── lna_ctrl (kit cells, routed) ── sw, en_b0, en_b1, en_t0, en_t1, pd_b
 ```
 
 Blocks, one a file under `design/`: `lna_input`, `lna_feedback`, `lna_tank`, `lna_cmos`, `coil`,
