@@ -23,7 +23,7 @@ TRIM_BENCHES := benches/ac.sp benches/noise.sp benches/sp.sp benches/follower.sp
 	benches/noise_port.inc
 .PHONY: trim
 trim: design/trim.spice
-design/trim.spice: scripts/trim.py scripts/trim_bench.py $(NETLISTS) design/piano_tank.spice $(TRIM_BENCHES) $(TRIM_CONFIG) \
+design/trim.spice: scripts/trim.py scripts/trim_bench.py $(NETLISTS) design/lna_ctrl.spice design/piano_tank.spice $(TRIM_BENCHES) $(TRIM_CONFIG) \
 		build/layout/lna_core.spice
 	$(PYTHON) scripts/trim.py $(TRIM_CONFIG)
 
@@ -32,15 +32,43 @@ design/trim.spice: scripts/trim.py scripts/trim_bench.py $(NETLISTS) design/pian
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# The control decode (architecture: Control logic and power-down): rtl/lna_ctrl.sv through the
+# kit's stock OpenROAD flow on sky130hd (scripts/ctrl_flow.sh, flow/lna_ctrl/), routed, into
+# build/ctrl; then its final netlist typed out in SPICE from the kit's cells with OpenRCX's wire
+# loads (scripts/ctrl_spice.py), build/ctrl/lna_ctrl.spice. About a minute on 2 threads.
+CTRL_RESULTS := build/ctrl/results/sky130hd/lna_ctrl/base
+CTRL_SOURCES := rtl/lna_ctrl.sv flow/lna_ctrl/config.mk flow/lna_ctrl/constraint.sdc scripts/ctrl_flow.sh
+.PHONY: ctrl
+ctrl: build/ctrl/lna_ctrl.spice
+$(CTRL_RESULTS)/6_final.v: $(CTRL_SOURCES)
+	scripts/ctrl_flow.sh build/ctrl
+build/ctrl/lna_ctrl.spice: $(CTRL_RESULTS)/6_final.v scripts/ctrl_spice.py
+	$(PYTHON) scripts/ctrl_spice.py $(CTRL_RESULTS) $@
+
+# Renews the committed design/lna_ctrl.spice, which the amplifier simulates, from the flow's
+# netlist (signoff's [[rebuilt]] check fails while the two differ).
+.PHONY: ctrl-netlist
+ctrl-netlist: build/ctrl/lna_ctrl.spice
+	cp build/ctrl/lna_ctrl.spice design/lna_ctrl.spice
+
+# The flow's repeatability, outside CI: a second run into build/ctrl-repeat, whose final netlist
+# and placed and routed DEF must equal the first's.
+.PHONY: ctrl-repeat
+ctrl-repeat: ctrl
+	scripts/ctrl_flow.sh build/ctrl-repeat
+	cmp $(CTRL_RESULTS)/6_final.v build/ctrl-repeat/results/sky130hd/lna_ctrl/base/6_final.v
+	cmp $(CTRL_RESULTS)/6_final.def build/ctrl-repeat/results/sky130hd/lna_ctrl/base/6_final.def
+	@echo "ctrl-repeat: a second run wrote the same 6_final.v and 6_final.def"
+
 .PHONY: signoff
-signoff: deps extract
+signoff: deps extract ctrl
 	signoff run signoff/piano_tank.toml
 	signoff run signoff/lna_core.toml
 
-# The drawn core and its extraction first (the simulations read them), then the tests
-# (measurement code, netlists, the trim table), then both sign-offs.
+# The drawn core and its extraction and the control's flow first (the simulations read them),
+# then the tests (measurement code, netlists, the trim table), then both sign-offs.
 .PHONY: test
-test: deps extract
+test: deps extract ctrl
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) signoff
 

@@ -9,7 +9,8 @@ import pytest
 from conftest import ROOT
 
 SCHEMATICS = sorted((ROOT / "design").glob("*.sch"))
-BLOCKS = ["lna_core", "lna_input", "lna_feedback", "lna_tank", "lna_cmos", "coil", "lna_output", "lna_bias", "lna_ctrl"]
+# lna_ctrl is no schematic: its netlist is typed out from the OpenROAD flow (tests/test_ctrl_spice.py)
+BLOCKS = ["lna_core", "lna_input", "lna_feedback", "lna_tank", "lna_cmos", "coil", "lna_output", "lna_bias"]
 
 
 def test_every_block_has_a_schematic():
