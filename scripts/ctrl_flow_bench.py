@@ -22,6 +22,7 @@ flow's logs and reports are its siblings. It works in $SIGNOFF_DIR (or build/ctr
 - drc_violations: the detailed router's violation count at its last iteration (5_2_route.log),
   checked against its report (5_route_drc.rpt)
 - antenna_nets, antenna_pins: OpenROAD's check_antennas on 6_final.odb
+- magic_drc: Magic's full DRC (the kit's rules) of 6_final.gds, the boxes it flags in the top cell
 - lvs_mismatch: Magic's extraction of 6_final.gds against the typed-out netlist
   (build/ctrl/lna_ctrl.spice, less its wire loads) in Netgen with the kit's setup: 0 when the
   circuits match uniquely, else the number of circuits that don't (at least 1)
@@ -168,6 +169,36 @@ def antennas(results, work):
     return int(nets.group(1)), int(pins.group(1))
 
 
+def magic_drc(results, work, pdk):
+    magicrc = need(Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc")
+    drc_dir = work / "drc"
+    drc_dir.mkdir(exist_ok=True)
+    (drc_dir / "drc.tcl").write_text("\n".join([
+        f"gds read {results / '6_final.gds'}",
+        "load lna_ctrl",
+        "select top cell",
+        "drc euclidean on",
+        "drc style drc(full)",
+        "drc check",
+        "drc catchup",
+        "set n 0",
+        "foreach {why boxes} [drc listall why] {",
+        '  puts "ctrl_flow_bench: drc [llength $boxes] : $why"',
+        "  incr n [llength $boxes]",
+        "}",
+        'puts "ctrl_flow_bench: drc total $n"',
+        "quit -noprompt",
+        "",
+    ]))
+    out = run(["magic", "-dnull", "-noconsole", "-rcfile", str(magicrc), "drc.tcl"], drc_dir, "magic.log")
+    total = re.search(r"^ctrl_flow_bench: drc total (\d+)$", out, re.M)
+    if not total:
+        fail("Magic's DRC printed no total (log: drc/magic.log)")
+    for line in re.findall(r"^ctrl_flow_bench: drc (\d+ : .*)$", out, re.M):
+        print(f"ctrl_flow_bench: Magic DRC: {line}", file=sys.stderr)
+    return int(total.group(1))
+
+
 def lvs(results, netlist, work, pdk):
     magicrc = need(Path(pdk) / "sky130A/libs.tech/magic/sky130A.magicrc")
     setup = need(Path(pdk) / "sky130A/libs.tech/netgen/sky130A_setup.tcl")
@@ -224,7 +255,7 @@ def main():
     pdk = os.environ.get("PDK_ROOT") or fail("PDK_ROOT is not set")
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build/ctrl/bench").resolve()
     work.mkdir(parents=True, exist_ok=True)
-    for f in ("6_final.v", "6_final.spef", "6_final.odb", "6_final.gds"):
+    for f in ("6_final.v", "6_final.spef", "6_final.odb", "6_final.gds", "6_final.def"):
         need(results / f)
     need(SDC)
     netlist = need(ROOT / "build/ctrl/lna_ctrl.spice")
@@ -233,6 +264,7 @@ def main():
         figures.update(sta(corner, lib, results, work))
     figures["drc_violations"] = router_drc(results)
     figures["antenna_nets"], figures["antenna_pins"] = antennas(results, work)
+    figures["magic_drc"] = magic_drc(results, work, pdk)
     figures["lvs_mismatch"] = lvs(results, netlist, work, pdk)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")

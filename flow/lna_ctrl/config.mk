@@ -44,3 +44,8 @@ export SETUP_SLACK_MARGIN = 0.3
 # runs the flow a second time and compares the final netlist and DEF with the first run's).
 export NUM_CORES = 2
 export SYNTH_REPEATABLE_BUILD = 1
+
+# The cells' layout from the kit: the platform ships its own copy of sky130_fd_sc_hd.gds, which
+# differs from the kit's (Magic's full DRC flags licon.8a twice in its buf_16, not in the kit's).
+# The platform's config.mk sets GDS_FILES after this file, hence the override.
+override export GDS_FILES := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds
