@@ -19,6 +19,11 @@ decap) and 6_final.spef (OpenRCX's wire capacitance), and writes
   ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), so that the file
   stands alone; the kit's models come from the simulation's own .lib.
 
+The kit's cell netlists give no junction areas, so the cells' drain junctions are missing; their
+share is small beside the output loads: on the transistor row (benches/ctrl_drive.sp) at ss_cold,
+Magic's extraction of the routed GDS (junctions, no wires) in place of this netlist read the worst
+edge 1.440 ns against 1.433 ns (a scratch run, not kept).
+
 Exits non-zero on anything it can't read: a missing file, a Verilog line it doesn't parse, a
 port set other than the architecture's, a cell the kit's netlist lacks, an unconnected input,
 or a SPEF net whose capacitances don't add up to its total.
