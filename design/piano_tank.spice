@@ -1,8 +1,9 @@
 * piano_tank: dual-band (1.85 / 2.45 GHz) inductorless-input LNA, top level (hand-written).
-* Ports: rfin out band trim0 trim1 pd ibias vdd vss. The leaf cells are the xschem netlists
-* beside this file; the parasitic estimates of the floorplan are written here as such.
+* Ports: rfin out band trim0 trim1 pd ibias vdd vss. The leaf cells are the netlists beside this
+* file (xschem's, and lna_ctrl's from the flow); the parasitic estimates of the floorplan are written here as such.
 .subckt piano_tank rfin out band trim0 trim1 pd ibias vdd vss
-* control decode: sw = en_b0 = pd_b & !band, en_b1 = pd_b & band, en_t* = pd_b & trim*
+* control decode: sw = en_b0 = pd_b & !band, en_b1 = pd_b & band, en_t* = pd_b & trim*; the
+* OpenROAD flow's routed netlist of rtl/lna_ctrl.sv on the kit's cells, typed out in SPICE
 Xctrl band trim0 trim1 pd sw en_b0 en_b1 en_t0 en_t1 pd_b vdd vss lna_ctrl
 * constant-gm bias: currents to each block's own diode, vcas as a voltage
 Xbias i_g1 i_fb i_out vcas ibias pd pd_b vdd vss lna_bias
@@ -28,4 +29,13 @@ Xout tank out i_out vdd vss lna_output
 * metal4, 10 fF) and to the output follower (50 um, 5 fF)
 Cw_tank_coil tank vss 10f
 Cw_tank_out tank vss 5f
+* wire loads of the floorplan between lna_ctrl and its loads: about 150 um of metal2-metal3 at
+* 0.1 fF/um to the core's switch and sink gates and to the bias block's pd gates, 15 fF each, as
+* the control's SDC gives its outputs (its own routes are in its typed-out netlist)
+Cw_ctrl_sw sw vss 15f
+Cw_ctrl_en_b0 en_b0 vss 15f
+Cw_ctrl_en_b1 en_b1 vss 15f
+Cw_ctrl_en_t0 en_t0 vss 15f
+Cw_ctrl_en_t1 en_t1 vss 15f
+Cw_ctrl_pd_b pd_b vss 15f
 .ends piano_tank

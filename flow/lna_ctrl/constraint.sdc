@@ -19,8 +19,8 @@ set_timing_derate -late  1.05
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 
 # Loads: each output's real gate load in the amplifier, plus 15 fF of wire from this block to the
-# core or the bias block (about 150 um of metal2-metal3 at 0.1 fF/um; the top level does not
-# carry that wire yet). Gate loads are gate charge / vdd from a tt transient, 0 to 1.8 V with
+# core or the bias block (about 150 um of metal2-metal3 at 0.1 fF/um; the top level carries the
+# same 15 fF on each output net, Cw_ctrl_*). Gate loads are gate charge / vdd from a tt transient, 0 to 1.8 V with
 # drain and source at vss, on the drawn core's extracted devices (build/layout/lna_core.spice),
 # plus the core's extracted wire capacitance on the net:
 #   sw:    Msw, 64 fingers of 5/0.15 um: 409 fF; core wire 60 fF           -> 0.484 pF
