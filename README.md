@@ -41,10 +41,14 @@ met). `make touchstone` writes the two-port as Touchstone files per corner and b
 ```
 
 Blocks, one a file under `design/`: `lna_input`, `lna_feedback`, `lna_tank`, `lna_cmos`, `coil`,
-`lna_output`, `lna_bias`, `lna_ctrl` are xschem schematics (`.sch`, with the reason for every
-device's size beside it) and their generated netlists (`.spice`, `make netlist`); `lna_core` is
-the xschem schematic of the drawn core, holding `lna_input`, `lna_feedback` and `lna_tank`
-through their symbols. `design/piano_tank.spice` is the hand-written top level: it joins g1 to
+`lna_output`, `lna_bias` are xschem schematics (`.sch`, with the reason for every device's size
+beside it) and their generated netlists (`.spice`, `make netlist`); `lna_core` is the xschem
+schematic of the drawn core, holding `lna_input`, `lna_feedback` and `lna_tank` through their
+symbols. `lna_ctrl` is `rtl/lna_ctrl.sv` taken through the kit's stock OpenROAD flow on
+sky130hd (`make ctrl`: `flow/lna_ctrl/`, `scripts/ctrl_flow.sh`, routed), its final netlist
+typed out in SPICE from the kit's cell netlists with the flow's extracted wire loads
+(`scripts/ctrl_spice.py`) as `design/lna_ctrl.spice`, generated; signoff's rebuilt check fails
+when that committed copy differs from the flow's fresh one (`make ctrl-netlist` renews it). `design/piano_tank.spice` is the hand-written top level: it joins g1 to
 M1's gate g1m through `Rg1`, M1's gate resistance from the drawn geometry (2.62 ohm), which
 neither the kit's model nor a capacitance-only extraction holds, and carries the floorplan's wire
 from the core to the coil and the output follower. `design/trim.spice` is the generated trim
@@ -151,14 +155,15 @@ printed.
 ## Set-up and use
 
 piano-tank needs `signoff`, the project's sign-off tool, on the PATH, beside ngspice 45, xschem,
-Magic, Netgen and KLayout, and the SKY130 kit under `$PDK_ROOT`. On a fresh machine two commands
-do all the set-up and the work:
+Magic, Netgen, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, Icarus and Verilator, and
+the SKY130 kit under `$PDK_ROOT`. On a fresh machine two commands do all the set-up and the work:
 
-    make signoff    # draws and extracts the core, then signoff run on both configurations
-    make test       # the tests (pytest), then the same sign-off
+    make signoff    # draws and extracts the core, takes the control through its flow, then signoff run on both configurations
+    make test       # the same, with the tests (pytest) beside the sign-off
 
-Both first install the Python packages of `requirements.txt` with pip. `.ci/run` checks that the
-tools and the kit are there, installs the same packages and runs `make test` with an empty HOME.
+Both first install the Python packages of `requirements.txt` with pip; `make -j3` runs the
+independent steps side by side. `.ci/run` checks that the tools and the kit are there, installs
+the same packages and runs `make -j3 test` with an empty HOME.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, `signoff/pending`, which holds every row not met and every part not
@@ -169,22 +174,29 @@ Other targets: `make netlist` (the xschem netlists), `make layout` (the drawn co
 estimate), `make trim` (the trim search: every code's figures at every corner, then
 `design/trim.spice`; `make trim TRIM_CONFIG=signoff/crossings.toml` searches the crossings'
 corners too), `make crossings` (the crossing grid, `doc/crossings.md`), `make sweeps` (the
-model's sweeps, `doc/sweeps.md`), `make plots` and `make layout-png` (the two pictures). One bench at one corner, while designing:
+model's sweeps, `doc/sweeps.md`), `make plots` and `make layout-png` (the two pictures), `make
+ctrl` and `make ctrl-netlist` (the control's flow and its committed netlist), `make touchstone`
+(the two-port per corner and band, `build/touchstone/`), `make datasheet-plots` (the datasheet's
+curves) and `make datasheet` (`doc/datasheet.md`, from the sign-off runs and the grid). One bench at one corner, while designing:
 `signoff sim signoff/piano_tank.toml ac --corner tt --at band=0,1 --samples 0`.
 
 ## Files
 
-- `design/`: the blocks (xschem schematics and their netlists), the core's schematic, the top
-  level and the trim table.
+- `design/`: the blocks (xschem schematics and their netlists; lna_ctrl's netlist from the flow),
+  the core's schematic, the top level and the trim table.
+- `rtl/`: the control decode `lna_ctrl.sv`, its self-checking bench and its reset test (Icarus).
+  `flow/lna_ctrl/`: the flow's configuration and SDC (2 ns on every path, the outputs' real
+  loads, slow and fast corners with a 5 % derate).
 - `layout/`: `lna_core.tcl`, the Magic script that draws the core; `extract.tcl`, its extraction;
   `png.py`, its picture.
 - `benches/`: one deck per row that transistors answer (`ac`, `noise`, `iip3`, `sp`, `startup`,
-  `power`, `tank`, `cmos`, `supply`, `loop`, `pd_leak`, `pd_wake`), their fixture and post
-  script; `benches/blocks/`:
+  `power`, `tank`, `cmos`, `supply`, `loop`, `pd_leak`, `pd_wake`, `ctrl_drive`), the
+  datasheet's `nf_sweep`, their fixture and post scripts; `benches/blocks/`:
   the block benches, each a bench of the configuration (`signoff sim ... blk_NAME --corner X`).
 - `scripts/`: the netlister, the trim search and its bench, the follower bench, the finger merge,
   the silicon estimate and its bench, the model bench, the crossing grid, the sweeps, the README's
-  table and plots. `model/`: the Python model (numpy, scikit-rf): its block runs, its elements
+  table and plots, the control's flow, its netlist typist and its two command benches (RTL and
+  flow), the Touchstone writer, the datasheet's plots and the datasheet. `model/`: the Python model (numpy, scikit-rf): its block runs, its elements
   and nodal equations, the hand equations, the nonlinear terms and the cascade. `rfmeas/`: strict ngspice raw reader, S-parameters, K and mu,
   noise figure, two-tone IIP3, worst-case pickers, Tian's loop gain.
 - `tests/`: known-answer cases of the measurement code and the model, the netlist, trim-table and
@@ -193,5 +205,6 @@ model's sweeps, `doc/sweeps.md`), `make plots` and `make layout-png` (the two pi
   inputs the tests write from.
 - `signoff/`: the configurations (`piano_tank.toml`, `lna_core.toml`, `crossings.toml`), the
   locked limits (a copy of the specification's, never edited) and the pending list.
-- `doc/`: the review table, the crossing grid's table, the model's sweeps and the pictures. `notes/`: one note per design failure met, with
+- `doc/`: the datasheet (generated from `datasheet.md.in`), the review table, the crossing
+  grid's table, the model's sweeps and the pictures. `notes/`: one note per design failure met, with
   its cause, fix and run.
