@@ -96,14 +96,13 @@ SWEEPS_JOBS ?= 2
 sweeps: deps extract
 	SWEEPS_JOBS=$(SWEEPS_JOBS) $(PYTHON) scripts/sweeps.py
 
-<<<<<<< HEAD
 # The datasheet (doc/datasheet.md) from its text (doc/datasheet.md.in) and the runs it reads:
 # the sign-off runs of both configurations and the crossing grid, which must be of the files as
 # they stand (make signoff and make crossings first; scripts/datasheet.py says which runs).
 .PHONY: datasheet
 datasheet: deps
 	$(PYTHON) scripts/datasheet.py
-=======
+
 # The integrator's two-port (architecture: Datasheet): the sp bench at every corner of
 # signoff/piano_tank.toml, both bands, on TOUCHSTONE_JOBS cores, written as Touchstone files
 # build/touchstone/piano_tank_<corner>_band<b>.s2p by scikit-rf (scripts/touchstone.py).
@@ -119,4 +118,3 @@ DATASHEET_JOBS ?= 2
 .PHONY: datasheet-plots
 datasheet-plots: deps extract
 	$(PYTHON) scripts/datasheet_plots.py --jobs $(DATASHEET_JOBS)
->>>>>>> helper-plots
