@@ -70,31 +70,31 @@ C {lab_pin.sym} 2720 230 0 1 {name=l28 lab=vdd}
 C {lab_pin.sym} 2680 260 0 0 {name=l29 lab=vpb}
 C {lab_pin.sym} 2720 290 0 1 {name=l30 lab=nb}
 C {lab_pin.sym} 2720 260 0 1 {name=l31 lab=vdd}
-T {PA1: Iref's source, one mirror unit (56 uA at tt): a third of the first cut's reference current, so the block's own current is 0.24 mA and with ibias 0.30 mA at tt (architecture: Budgets, power); W/L 80 keeps Vdsat near 0.2 V at the highest-current crossing; L 2 for output resistance} 2760 240 0 0 0.2 0.2 {}
+T {PA1: Iref's source, one mirror unit (56 uA at tt): a third of the first cut's reference current, so the block's own current is 0.24 mA and with ibias 0.30 mA at tt; i_g1 (617 uA, four replica fingers) and i_fb (112 uA, two reference units) are the core's, 0.52 mA more than with one-finger replicas (architecture: Budgets, power); W/L 80 keeps Vdsat near 0.2 V at the highest-current crossing; L 2 for output resistance} 2760 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 520 0 0 {name=PB1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 490 0 1 {name=l40 lab=vdd}
 C {lab_pin.sym} 1780 520 0 0 {name=l41 lab=vpb}
 C {lab_pin.sym} 1820 550 0 1 {name=l42 lab=y}
 C {lab_pin.sym} 1820 520 0 1 {name=l43 lab=vdd}
 T {PB1: K side's source, one mirror unit, as PA1} 1860 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=PG1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 780 0 0 {name=PG1 W=440 L=2 nf=88 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 750 0 1 {name=l52 lab=vdd}
 C {lab_pin.sym} 880 780 0 0 {name=l53 lab=vpb}
 C {lab_pin.sym} 920 810 0 1 {name=l54 lab=i_g1}
 C {lab_pin.sym} 920 780 0 1 {name=l55 lab=vdd}
-T {PG1: i_g1, mirror unit 1 (56 uA at tt)} 960 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=PG2 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PG1: i_g1, source 1 of 4, one for each finger of M1's replica Mrep: 88 fingers, 2.75 mirror units, 154 uA at tt, which runs M1's 64 fingers at 8.1 mA (the replica's density less M1's DIBL at its lower Vds); i_g1 = 11 units = 617 uA (own instances, own mismatch draws)} 960 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 780 0 0 {name=PG2 W=440 L=2 nf=88 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 750 0 1 {name=l56 lab=vdd}
 C {lab_pin.sym} 1780 780 0 0 {name=l57 lab=vpb}
 C {lab_pin.sym} 1820 810 0 1 {name=l58 lab=i_g1}
 C {lab_pin.sym} 1820 780 0 1 {name=l59 lab=vdd}
-T {PG2: i_g1, mirror unit 2} 1860 760 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2700 780 0 0 {name=PG3 W=120 L=2 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+T {PG2: i_g1, source 2 of 4, as PG1} 1860 760 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2700 780 0 0 {name=PG3 W=440 L=2 nf=88 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 750 0 1 {name=l60 lab=vdd}
 C {lab_pin.sym} 2680 780 0 0 {name=l61 lab=vpb}
 C {lab_pin.sym} 2720 810 0 1 {name=l62 lab=i_g1}
 C {lab_pin.sym} 2720 780 0 1 {name=l63 lab=vdd}
-T {PG3: i_g1, 24 of a unit's 32 fingers: i_g1 = 2.75 units = 154 uA at tt, which runs M1's 64 fingers at 8.1 mA (the replica's density less M1's DIBL at its lower Vds)} 2760 760 0 0 0.2 0.2 {}
+T {PG3: i_g1, source 3 of 4, as PG1} 2760 760 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 1040 0 0 {name=PI1 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l64 lab=vdd}
 C {lab_pin.sym} -20 1040 0 0 {name=l65 lab=vpb}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 920 1270 0 1 {name=l84 lab=vdd}
 C {lab_pin.sym} 880 1300 0 0 {name=l85 lab=vpb}
 C {lab_pin.sym} 920 1330 0 1 {name=l86 lab=i_fb}
 C {lab_pin.sym} 920 1300 0 1 {name=l87 lab=vdd}
-T {PF1: mirror unit, 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 960 1280 0 0 0.2 0.2 {}
+T {PF1: i_fb, mirror unit 1 of 2 (one per unit of the feedback's reference diode Mref), 57 uA at tt; W/L 80 keeps Vdsat near 0.2 V at twice the current (highest-current crossing), so the outputs keep their compliance at 1.62 V; L 2 for output resistance} 960 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 1300 0 0 {name=MF W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 1270 0 1 {name=l88 lab=vdd}
 C {lab_pin.sym} 1780 1300 0 0 {name=l89 lab=y}
@@ -289,10 +289,10 @@ C {capa.sym} 0 3380 0 0 {name=Cw_ibias m=1 value=10f}
 C {lab_pin.sym} 0 3350 0 0 {name=l194 lab=ibias}
 C {lab_pin.sym} 0 3410 0 0 {name=l195 lab=vss}
 T {Cw_ibias: wire load, 100 um to the pin} 60 3360 0 0 0.2 0.2 {}
-C {capa.sym} 900 3380 0 0 {name=Cw_vpb m=1 value=20f}
+C {capa.sym} 900 3380 0 0 {name=Cw_vpb m=1 value=30f}
 C {lab_pin.sym} 900 3350 0 0 {name=l196 lab=vpb}
 C {lab_pin.sym} 900 3410 0 0 {name=l197 lab=vss}
-T {Cw_vpb: wire load, the mirror's gate line across 19 units, 200 um} 960 3360 0 0 0.2 0.2 {}
+T {Cw_vpb: wire load, the mirror's gate line across its 21 units (11 of them i_g1's), 300 um} 960 3360 0 0 0.2 0.2 {}
 C {capa.sym} 1800 3380 0 0 {name=Cw_nb m=1 value=4f}
 C {lab_pin.sym} 1800 3350 0 0 {name=l198 lab=nb}
 C {lab_pin.sym} 1800 3410 0 0 {name=l199 lab=vss}
@@ -329,3 +329,15 @@ C {capa.sym} 0 4420 0 0 {name=Cw_ns3 m=1 value=2f}
 C {lab_pin.sym} 0 4390 0 0 {name=l220 lab=ns3}
 C {lab_pin.sym} 0 4450 0 0 {name=l221 lab=vss}
 T {Cw_ns3: wire load, between Rs_bias units, 20 um} 60 4400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 900 4420 0 0 {name=PG4 W=440 L=2 nf=88 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 4390 0 1 {name=l600 lab=vdd}
+C {lab_pin.sym} 880 4420 0 0 {name=l601 lab=vpb}
+C {lab_pin.sym} 920 4450 0 1 {name=l602 lab=i_g1}
+C {lab_pin.sym} 920 4420 0 1 {name=l603 lab=vdd}
+T {PG4: i_g1, source 4 of 4, as PG1} 960 4400 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 4420 0 0 {name=PF2 W=160 L=2 nf=32 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1820 4390 0 1 {name=l604 lab=vdd}
+C {lab_pin.sym} 1780 4420 0 0 {name=l605 lab=vpb}
+C {lab_pin.sym} 1820 4450 0 1 {name=l606 lab=i_fb}
+C {lab_pin.sym} 1820 4420 0 1 {name=l607 lab=vdd}
+T {PF2: i_fb, mirror unit 2 of 2, as PF1} 1860 4400 0 0 0.2 0.2 {}

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {lna_feedback: follower Mfb from the tank, Rf + Cc back to g1; on Mfb's source a reference diode at i_fb = 50 uA, a base sink per band and binary trim sinks 1x and 2x, each a unit mirror behind an enable switch. Zin = Rf'/(1+T), Rf' = Rf + 1/gm_fb. Mfb carries the input's whole signal current, so its bias is set by that current's peak (architecture: Trim), not by the trim.} -900 -660 0 0 0.25 0.25 {}
+T {lna_feedback: follower Mfb from the tank, Rf + Cc back to g1; on Mfb's source a reference diode of two units at i_fb = 112 uA, a base sink per band and binary trim sinks 1x and 2x, each a unit mirror behind an enable switch. Zin = Rf'/(1+T), Rf' = Rf + 1/gm_fb. Mfb carries the input's whole signal current, so its bias is set by that current's peak (architecture: Trim), not by the trim.} -900 -660 0 0 0.25 0.25 {}
 C {iopin.sym} -900 -240 0 0 {name=p1 lab=tank}
 C {iopin.sym} -900 -200 0 0 {name=p2 lab=g1}
 C {ipin.sym} -900 -160 0 0 {name=p3 lab=i_fb}
@@ -29,22 +29,22 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1800 0 0 0 {name=Cc W=28 L=28 MF=1 model=cap_m
 C {lab_pin.sym} 1800 -30 0 0 {name=l8 lab=g1}
 C {lab_pin.sym} 1800 30 0 0 {name=l9 lab=rfc}
 T {Cc: one 28 um unit, 1.6 pF: DC block between sfb (0.8 V) and g1 (0.95 V), and the loop's lead: -54 ohm (1.85 GHz) in series with Rf' + Rs advances T by about 8 degrees against the lag that pulls the gain peak up, and advances it more where Rf' and the MIMs are low, which is where the peak sits high; a smaller unit narrows the grid's spread further but costs S11 at low passives, cold (notes/lna_tank-peak-spread.md); top plate on g1} 1860 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mref W=1.5 L=0.25 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2700 0 0 0 {name=Mref W=3 L=0.25 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2720 -30 0 1 {name=l10 lab=i_fb}
 C {lab_pin.sym} 2680 0 0 0 {name=l11 lab=i_fb}
 C {lab_pin.sym} 2720 30 0 1 {name=l12 lab=nref}
 C {lab_pin.sym} 2720 0 0 1 {name=l13 lab=vss}
-T {Mref: reference diode, one sink unit 1.5/0.25 at i_fb = 50 uA: Vdsat 0.20 V at tt, 0.33 V at 4.4 mA and 105 C; small units keep the sinks' capacitance on Mfb's source, which lags the loop, low} 2760 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Msref W=6 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {Mref: reference diode, two sink units 1.5/0.25 at i_fb = 112 uA (56 uA a unit, each sink unit's current): Vdsat 0.20 V at tt, 0.33 V at 4.4 mA and 105 C; small units keep the sinks' capacitance on Mfb's source, which lags the loop, low. Two units, drawn at the centre of the sink row, halve the reference's area spread (architecture: Mismatch); its threshold moved S11 half as much a sigma as Mrep's (0.02 dB), so a third and fourth unit would buy under 0.005 dB for 0.11 mA more against the 26 mW power line} 2760 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 260 0 0 {name=Msref W=12 L=0.15 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l14 lab=nref}
 C {lab_pin.sym} -20 260 0 0 {name=l15 lab=vdd}
 C {lab_pin.sym} 20 290 0 1 {name=l16 lab=vss}
 C {lab_pin.sym} 20 260 0 1 {name=l17 lab=vss}
-T {Msref: always-on copy of one enable finger: the reference sees each sink unit's source drop} 60 240 0 0 0.2 0.2 {}
+T {Msref: always-on copy of the enable, one 6/0.15 finger per reference unit: the reference sees each sink unit's source drop} 60 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 260 0 0 {name=Cg W=30 L=30 MF=2 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} 900 230 0 0 {name=l18 lab=i_fb}
 C {lab_pin.sym} 900 290 0 0 {name=l19 lab=vss}
-T {Cg: 3.6 pF on the sink gates: with 1/gm_ref 2.9 kohm a 15 MHz pole keeps the reference's noise, mirrored up to 46 times, off the bands} 960 240 0 0 0.2 0.2 {}
+T {Cg: 3.6 pF on the sink gates: with 1/gm_ref 1.45 kohm (two reference units) a 30 MHz pole keeps the reference's noise, mirrored up to 23 times, off the bands} 960 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 260 0 0 {name=Mb0 W=60 L=0.25 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 230 0 1 {name=l20 lab=sfb}
 C {lab_pin.sym} 1780 260 0 0 {name=l21 lab=i_fb}

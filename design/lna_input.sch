@@ -24,12 +24,12 @@ C {lab_pin.sym} 880 0 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=d1}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=vss}
 T {M2: cascode, 72 fingers of nfet_01v8_lvt: its lower Vgs leaves M1 0.23 V over Vdsat at the highest-current crossing (14.5 mA, vcas clipped at 1.49 V), and 12 fingers fewer than the first cut take 6 um2 of drain and its overlap off the tank} 960 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mrep W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mrep W=10 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=i_g1}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=i_g1}
 C {lab_pin.sym} 1820 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 1820 0 0 1 {name=l12 lab=vss}
-T {Mrep: one finger of M1 as a diode at i_g1 = 154 uA: M1 runs at the constant-gm reference's density. One finger is enough: holding Mrep and Mref to nominal leaves the S11 spread under mismatch as it is (the bias pair sets it)} 1860 -20 0 0 0.2 0.2 {}
+T {Mrep: four of M1's 2.5/0.15 fingers as a diode at i_g1 = 617 uA (154 uA a finger, as the one-finger replica had), drawn between M1a and M1b in M1's row: M1 runs at the constant-gm reference's density, and the replica's threshold spread, which M1 copies, falls by 2 (one over the root of its area; architecture: Mismatch); four fingers cost 0.46 mA at tt (architecture: Budgets, power)} 1860 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 0 0 0 {name=Rb W=0.35 L=3.5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 -30 0 0 {name=l13 lab=i_g1}
 C {lab_pin.sym} 2700 30 0 0 {name=l14 lab=g1}

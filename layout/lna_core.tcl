@@ -29,15 +29,15 @@
 set SIZES {
   lna_input    XM1    nfet_01v8        160   0.15   64  1
   lna_input    XM2    nfet_01v8_lvt    180   0.15   72  1
-  lna_input    XMrep  nfet_01v8        2.5   0.15    1  1
+  lna_input    XMrep  nfet_01v8        10    0.15    4  1
   lna_input    XRb    res_high_po      0.35  3.5     1  1
   lna_input    XCin   cap_mim_m3_1     30    30      1  4
   lna_input    XCvcas cap_mim_m3_1     30    30      1  1
   lna_feedback XMfb   nfet_01v8        80    0.15   32  1
   lna_feedback XRf    res_high_po      5.73  3.9       1  1
   lna_feedback XCc    cap_mim_m3_1     28    28      1  1
-  lna_feedback XMref  nfet_01v8        1.5   0.25    1  1
-  lna_feedback XMsref nfet_01v8        6     0.15    1  1
+  lna_feedback XMref  nfet_01v8        3     0.25    2  1
+  lna_feedback XMsref nfet_01v8        12    0.15    2  1
   lna_feedback XCg    cap_mim_m3_1     30    30      1  2
   lna_feedback XMb0   nfet_01v8        60    0.25   40  1
   lna_feedback XMsb0  nfet_01v8        240   0.15   40  1
@@ -493,18 +493,29 @@ proc draw_input {X0 Y0} {
         m1 [expr {$xc - 0.34}] [expr {$ybp - 0.115}] [expr {$xc + 0.34}] [expr {$ybot1 + 0.2}]
         foreach i {0 1} {strip_m2 $d $i $yv0; vss_drop [lindex [strip $d $i] 0] $Y0 $ring}
     }
-    # --- Mrep: its gate (both ends) and drain are i_g1, which leaves under the ring in metal2
-    set xrd [lindex [strip rep 0] 0]; set xrs [lindex [strip rep 1] 0]
-    lassign [lindex $G(rep,top) 0] xrc yrt
+    # --- Mrep: its gates (both ends of every finger) and drains are i_g1, which leaves under the
+    # ring in metal2 from the first drain strip; a metal1 strap over each end's gate pads, every
+    # drain strip up and down to both straps, every source strip down to vss
+    set xrd [lindex [strip rep 0] 0]
+    lassign [lindex $G(rep,top) 0] - yrt
     lassign [lindex $G(rep,bot) 0] - yrb
-    foreach {ya yb} [list [expr {$ytop1 - 0.1}] [expr {$yrt}] [expr {$yrb}] [expr {$ybot1 + 0.1}]] {
-        m1 [expr {$xrd - 0.115}] $ya [expr {$xrd + 0.115}] $yb
-    }
-    m1 [expr {$xrd - 0.115}] [expr {$yrt - 0.115}] [expr {$xrc + 0.145}] [expr {$yrt + 0.115}]
-    m1 [expr {$xrd - 0.115}] [expr {$yrb - 0.115}] [expr {$xrc + 0.145}] [expr {$yrb + 0.115}]
+    set xr0 [expr {min($xrd - 0.115, [lindex $G(rep,top) 0 2])}]
+    set xr1 [expr {max([lindex [strip rep end] 0] + 0.115, [lindex $G(rep,top) end 3])}]
+    strap rep top 0.23 $xr0 $xr1
+    strap rep bot 0.23 $xr0 $xr1
     set yig1 [expr {$Y0 - 1.2}]
-    strip_m2 rep 0 $yig1
-    strip_m2 rep 1 $yv0; vss_drop $xrs $Y0 $ring
+    foreach st $G(rep,strips) {
+        lassign $st xst sy0 sy1 k
+        set i [lsearch -exact $G(rep,strips) $st]
+        if {$k == 0} {
+            foreach {ya yb} [list [expr {$ytop1 - 0.1}] [expr {$yrt}] [expr {$yrb}] [expr {$ybot1 + 0.1}]] {
+                m1 [expr {$xst - 0.115}] $ya [expr {$xst + 0.115}] $yb
+            }
+            if {$i == 0} {strip_m2 rep 0 $yig1}
+        } else {
+            strip_m2 rep $i $yv0; vss_drop $xst $Y0 $ring
+        }
+    }
     # --- the d1 bus
     set xd0 1e9; set xd1 -1e9
     foreach d {m1a m1b m2} {foreach st $G($d,strips) {
@@ -1093,18 +1104,21 @@ proc draw_sinks {X0 Y0} {
             }
         }
     }
-    # the reference: drain on the i_fb strap, source up to its bus (nref)
-    lassign [strip skref 0] xrd ry0 ry1
-    via v1 [expr {$xrd - 0.13}] $ry0 [expr {$xrd + 0.13}] $ry1 0 0.06
-    m2 [expr {$xrd - 0.13}] [expr {$yifb - 0.4}] [expr {$xrd + 0.13}] $ry1
-    via v1 [expr {$xrd - 0.13}] [expr {$yifb - 0.4}] [expr {$xrd + 0.13}] [expr {$yifb + 0.05}] 0 0.06
-    set SK(ifb_x) $xrd
-    lassign [strip skref 1] xrs ry0 ry1
-    via v1 [expr {$xrs - 0.13}] $ry0 [expr {$xrs + 0.13}] $ry1 0 0.06
-    via v2 [expr {$xrs - 0.14}] $ry0 [expr {$xrs + 0.14}] $ry1 0 0.06
-    m3 [expr {$xrs - 0.18}] [expr {$ry0 - 0.06}] [expr {$xrs + 0.18}] [expr {$BUS(ref) + 0.25}]
-    via v2 [expr {$xrs - 0.14}] [expr {$BUS(ref) - 0.14}] [expr {$xrs + 0.14}] [expr {$BUS(ref) + 0.14}] 0 0.06
-    lappend USE(ref) $xrs
+    # the reference: its drains on the i_fb strap, its sources up to their bus (nref)
+    foreach st $G(skref,strips) {
+        lassign $st xr ry0 ry1 k
+        via v1 [expr {$xr - 0.13}] $ry0 [expr {$xr + 0.13}] $ry1 0 0.06
+        if {$k == 0} {
+            m2 [expr {$xr - 0.13}] [expr {$yifb - 0.4}] [expr {$xr + 0.13}] $ry1
+            via v1 [expr {$xr - 0.13}] [expr {$yifb - 0.4}] [expr {$xr + 0.13}] [expr {$yifb + 0.05}] 0 0.06
+            if {![info exists SK(ifb_x)]} {set SK(ifb_x) $xr}
+        } else {
+            via v2 [expr {$xr - 0.14}] $ry0 [expr {$xr + 0.14}] $ry1 0 0.06
+            m3 [expr {$xr - 0.18}] [expr {$ry0 - 0.06}] [expr {$xr + 0.18}] [expr {$BUS(ref) + 0.25}]
+            via v2 [expr {$xr - 0.14}] [expr {$BUS(ref) - 0.14}] [expr {$xr + 0.14}] [expr {$BUS(ref) + 0.14}] 0 0.06
+            lappend USE(ref) $xr
+        }
+    }
     # the dummies: gate, drain and source on the ring
     foreach d {skdl skdr} {
         lassign [lindex $G($d,bot) 0] xc yp
