@@ -11,11 +11,11 @@
 #   top at the band's top) over Msw's ring (two rows of 32 fingers, 23 x 19 um); the supply
 #   decoupling (x 102 - 310, 208 x 135 um): Mdec's 4 rows, a tap strip either side of each, under
 #   a 6 x 4 array of Cdec and Cg, whose bottom plates are one vss sheet. Top band (y 138 - 174):
-#   the vss foot bus (metal3); the input stage (x 50 - 94, 44 x 16 um in its tap ring, as wide
+#   the vss foot bus (metal3); the input stage (x 47 - 92, 46 x 16 um in its tap ring, as wide
 #   as its wider row) ending left of the right part of Csw's plate, so the tank bus (metal4 over the
 #   stage) drops straight onto it; Csw's column sits as far right as the stage needs to clear
 #   Cvcas, so any Csw unit from 19 to 24 um draws from its row alone. Over the stage Rq and the
-#   tank port, Mfb beside (a tap strip under it); Rsd; the sink array (62 x 18 um in its ring);
+#   tank port, Mfb beside (a tap strip under it); Rsd; the sink array (65 x 18 um in its ring);
 #   Cvcas at the top left; Rdec at the right end; the vdd bus (metal3) along the top edge.
 # Ports: tank and vdd side by side at the top edge (the coil's port); g1 and g1m side by side left
 # of the stage (the top level's Rg1 joins them); rfin, i_g1 on the left edge; vcas, the enables
