@@ -37,3 +37,21 @@ at tt 0.24 mA.
 Runs: the freeze table is a scratch rerun of the sample folders of the run above (30 samples);
 after: `signoff sim signoff/piano_tank.toml ac --corner ss_hot --samples 60 --at band=0,1` and the
 same with `--seed 7`; `signoff sim signoff/crossings.toml blk_bias_op --corner tt --samples 0`.
+
+2026-12-24, the replicas drawn with more fingers anyway (design review F14): Mrep as four of M1's
+fingers (i_g1 617 uA at tt) and Mref as two sink units (i_fb 112 uA), inside their arrays.
+S11 over 60 samples at ss_hot, band 0 (band 1) sigma, and the worst of both bands:
+
+| run | before | after |
+|---|---|---|
+| default seed, sigma | 0.194 (0.305) dB | 0.174 (0.270) dB |
+| default seed, worst | -9.21 dB (sample 28) | -9.13 dB (sample 47) |
+| seed 7, sigma | 0.175 (0.273) dB | 0.141 (0.221) dB |
+| seed 7, worst | -9.06 dB (sample 70030) | -9.29 dB (sample 70035) |
+
+The sigma falls by 10 to 20 % on both seeds and bands, more than the freeze table above gave
+(the replicas held to nominal left 0.44 dB as 0.47, within that run's 30 samples), and the
+worst over both seeds moves from -9.06 to -9.13 dB. The samples are not paired (new devices shift
+every draw after them), so each worst is one draw of 60. Cost: 0.52 mA at tt, power 24.89 /
+25.59 mW (23.96 / 24.66 before). Runs: `signoff sim signoff/piano_tank.toml ac --corner ss_hot
+--samples 60 --at band=0,1` and the same with `--seed 7`, on each design, extracted core.
