@@ -4,14 +4,18 @@
 *   coil        4.3 nH, Rs and Rp for Q = 8 at both centres (architecture: Blocks, coil)
 *   bias        i_g1 and i_fb into the core's diodes and vcas, by process: the whole amplifier's
 *               operating point at tt, ss_hot and ff_cold, the same in both bands (an op deck of
-*               design/piano_tank.spice through signoff sim --schematic: i_g1 170.9 / 173.0 /
-*               170.0 uA, i_fb 57.0 / 57.7 / 56.7 uA, vcas 1.436 / 1.486 / 1.321 V)
+*               design/piano_tank.spice through signoff sim --schematic, with the one-finger
+*               replicas of that design: i_g1 170.9 / 173.0 / 170.0 uA, i_fb 57.0 / 57.7 /
+*               56.7 uA, vcas 1.436 / 1.486 / 1.321 V); the replicas of four and two fingers
+*               take 4x and 2x, the bias block's mirror ratios (blk_bias_op at tt: i_g1 617.1 uA
+*               against 154.3, i_fb 112.2 against 56.1), so i_g1 683.6 / 692.0 / 680.0 uA and
+*               i_fb 114.0 / 115.4 / 113.4 uA
 *   follower    its gate as 50 fF on tank; the top level's tank wires to the coil and the
 *               follower, 10 fF and 5 fF
-*   Rg1         M1's gate resistance between g1 and g1m, as the top level joins them: 2.62 ohm
-*               as drawn (make layout: 60 fingers contacted at both ends, two licons an end:
-*               licons 0.74, distributed poly 1.12, stems 0.34, mcon 0.08, straps, vias and
-*               g1m lines 0.53 ohm)
+*   Rg1         M1's gate resistance between g1 and g1m, as the top level joins them: 2.63 ohm
+*               as drawn (make layout: 64 fingers contacted at both ends, two licons an end:
+*               licons 0.70, distributed poly 1.05, stems 0.32, mcon 0.07, straps, vias and
+*               g1m lines 0.49 ohm)
 * The tank's fixed capacitance is the project's lna_cmos schematic. The controls follow band and
 * the trim table (design/trim.spice, by process_index). vdd and vss reach the chip through a bond
 * wire each (1 nH, 0.1 ohm); the core's own decoupling closes the tank's current.
@@ -19,10 +23,10 @@
 .param vdd=1.8 process_index=0 band=0
 .param fc={1.85e9 + 0.6e9*band}
 .csparam fc={fc}
-.param rg1=2.62
+.param rg1=2.63
 .param vcas_v={process_index == 0 ? 1.436 : process_index == 1 ? 1.486 : 1.321}
-.param ig1={process_index == 0 ? 170.9e-6 : process_index == 1 ? 173.0e-6 : 170.0e-6}
-.param ifb={process_index == 0 ? 57.0e-6 : process_index == 1 ? 57.7e-6 : 56.7e-6}
+.param ig1={process_index == 0 ? 683.6e-6 : process_index == 1 ? 692.0e-6 : 680.0e-6}
+.param ifb={process_index == 0 ? 114.0e-6 : process_index == 1 ? 115.4e-6 : 113.4e-6}
 .include design/trim.spice
 .include design/lna_cmos.spice
 * supply through the bond wires

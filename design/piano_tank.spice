@@ -14,9 +14,10 @@ Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss lna_cor
 * Rg1: M1's distributed gate resistance, which neither the kit's model (no gate resistance) nor a
 * capacitance-only extraction holds, from the drawn geometry (make layout solves the network and
 * logs it): 64 fingers of 2.5/0.15 um poly contacted at both ends, 48.2 ohm/sq x 16.7 sq / 12 =
-* 66.9 ohm each plus two licons, stem and mcon at each end; then the straps, vias and g1m lines:
-* 2.62 ohm.
-Rg1 g1 g1p 2.62
+* 66.9 ohm each plus two licons, stem and mcon at each end; then the straps, vias and g1m lines
+* along M1's row with the four-finger replica inside it: 2.63 ohm (licons 0.70, poly 1.05, stems
+* 0.32, mcon 0.07, straps, vias and g1m lines 0.49).
+Rg1 g1 g1p 2.63
 * Vg1m: 0 V in series with Rg1, where the loop bench breaks the shunt-feedback loop (Tian's method)
 Vg1m g1p g1m dc 0
 * the tank's fixed capacitance with its channel loss, a schematic beside the core

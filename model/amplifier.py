@@ -57,7 +57,7 @@ NODES = ("rfin", "g1", "g1m", "d1", "tank", "sfb", "sd", "vdd", "out", "mix")
 
 # The plan's and the bench's values, not measured (named as such, architecture: Model)
 RS_OHM = 50.0                 # the RF port
-RG1_OHM = 2.62                # M1's gate resistance from the drawn geometry (top level's Rg1)
+RG1_OHM = 2.63                # M1's gate resistance from the drawn geometry (top level's Rg1)
 C_WIRE_TANK_COIL_F = 10e-15   # floorplan: the core's tank port to the coil, 100 um of metal4
 C_WIRE_TANK_OUT_F = 5e-15     # floorplan: the tank to the output follower, 50 um
 L_BOND_H = 1e-9               # the bench's bond wire, in each of vdd and vss

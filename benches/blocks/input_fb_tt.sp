@@ -11,7 +11,8 @@
 *   add to the tank) and gain_peak_error_pct (where the gain to tank peaks, against the centre).
 * Stand-ins (bench only): the coil (4.3 nH with Rs and Rp for Q 8 at both centres), Rq as an ideal
 *   560 ohm from tank to vdd, an ideal tank capacitor, 50 fF for the output follower's gate, Rg1
-*   1.5 ohm as in the top level, i_g1 = 150 uA and i_fb = 50 uA times ibias_scale (the bias block's
+*   1.5 ohm as in the top level, i_g1 = 600 uA and i_fb = 100 uA times ibias_scale (four replica
+*   fingers and two reference units) (the bias block's
 *   scale at the corner, 1 at tt), vcas 1.35 V through 10 kohm, full-swing enables. vdd is ideal.
 .param band=0
 .param fc={1.85e9 + 0.6e9*band}
@@ -33,8 +34,8 @@ Co tank 0 50f
 Vs src 0 dc 0 ac 2
 Rsrc src rfin 50
 * bias stand-ins
-Ig1 vdd i_g1 {150u*ibias_scale}
-Ifb vdd i_fb {50u*ibias_scale}
+Ig1 vdd i_g1 {600u*ibias_scale}
+Ifb vdd i_fb {100u*ibias_scale}
 Vc vc0 0 1.35
 Rc vc0 vcas 10k
 * M1's gate resistance, as in the top level
