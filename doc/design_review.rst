@@ -292,10 +292,20 @@ blocks as schematics:
    * - F20
      - the flow's rows judged a decode that the amplifier does not simulate
      - medium
-     - not built: the control RTL, its flow and the typed-out netlist are the next part
-     - none yet
-     - none
-     - open (pending: ctrl_rtl)
+     - rtl/lna_ctrl.sv through the kit's stock OpenROAD flow on sky130hd (``make ctrl``), its
+       final netlist typed out in SPICE with the flow's extracted wires as the
+       ``lna_ctrl`` that every bench simulates (signoff's rebuilt check fails a stale copy); the
+       SDC with 2 ns on every path, the outputs' real loads from the extracted core and a 5 %
+       derate; a transistor row on the drivers into the real gates; the RTL's self-checking bench
+       and reset test; planted slips in the RTL
+     - rows ctrl_rtl_* (RTL bench, reset test, lint), ctrl_setup_slow, ctrl_setup_slow_hot,
+       ctrl_setup_fast, ctrl_unconstrained, ctrl_drv, ctrl_drc, ctrl_antenna, ctrl_magic_drc,
+       ctrl_lvs (the flow's bench), ctrl_delay, ctrl_level_high, ctrl_level_low (transistors, at
+       ss_hot, ss_cold and ff_cold) (run); rebuilt (run); faults ctrl_trim_ignores_pd and
+       band_decode_inverted, now a slip in the RTL built through the flow (run);
+       ``tests/test_ctrl_truth.py``, ``tests/test_ctrl_spice.py`` (pytest)
+     - @@F20@@
+     - fixed
 
 The planted layout fault ``mrep_finger_width`` (the replica drawn at another finger width) fails
 LVS in the core run, as it must; the planted faults ``no_startup``, ``band_decode_inverted``,
