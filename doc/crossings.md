@@ -2,51 +2,51 @@
 
 # The crossing grid
 
-Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at a62c79a, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at 4913f08, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
 
 ## Band 0 (1.85 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 15.91 | -18.90 | -0.93 | 3.91 | 10.29 | 0.29 | -16.13 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.25 | -11.20 | 3.25 | 3.36 | 5.92 | 4.62 | -10.07 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.86 | -12.63 | 2.47 | 4.78 | 8.07 | 3.82 | -11.23 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.47 | -10.65 | 3.71 | 3.31 | 5.41 | 5.09 | -9.63 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.35 | -11.85 | 2.91 | 4.55 | 6.58 | 4.27 | -10.58 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 15.31 | -10.39 | -5.06 | 3.64 | 18.84 | -3.99 | -11.50 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 15.29 | -9.62 | -5.16 | 4.93 | 20.71 | -4.09 | -10.55 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.67 | -11.10 | -4.75 | 3.56 | 17.36 | -3.67 | -12.38 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.74 | -10.47 | -4.90 | 4.78 | 18.55 | -3.81 | -11.57 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.31 | -10.66 | 3.30 | 3.18 | 4.91 | 4.67 | -9.65 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.31 | -11.31 | 3.11 | 4.30 | 6.10 | 4.48 | -10.18 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.51 | -10.18 | 3.73 | 3.12 | 4.46 | 5.11 | -9.25 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.54 | -10.78 | 3.40 | 4.21 | 5.42 | 4.78 | -9.74 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.38 | -11.21 | -5.14 | 3.45 | 16.41 | -4.07 | -12.42 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.57 | -11.42 | -5.08 | 4.59 | 18.64 | -4.00 | -12.59 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.74 | -12.01 | -4.84 | 3.36 | 14.99 | -3.77 | -13.42 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 15.96 | -12.17 | -4.79 | 4.47 | 16.95 | -3.71 | -13.54 |
+| tt | tt, typical passives, 1.8 V, 27 C | 15.91 | -18.93 | -0.94 | 3.91 | 10.56 | 0.28 | -16.15 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.25 | -11.21 | 3.23 | 3.36 | 6.21 | 4.60 | -10.08 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.86 | -12.65 | 2.47 | 4.78 | 8.42 | 3.81 | -11.24 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.46 | -10.66 | 3.69 | 3.31 | 5.67 | 5.08 | -9.63 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.35 | -11.86 | 2.90 | 4.55 | 6.86 | 4.26 | -10.59 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.31 | -10.39 | -5.07 | 3.64 | 19.02 | -4.00 | -11.50 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 15.29 | -9.62 | -5.18 | 4.94 | 21.17 | -4.10 | -10.54 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.67 | -11.10 | -4.76 | 3.56 | 17.70 | -3.68 | -12.38 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.74 | -10.47 | -4.91 | 4.78 | 18.92 | -3.83 | -11.57 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.31 | -10.66 | 3.29 | 3.18 | 5.13 | 4.65 | -9.65 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.31 | -11.32 | 3.10 | 4.30 | 6.35 | 4.47 | -10.19 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.51 | -10.18 | 3.72 | 3.12 | 4.65 | 5.10 | -9.26 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.54 | -10.78 | 3.38 | 4.21 | 5.64 | 4.76 | -9.75 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.38 | -11.21 | -5.15 | 3.45 | 16.71 | -4.08 | -12.42 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.57 | -11.41 | -5.09 | 4.59 | 18.98 | -4.01 | -12.59 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.74 | -12.01 | -4.85 | 3.36 | 15.24 | -3.78 | -13.42 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 15.96 | -12.17 | -4.80 | 4.47 | 17.22 | -3.72 | -13.54 |
 
 ## Band 1 (2.45 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 16.75 | -20.68 | -0.29 | 3.87 | 9.01 | -0.18 | -20.34 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.95 | -14.65 | 1.07 | 3.32 | 5.92 | 1.20 | -14.43 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.64 | -21.26 | -0.13 | 4.75 | 8.17 | -0.00 | -20.37 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.15 | -13.23 | 1.93 | 3.26 | 5.41 | 2.07 | -13.06 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.09 | -16.86 | 0.74 | 4.51 | 6.64 | 0.87 | -16.46 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 16.71 | -14.11 | -2.45 | 3.57 | 7.98 | -2.36 | -14.38 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 16.78 | -13.35 | -2.53 | 4.87 | 8.79 | -2.44 | -13.55 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.02 | -15.39 | -1.77 | 3.50 | 7.63 | -1.67 | -15.73 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.16 | -15.14 | -1.92 | 4.72 | 8.49 | -1.83 | -15.42 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.90 | -13.30 | 1.53 | 3.13 | 4.90 | 1.66 | -13.09 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.99 | -14.66 | 1.34 | 4.26 | 6.13 | 1.47 | -14.38 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 16.09 | -12.24 | 2.31 | 3.07 | 4.45 | 2.43 | -12.07 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.20 | -13.32 | 1.89 | 4.16 | 5.44 | 2.02 | -13.09 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.64 | -16.99 | -2.14 | 3.39 | 9.62 | -2.05 | -17.33 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.92 | -17.79 | -1.91 | 4.53 | 9.86 | -1.82 | -18.14 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.95 | -18.66 | -1.53 | 3.30 | 9.26 | -1.44 | -19.13 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.27 | -19.46 | -1.32 | 4.41 | 9.45 | -1.23 | -19.96 |
+| tt | tt, typical passives, 1.8 V, 27 C | 16.76 | -20.67 | -0.31 | 3.87 | 8.99 | -0.20 | -20.33 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.95 | -14.64 | 1.07 | 3.32 | 6.23 | 1.20 | -14.43 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.64 | -21.22 | -0.10 | 4.75 | 8.55 | 0.03 | -20.34 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.15 | -13.22 | 1.92 | 3.26 | 5.67 | 2.05 | -13.06 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.09 | -16.84 | 0.75 | 4.51 | 6.93 | 0.88 | -16.45 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 16.71 | -14.11 | -2.46 | 3.57 | 7.97 | -2.36 | -14.38 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 16.78 | -13.38 | -2.51 | 4.87 | 8.75 | -2.42 | -13.58 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.02 | -15.37 | -1.77 | 3.50 | 7.61 | -1.68 | -15.72 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.16 | -15.16 | -1.91 | 4.73 | 8.47 | -1.82 | -15.44 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.90 | -13.29 | 1.51 | 3.13 | 5.13 | 1.63 | -13.09 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.99 | -14.67 | 1.31 | 4.26 | 6.39 | 1.44 | -14.39 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 16.10 | -12.23 | 2.29 | 3.07 | 4.65 | 2.41 | -12.07 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.21 | -13.32 | 1.86 | 4.17 | 5.67 | 1.99 | -13.10 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.65 | -16.93 | -2.16 | 3.39 | 9.58 | -2.07 | -17.27 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.92 | -17.73 | -1.94 | 4.53 | 9.83 | -1.85 | -18.08 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.96 | -18.57 | -1.55 | 3.30 | 9.21 | -1.46 | -19.04 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.27 | -19.37 | -1.34 | 4.41 | 9.41 | -1.25 | -19.87 |
 
 ## Worst point of each row
 
@@ -54,13 +54,13 @@ Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon -
 |---|---|---|---|---|---|---|
 | gain | >= 12 | - | 14.86 | x_ss_low_lv_hot band 0 | none | none |
 | s11 | <= -8 | <= -9 | -9.62 | ss_hot band 0 | none | none |
-| peak | within +-6 | within +-5.6 | -5.16 | ss_hot band 0 | none | none |
-| nf | <= 5.5 | <= 5.2 | 4.93 | ss_hot band 0 | none | none |
-| stability | >= 1 | - | 4.45 | ff_cold band 1 | none | none |
-| peak_silicon | within +-6 | within +-5.6 | 5.11 | ff_cold band 0 | none | none |
-| s11_silicon | <= -8 | <= -9 | -9.25 | ff_cold band 0 | none | none |
+| peak | within +-6 | within +-5.6 | -5.18 | ss_hot band 0 | none | none |
+| nf | <= 5.5 | <= 5.2 | 4.94 | ss_hot band 0 | none | none |
+| stability | >= 1 | - | 4.65 | ff_cold band 1 | none | none |
+| peak_silicon | within +-6 | within +-5.6 | 5.10 | ff_cold band 0 | none | none |
+| s11_silicon | <= -8 | <= -9 | -9.26 | ff_cold band 0 | none | none |
 
 ## Band 0's peak span over the grid
 
-Extraction: -5.16 to +3.73 %; silicon estimate: -4.09 to +5.11 %. Over both netlists -5.16 to +5.11 %: a span of 10.28 % about a midpoint of -0.03 %, so that a tank centred there reads at most 5.14 % at the grid's ends.
+Extraction: -5.18 to +3.72 %; silicon estimate: -4.10 to +5.10 %. Over both netlists -5.18 to +5.10 %: a span of 10.27 % about a midpoint of -0.04 %, so that a tank centred there reads at most 5.14 % at the grid's ends.
 
