@@ -34,6 +34,15 @@ blocks as schematics:
 - **pytest**: ``python3 -m pytest -q tests`` (part of ``make test``): known-answer cases of the
   measurement code and the model, the netlist, trim-table and silicon-estimate checks.
 
+After the last changes (the replicas of four and two fingers inside their devices' arrays, the
+control decode on the flow's cells, Rg1 2.63 ohm), run, core, grid (its ac, noise, sp and
+silicon runs), trim, seed 7 and pytest were run again and their figures below are from those
+runs; blocks, shares, sweeps, the grid's follower, loop and iip3 runs, and the figures quoted
+from them are from the runs before those changes (same day), which the replicas
+moved by little where they were run again (the bias block's noise share at tt 0.0024 to 0.0019,
+the follower's floor and headroom within 0.002, gain, S11 and peak at tt, ss_hot and ff_cold
+within 0.01 dB and 0.01 %).
+
 .. list-table::
    :header-rows: 1
    :widths: 5 20 6 20 17 24 8

@@ -17,7 +17,8 @@ decap) and 6_final.spef (OpenRCX's wire capacitance), and writes
   capacitor labelled as a wire load;
 - the used cells' .subckt bodies, copied from the kit's cell netlist
   ($PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice), so that the file
-  stands alone; the kit's models come from the simulation's own .lib.
+  stands alone, each cell's parallel fingers joined into one instance with m and mult (as the
+  drawn core's extraction is joined); the kit's models come from the simulation's own .lib.
 
 The kit's cell netlists give no junction areas, so the cells' drain junctions are missing; their
 share is small beside the output loads: on the transistor row (benches/ctrl_drive.sp) at ss_cold,
@@ -208,6 +209,38 @@ def used_cells(cells, kit):
     return out
 
 
+def join_parallel(body, kit):
+    """A cell body with its parallel fingers joined: transistors of one model, w and l whose gate,
+    bulk and pair of drain and source nets are the same become one instance with m = N (the
+    count) and mult = N, as the drawn core's extraction is joined (scripts/merge_fingers.py):
+    the same circuit in fewer instances, so that the amplifier's transients don't pay for every
+    finger of the output buffers. Other lines are kept as they are."""
+    groups, order = {}, []
+    for line in body:
+        t = line.split()
+        params = [w for w in t[1:] if "=" in w]
+        nets = [w for w in t[1:] if "=" not in w]
+        model = nets[-1] if nets else ""
+        if model in kit or len(nets) != 5 or any(p.split("=")[0].lower() in ("m", "mult") for p in params):
+            order.append(("line", line))
+            continue
+        d, g, src, b = nets[:4]
+        key = (model, g, b, tuple(sorted((d, src))), tuple(sorted(params)))
+        if key not in groups:
+            groups[key] = [t[0], d, g, src, b, model, params, 0]
+            order.append(("group", key))
+        groups[key][7] += 1
+    out = []
+    for kind, item in order:
+        if kind == "line":
+            out.append(item)
+            continue
+        name, d, g, src, b, model, params, n = groups[item]
+        extra = [f"mult={n} m={n}"] if n > 1 else []
+        out.append(" ".join([name, d, g, src, b, model, *params, *extra]))
+    return out
+
+
 def spice_net(name):
     """A SPICE node name for a Verilog net: escapes dropped, bus bits as name + bit."""
     name = name.lstrip("\\")
@@ -309,12 +342,15 @@ def main():
         *wires,
         ".ends lna_ctrl",
         "",
-        f"* the kit's cells used above, copied from $PDK_ROOT/{KIT_NETLIST}",
+        f"* the kit's cells used above, copied from $PDK_ROOT/{KIT_NETLIST}, parallel fingers joined",
     ]
     for c in used_cells(cells, kit):
         kpins, body = kit[c]
+        joined = join_parallel(body, kit)
         head.append(f".subckt {c} {' '.join(kpins)}")
-        head.extend(body)
+        if len(joined) < len(body):
+            head.append(f"* {len(body)} transistors of the kit's netlist, parallel fingers joined into {len(joined)} instances")
+        head.extend(joined)
         head.append(".ends")
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(head) + "\n")
