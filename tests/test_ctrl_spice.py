@@ -12,6 +12,9 @@ import pytest
 
 from conftest import ROOT, run_ngspice
 
+sys.path.insert(0, str(ROOT / "scripts"))
+import ctrl_spice  # noqa: E402
+
 CASE = ROOT / "tests" / "cases" / "ctrl_flow"
 PORTS = "band trim0 trim1 pd sw en_b0 en_b1 en_t0 en_t1 pd_b vdd vss"
 
@@ -116,3 +119,18 @@ def test_committed_netlist_truth_table(tmp_path):
     assert len(got) == 16 * len(outs), log[-2000:]
     wrong = [(k, o) for k, r in enumerate(rows) for o in outs if abs(got[(k, o)] / 1.8 - int(r[o])) > 0.1]
     assert not wrong, f"outputs off their levels: {wrong}"
+
+
+def test_parallel_fingers_join_and_series_ones_stay():
+    """join_parallel: fingers with the same gate, bulk, model, size and pair of drain and source
+    nets (either way round) become one instance with m and mult; a stacked pair stays two."""
+    body = [
+        "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u",
+        "X1 VPWR A Y VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u",
+        "X2 Y A a_1# VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+        "X3 a_1# B VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u",
+        "X4 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=420000u l=150000u",
+    ]
+    out = ctrl_spice.join_parallel(body, {})
+    assert out[0] == "X0 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u mult=2 m=2"
+    assert out[1:] == body[2:]
