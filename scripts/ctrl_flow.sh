@@ -18,8 +18,10 @@ mkdir -p "$work"
 work=$(cd "$work" && pwd)
 results=$work/results/sky130hd/lna_ctrl/base
 start=$SECONDS
-# The tools on PATH, so that the flow does not depend on where they are installed.
-( cd "$work" && make -f "$FLOW_HOME/Makefile" --no-print-directory \
+# The tools on PATH, so that the flow does not depend on where they are installed. The flow's
+# Makefile runs its steps one at a time (-j1, and none of a calling make's job flags, whose
+# parallel steps race in its floorplan rules: "No rule to make target 2_1_floorplan.sdc").
+( cd "$work" && env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -j1 -f "$FLOW_HOME/Makefile" --no-print-directory \
     DESIGN_CONFIG="$root/flow/lna_ctrl/config.mk" WORK_HOME="$work" \
     OPENROAD_EXE="$(command -v openroad)" OPENSTA_EXE="$(command -v sta)" \
     YOSYS_EXE="$(command -v yosys)" KLAYOUT_CMD="$(command -v klayout)" \

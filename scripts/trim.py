@@ -21,6 +21,9 @@ its records. So `scripts/trim.py signoff/crossings.toml` gives the crossings' pr
 codes, and a later `make trim` (the locked corners) keeps them. Records carried this way are as
 old as the search that made them: after a change to the design, search the crossings again.
 
+--from-run DIR reads the trim bench's runs at CONFIG's corners from DIR (a `signoff run` of CONFIG
+runs the same bench at every corner for its row trim_table) instead of simulating them again.
+
 --from-table searches nothing and picks again from the table's own records (the test that the
 committed picks follow from the committed records). Whether the records are those of the design
 as it stands is the trim bench's own figure, trim_stale, at every corner of a sign-off run.
@@ -83,6 +86,11 @@ def run_search(config, names):
         missed = [x for x in proc.stdout.splitlines() if x.startswith("row ") and ", missed" in x]
         if not missed or any(not x.startswith("row trim_table, missed") for x in missed):
             sys.exit(f"trim.py: signoff sim trim failed:\n{proc.stdout}{proc.stderr}")
+    return read_run(out, names)
+
+
+def read_run(out, names):
+    """{corner: figures} from the trim bench's run folders under OUT/spec/trim/."""
     figures = {}
     for name in names:
         log = out / "spec" / "trim" / name / "command.log"
@@ -150,6 +158,10 @@ def main(argv):
     ap.add_argument("--out", default=str(ROOT / "design" / "trim.spice"))
     ap.add_argument("--from-table", action="store_true",
                     help="search nothing: pick again from the records already in --out")
+    ap.add_argument("--from-run", type=Path,
+                    help="simulate nothing: read every corner's trim bench from this run folder "
+                         "(its spec/trim/CORNER/command.log), e.g. build/signoff/piano_tank of a "
+                         "signoff run of CONFIG on the design as it stands")
     args = ap.parse_args(argv[1:])
     out = Path(args.out)
     corners, rows = load(args.config)
@@ -186,7 +198,7 @@ def main(argv):
         if lost:
             sys.exit(f"trim.py: {out} has no record of {', '.join(lost)}: run make trim")
     else:
-        fresh = run_search(args.config, names)
+        fresh = read_run(args.from_run, names) if args.from_run else run_search(args.config, names)
         for name in names:
             records[name] = (pidx_of[name], records_of(name, fresh[name]))
 
