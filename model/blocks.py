@@ -21,11 +21,12 @@ joints of the top level - Rg1, the wire loads, the supply's bond wires, the mixe
 not in it: the model adds them as the plan's and the bench's values). Then, with every port
 held at 0 V ac, one .noise point per port at the centre gives each port's short-circuit noise
 current, with every device's share, and one more for the difference of each two ports of a
-block, which gives each device's correlation between them. Last, replicas of M1, the cascode and
-the two followers (the netlist's own instance lines, on new nodes), their terminals held at the
-amplifier's DC node voltages by voltage-controlled sources, have the two terminals that the
-signal moves swept around the operating point: each one's drain current over a 13 x 13
-grid, for the weakly nonlinear coefficients. The replicas draw nothing from the amplifier.
+block, which gives each device's correlation between them. The same deck prints the operating
+point's voltage at every terminal of M1, the cascode and the two followers. Last, a deck of their
+replicas alone (dc_deck: the netlist's own instance lines, on new nodes), each terminal held by a
+source at that voltage, has the two terminals that the signal moves swept around the operating
+point: each one's drain current over a 13 x 13 grid, for the weakly nonlinear coefficients. The
+replicas draw nothing from the amplifier, and the amplifier is not re-solved at every point.
 
 The figures are written as files in the run folder and read back strictly (rfmeas.ngspice);
 a missing or garbled file raises MeasurementError.
@@ -169,22 +170,6 @@ def deck_body(p, fc):
         lines += [f"Vp_{q} pp_{q} 0 dc 0 ac 0", f"Cp_{q} pp_{q} {n[q]} 1", f"Hn_{q} hn_{q} 0 Vp_{q} 1"]
     lines += ["* the .noise analyses' input, outside the circuit", "Vnin nin 0 dc 0 ac 1",
               "Rnin nin 0 1"]
-    lines += ["* replicas for the DC sweeps: terminals at the amplifier's node voltages, gate swept"]
-    for name, (dev, moving, drain) in p.nonlinear.items():
-        ends = [f"r{name}_{t}" for t in "dgsb"]
-        for node_, net in zip(ends, dev.nets[:4]):
-            # E copies the net's voltage; a moving terminal's Vsweep offsets it; Vsense reads the
-            # current that the replica draws from the net the model calls its drain
-            at = f"{node_}1" if net == drain else node_
-            if net in moving:
-                lines += [f"E{node_} {node_}0 0 {net} 0 1",
-                          f"Vsweep_{name}_{moving.index(net)} {at} {node_}0 dc 0"]
-            else:
-                lines.append(f"E{node_} {at} 0 {net} 0 1")
-            if net == drain:
-                lines.append(f"Vsense_{name} {at} {node_} dc 0")
-        lines.append(f"Xr{name} {' '.join(ends)} {dev.model} "
-                     + " ".join(f"{k}={v}" for k, v in dev.params.items()))
     lines += [".control", "set num_threads=1", "option sparse",
               "set filetype=ascii", "op"]
     for name, dev in p.mos.items():
@@ -193,6 +178,14 @@ def deck_body(p, fc):
     for q in PORTS:
         lines += [f"let vdc_{q} = v({n[q]})", f"echo \"vdc_{q} = $&vdc_{q}\""]
     lines += ["let isup = -i(Vvdd)", "echo \"op_i_supply = $&isup\""]
+    # the replicas' terminal voltages at the operating point, for the DC sweeps' deck (dc_deck)
+    lines.append("set numdgt=12")
+    for name, (dev, _, _) in p.nonlinear.items():
+        for t, net in zip("dgsb", dev.nets[:4]):
+            if net in ("0", "vss", "gnd"):
+                lines.append(f"echo \"vrep_{name}_{t} = 0\"")
+            else:
+                lines += [f"let vrep_{name}_{t} = v({net})", f"print vrep_{name}_{t}"]
     currents = " ".join(f"i(Vp_{q})" for q in PORTS)
     for q in PORTS:
         lines += [f"alter @Vp_{q}[acmag]=1", f"ac lin {len(f)} {f[0]:.6g} {f[-1]:.6g}",
@@ -201,13 +194,49 @@ def deck_body(p, fc):
         # a single-point .noise leaves its spectrum as the current plot
         out = f"v(hn_{a}, hn_{b})" if b else f"v(hn_{a})"
         lines += [f"noise {out} Vnin lin 1 {fc:.6g} {fc:.6g} 1", f"write {noise_file(a, b)} all"]
-    lines.append("save " + " ".join(f"i(Vsense_{name})" for name in p.nonlinear))
+    lines += ["echo \"block_runs_done = 1\"", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dc_deck(header, netlist, p, volts, params):
+    """The DC sweeps' deck: replicas of the nonlinear devices (the netlist's own instance lines,
+    on new nodes), every terminal held by a source at the amplifier's operating-point voltage
+    (volts, as the block runs printed them), the two that the signal moves swept around it,
+    each one's drain current over the 13 x 13 grid. The amplifier itself is not in this deck:
+    its node voltages are those sources, which is what the replicas saw when voltage-controlled
+    sources copied them, and each sweep point then solves four transistors, not the whole
+    amplifier. The raw files go beside the block runs' (dc_NAME.raw in the parent folder)."""
+    last = " ".join(f"{k}={v}" for k, v in params.items())
+    lines = ["* model DC sweeps: the nonlinear devices' replicas at the amplifier's operating point",
+             f".include {header}", f".include {netlist}",
+             ".param band=0", ".param vdd=1.8 process_index=0",
+             f".include {Path(__file__).resolve().parent.parent / 'design' / 'trim.spice'}"]
+    for name, (dev, moving, drain) in p.nonlinear.items():
+        ends = [f"r{name}_{t}" for t in "dgsb"]
+        for t, node_, net in zip("dgsb", ends, dev.nets[:4]):
+            v = volts.get(f"vrep_{name}_{t}")
+            if v is None:
+                raise MeasurementError(f"the block runs printed no vrep_{name}_{t}")
+            # a moving terminal's Vsweep offsets its source; Vsense reads the current that the
+            # replica draws from the net the model calls its drain
+            at = f"{node_}1" if net == drain else node_
+            if net in moving:
+                lines += [f"V{node_} {node_}0 0 dc {v:.12g}",
+                          f"Vsweep_{name}_{moving.index(net)} {at} {node_}0 dc 0"]
+            else:
+                lines.append(f"V{node_} {at} 0 dc {v:.12g}")
+            if net == drain:
+                lines.append(f"Vsense_{name} {at} {node_} dc 0")
+        lines.append(f"Xr{name} {' '.join(ends)} {dev.model} "
+                     + " ".join(f"{k}={v}" for k, v in dev.params.items()))
+    lines += [".control", "set num_threads=1", "set filetype=ascii",
+              "save " + " ".join(f"i(Vsense_{name})" for name in p.nonlinear)]
     sweep = f"{-DC_SWEEP_V} {DC_SWEEP_V} {DC_STEP_V}"
     for name in p.nonlinear:
         lines += [f"dc Vsweep_{name}_0 {sweep} Vsweep_{name}_1 {sweep}",
-                  f"let id_{name} = 1 * i(Vsense_{name})", f"write dc_{name}.raw id_{name}"]
-    lines += ["echo \"block_runs_done = 1\"", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+                  f"let id_{name} = 1 * i(Vsense_{name})", f"write ../dc_{name}.raw id_{name}"]
+    lines += ["echo \"dc_runs_done = 1\"", ".endc", f".param {last}", ".end", ""]
+    return "\n".join(lines)
 
 
 def deck(header, netlist, p, fc, params):

@@ -40,7 +40,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
-from rfmeas import BAND_CENTRES_HZ, MeasurementError  # noqa: E402
+from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice  # noqa: E402
 from benchdeck import bench_text, deck, load_post, post_figures, run, signoff_run  # noqa: E402
 from model import amplifier, blocks, equations, nonlinear, parameters, store  # noqa: E402
 
@@ -86,6 +86,10 @@ def main():
         probes = blocks.probes(netlist)
         folder = top / "blocks"
         log = run(folder, blocks.deck(header, netlist, probes, fc, params))
+        volts = {k: v for k, v in ngspice.read_figures(log).items() if k.startswith("vrep_")}
+        dc_log = run(folder / "dc", blocks.dc_deck(header, netlist, probes, volts, params))
+        if ngspice.read_figures(dc_log).get("dc_runs_done") != 1:
+            raise MeasurementError(f"{folder / 'dc'}: the DC sweeps did not finish")
         runs = blocks.read(folder, log, probes, fc)
         amp = amplifier.from_block_runs(runs, band, temp_c)
         figures = model_figures(amp, runs)
