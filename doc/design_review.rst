@@ -61,7 +61,7 @@ within 0.01 dB and 0.01 %).
      - noise bench, each block's share of F-1 (shares; the nf row at every corner, run)
      - tt band 0: input stage 1.02, feedback 0.18, output 0.11, tank 0.037, coil 0.033, Cmos
        0.004, bias 0.002, Rg1 and bond wires 0.073; F-1 1.46 against the restated 1.35 budget.
-       ss_hot band 0: input stage 1.47, feedback 0.20, output 0.19. Worst NF 4.93 dB (ss_hot
+       ss_hot band 0: input stage 1.47, feedback 0.20, output 0.19. Worst NF 4.94 dB (ss_hot
        band 0) against 5.5
      - row met; budget line missed (pending)
    * - R2
@@ -70,8 +70,9 @@ within 0.01 dB and 0.01 %).
      - high
      - Rq dominates ZL; gain and IIP3 budgeted per band
      - gain at ss_hot and IIP3 at ff_cold, both bands (run)
-     - gain at ss_hot 15.29 / 16.78 dB; IIP3 at ff_cold 5.64 / 1.95 dBm. Least gain 14.86 dB
-       (x_ss_low_lv_hot band 0), least IIP3 -6.01 dBm (ss_cold band 1; also the grid's least)
+     - gain at ss_hot 15.29 / 16.78 dB; IIP3 at ff_cold 5.66 / 1.94 dBm. Least gain 14.86 dB
+       (x_ss_low_lv_hot band 0), least IIP3 -6.00 dBm (ss_cold band 1; -6.01 the grid's least,
+       run before the last changes)
      - fixed
    * - R3
      - ff_cold band 0 with the tank 6 % high: S11 -7.2 dB at 1.80 GHz; the trim can't remove
@@ -80,9 +81,9 @@ within 0.01 dB and 0.01 %).
      - loaded Q 3.3-4.5 by Rq; the tank centred on the grid's span; Rf 294 ohm
      - the trim search's S11 for every code and process (trim); the s11 row's worst frequency
        (run)
-     - worst S11 by code 00 / 01 / 10 / 11: tt -18.90 / -18.80 / -18.70 / -18.61 dB; ss, high
-       passives -9.47 / -9.53 / -9.57 / -9.62; ff, low -10.18 ... -10.08; ss, typical -19.55 ...
-       -19.71; ss, low -10.65 ... -10.54; ff, high -10.97 ... -11.21. Row's worst -9.62 dB
+     - worst S11 by code 00 / 01 / 10 / 11: tt -18.93 / -18.82 / -18.72 / -18.63 dB; ss, high
+       passives -9.47 / -9.52 / -9.57 / -9.62; ff, low -10.18 ... -10.08; ss, typical -19.55 ...
+       -19.74; ss, low -10.66 ... -10.55; ff, high -10.97 ... -11.21. Row's worst -9.62 dB
        (ss_hot band 0)
      - row met; trim out of range (pending)
    * - R4
@@ -93,7 +94,7 @@ within 0.01 dB and 0.01 %).
      - tank bench, f0 of the loaded tank at every corner (blocks); peak row (run)
      - bare tank, band 0: tt -2.98 %, ss_hot -5.94, ss_cold -6.05, ff_cold +0.12,
        x_ss_low_lv_hot +0.49, x_ff_high_hv_cold -6.25 % (the loop moves the gain peak up). Peak
-       row's worst 5.16 % (ss_hot band 0)
+       row's worst 5.18 % (ss_hot band 0)
      - row met
    * - R5
      - every corner: tones between FFT bins, IM3 swamped
@@ -140,18 +141,18 @@ within 0.01 dB and 0.01 %).
        every corner's own code
      - the trim search (trim); row fb_floor at every corner at its own code (run, grid)
      - at x_ff_high_hv_cold band 1 IIP3 -4.58 dBm at code 00 and -4.57 dBm at 11 (the search's
-       short transient); the iip3 row -4.55 dBm there. fb_floor least 1.53 (x_ff_high_lv_cold
+       short transient); the iip3 row -4.56 dBm there. fb_floor least 1.53 (x_ff_high_lv_cold
        band 1, code 11); 1.38 at code 00 there, which the search refuses
      - row fixed; the rule at the input's own 1 dB point and code 00 still open (pending)
    * - F3
      - ss_hot band 0: M1's gate resistance in neither netlist, NF about 0.2 dB low; Rcg held at
        its ss value
      - high
-     - M1's fingers contacted at both ends; Rg1 2.62 ohm from the drawn geometry (64 fingers)
+     - M1's fingers contacted at both ends; Rg1 2.63 ohm from the drawn geometry (64 fingers)
        between g1 and g1m; Rcg at each corner's value
      - noise at ss_hot with Rg1; iip3 at ff_cold (run)
-     - NF at ss_hot 4.93 / 4.87 dB; Rg1 and the bond wires 0.07-0.09 of F-1 (shares); IIP3 at
-       ff_cold 5.64 / 1.95 dBm
+     - NF at ss_hot 4.94 / 4.87 dB; Rg1 and the bond wires 0.07-0.09 of F-1 (shares); IIP3 at
+       ff_cold 5.66 / 1.94 dBm
      - fixed
    * - F4
      - the loop row can't break the loop inside a drawn core; 21.6 pF Cin's bottom plate on
@@ -160,7 +161,8 @@ within 0.01 dB and 0.01 %).
      - g1m a port of the core, the loop broken between g1 and g1m; Cin 7.3 pF
      - row loop_pm (Tian, 50 ohm port) and stretch row loop_pm_open, every corner (run, grid)
      - loop_pm least 117.6 degrees (x_ss_low_hv_cold band 1); no crossover (180) at tt and
-       other corners. Port open: 33.3 degrees (run) and 31.9 (grid, x_ss_high_hv_cold band 1)
+       other corners. Port open: 33.28 degrees (run) and 31.9 (grid, x_ss_high_hv_cold band 1, before the
+       last changes)
        to 45.1
      - fixed; port-open margin under 45 (stretch, pending)
    * - F5
@@ -170,8 +172,8 @@ within 0.01 dB and 0.01 %).
      - 0.15 nF of MOS gates and 40 pF of MIM behind 1 ohm in the core; 1 nH, 0.1 ohm bond
        wires in every bench
      - every row with the bond wires; row supply_q (run)
-     - peak's worst 5.16 % (ss_hot band 0); supply_q 2.05 (x_ff_high_lv_hot) to 2.84
-       (x_ss_low_lv_cold)
+     - peak's worst 5.18 % (ss_hot band 0); supply_q 2.06 (x_ff_high_lv_hot) to 2.83
+       (x_ss_low_hv_cold)
      - fixed
    * - F6
      - every row: no wire loads on the schematics
@@ -201,7 +203,7 @@ within 0.01 dB and 0.01 %).
      - low
      - the locked row gain_typical
      - the row (run)
-     - 15.91 / 16.75 dB at tt
+     - 15.91 / 16.76 dB at tt
      - fixed
    * - F10
      - every process's best code at an end of the range; S11 -8.37 dB over mismatch at ss_hot
@@ -210,7 +212,7 @@ within 0.01 dB and 0.01 %).
        resistor corner and the trim moves only 1/gm_fb, about 13 % of Rf'
      - the trim search (trim); row s11_mismatch_worst, 60 samples at ss_hot (run)
      - best codes tt 00, ss high 11, ff low 00, ss typical 10, ss low 00, ff high 11: five at an
-       end. s11_mismatch_worst -9.21 dB (ss_hot band 0, sample 28)
+       end. s11_mismatch_worst -9.15 dB (ss_hot band 0, sample 5)
      - S11 row fixed; trim range open (pending)
    * - F11
      - ss MOS, low passives, 1.98 V, -40 C, band 0: peak 6.23 % on the extraction; 30 of 32
@@ -221,8 +223,8 @@ within 0.01 dB and 0.01 %).
        the peak's spread narrowed (F16)
      - the grid's table (grid); every row at the kept corners (run)
      - every row met at all 17 points, both bands, on both netlists; worst: gain 14.86 dB,
-       S11 -9.62 dB, peak 5.16 %, NF 4.93 dB, K 4.45, peak on the silicon estimate 5.11 %, S11
-       there -9.25 dB; fb_floor 1.53, fb_headroom 0.19 V, loop_pm 117.6 degrees, IIP3 -6.01 dBm
+       S11 -9.62 dB, peak 5.18 %, NF 4.94 dB, K 4.65, peak on the silicon estimate 5.10 %, S11
+       there -9.26 dB; before the last changes fb_floor 1.53, fb_headroom 0.19 V, loop_pm 117.6 degrees, IIP3 -6.01 dBm
      - fixed
    * - F12
      - ff_cold band 0: the tank centred on the extraction's MIM plate overlap; 7.18 % with it
@@ -232,7 +234,7 @@ within 0.01 dB and 0.01 %).
        plate-to-plate capacitance (``scripts/silicon.py``); rows peak_silicon and s11_silicon
        at every corner; the tank centred on both netlists' span
      - rows peak_silicon and s11_silicon (run, grid); ``tests/test_silicon.py`` (pytest)
-     - peak_silicon worst 5.11 % and s11_silicon -9.25 dB (ff_cold band 0); removed: 44 fF
+     - peak_silicon worst 5.10 % and s11_silicon -9.26 dB (ff_cold band 0); removed: 44 fF
        beside Csw, 69 fF beside Cc, 318 fF beside Cin
      - fixed; the 'tool:' row stays open with this check standing in
    * - F13
@@ -242,26 +244,28 @@ within 0.01 dB and 0.01 %).
        at 8.1 mA; Rf 294 ohm (Rs/Rf' lower)
      - noise at the grid's worst point with shares (grid, shares)
      - 4.60 dB there (shares: input stage 1.32, feedback 0.20, output 0.17, against 1.64, 0.24,
-       0.44); the grid's worst 4.93 dB (ss_hot band 0)
+       0.44); the grid's worst 4.94 dB (ss_hot band 0)
      - fixed; output share 0.11 at tt against 0.08 (pending)
    * - F14
      - ss_hot band 0, 60 samples on seed 7: S11 -7.64 dB
      - high
      - the spread traced to the bias's reference pair (held to nominal, sigma 0.44 -> 0.09 dB;
        the core's replicas held, 0.47 dB): the pair on 14 times the gate area at a third of the
-       current. The replicas stay one finger, against the plan (pending); ``mult`` equal to
-       ``m`` on the joined extraction's lines
+       current; then the replicas of more fingers inside their devices' arrays (Mrep four of M1's
+       fingers, Mref two sink units; S11 sigma at ss_hot band 0 0.194 -> 0.174 dB on the default
+       seed, 0.175 -> 0.141 dB on seed 7, runs before the merge); ``mult`` equal to ``m`` on the joined
+       extraction's lines
      - row s11_mismatch_worst over 60 samples (run); seed 7; ``tests/test_merge_fingers.py``
        (pytest)
-     - -9.21 dB (default seed) and -9.06 dB (seed 7), ss_hot band 0; the locked s11_mismatch
-       row -18.28 dB at tt
+     - -9.15 dB (default seed) and -9.12 dB (seed 7), ss_hot band 0; the locked s11_mismatch
+       row -18.40 dB at tt
      - fixed
    * - F15
      - tt band 1: power 27.88 mW against 28
      - medium
      - the bias block's own current 0.47 -> 0.24 mA at tt; the output follower 2.4 mA
      - row power (run)
-     - 23.95 / 24.65 mW at tt
+     - 24.89 / 25.59 mW at tt (the replicas' 0.5 mA included)
      - fixed
    * - F16
      - the peak budget can't close as written: 6.7-7 % at the crossings
@@ -269,9 +273,9 @@ within 0.01 dB and 0.01 %).
      - Cc one 28 um unit as the loop's lead; Rf 294 ohm; the bias's gm1 drift at low resistors
        cut (F14's pair); the tank centred on the midpoint of the grid's span over both netlists
      - the grid on both netlists (grid)
-     - band 0 -5.16 to +5.11 % (10.28 %, midpoint -0.03 %); temperature span at most 0.80 /
-       0.82 %, supply span at most 0.46 / 0.48 % (extraction / silicon); band 1 -2.53 to
-       +2.45 %
+     - band 0 -5.18 to +5.10 % (10.28 %, midpoint -0.04 %); temperature span at most 0.80 /
+       0.82 %, supply span at most 0.46 / 0.47 % (extraction / silicon); band 1 -2.51 to
+       +2.41 %
      - fixed; junctions and overlaps on tank 0.12 of C0 against 0.05 (pending)
    * - F17
      - the model had no rails: its 1 dB row starts 0.3 dB down
@@ -280,7 +284,7 @@ within 0.01 dB and 0.01 %).
        its named elements', taken from block runs at each corner
      - row model at every corner (run); fault wire_load_typo (run); ``tests/test_model.py``
        (pytest)
-     - gain_error_db at most 0.039 dB (ff_cold band 0); the fault fails the row, as it must
+     - gain_error_db at most 0.042 dB (ff_cold band 0); the fault fails the row, as it must
      - fixed
    * - F18
      - the power-down current read the bench's DC block: 4-6 uA after 1 us
@@ -288,7 +292,7 @@ within 0.01 dB and 0.01 %).
      - the leakage row: the vdd pin's current less what leaves through out and ibias, over
        5-6 us after a supply ramp with pd high; pd's release as a start-up row
      - rows pd_leak and pd_wake (run); fault pd_sink_tied_on (run)
-     - pd_leak at most 1.86 uA (x_ff_high_lv_hot); pd_wake 0.9998-1.0000; the fault fails
+     - pd_leak at most 0.08 uA (x_ff_high_lv_hot); pd_wake 0.9998-1.0000; the fault fails
        pd_leak, as it must
      - fixed
    * - F19
@@ -296,7 +300,7 @@ within 0.01 dB and 0.01 %).
      - medium
      - M1 at 8.1 mA, the follower at its floor, the bias 0.24 mA
      - fb_floor (run, grid); the noise shares (shares); the power row (run)
-     - fb_floor least 1.53 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 24.65 mW
+     - fb_floor least 1.53 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 25.59 mW
      - fixed
    * - F20
      - the flow's rows judged a decode that the amplifier does not simulate
@@ -313,7 +317,11 @@ within 0.01 dB and 0.01 %).
        ss_hot, ss_cold and ff_cold) (run); rebuilt (run); faults ctrl_trim_ignores_pd and
        band_decode_inverted, now a slip in the RTL built through the flow (run);
        ``tests/test_ctrl_truth.py``, ``tests/test_ctrl_spice.py`` (pytest)
-     - @@F20@@
+     - setup slack 0.23 ns at the kit's ss view at 1.60 V and -40 C, 0.59 ns at ss 1.60 V 100 C,
+       1.41 ns at ff 1.95 V -40 C (least delays 0.80, 0.77 and 0.26 ns); 0 unconstrained, 0
+       slew/cap/fanout, 0 router DRC, 0 Magic DRC, 0 antenna nets, LVS matches; RTL 0 failures over
+       16 vectors, 0 unknown outputs; transistors: worst edge 1.46 ns (ss_cold), levels within
+       0.13 mV of the rails; both faults fail their rows (CI's run)
      - fixed
 
 The planted layout fault ``mrep_finger_width`` (the replica drawn at another finger width) fails

@@ -92,7 +92,11 @@ def limit_text(spec):
 
 
 def fmt(v, name):
-    digits = 4 if name in ("startup", "pd_wake") else 3 if abs(v) < 1 else 2
+    if name in ("startup", "pd_wake", "on_ratio"):
+        return f"{v:.4f}"
+    if v == int(v) and abs(v) < 1e6:
+        return str(int(v))       # counts (failures, vectors, violations) and whole figures
+    digits = 3 if abs(v) < 1 else 2
     return f"{v:.{digits}f}"
 
 
@@ -262,11 +266,16 @@ class Datasheet:
         return "\n".join(lines)
 
     def runs(self):
-        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
                                 capture_output=True, text=True).stdout.strip() or "unknown"
+        # the datasheet itself aside, is the tree the commit's?
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                capture_output=True, text=True).stdout.splitlines()
+        if [x for x in status if not x.endswith("doc/datasheet.md")]:
+            commit += " with uncommitted changes"
         return (f"S: `signoff run signoff/piano_tank.toml`, {self.date}, verdict {self.rep['verdict']}; "
                 f"C: `signoff run signoff/lna_core.toml`, verdict {self.core_rep['verdict']}; "
-                f"G: `make crossings` (doc/crossings.md). Generated at {commit}.")
+                f"G: `make crossings` (doc/crossings.md). Generated at {commit} (scripts/datasheet.py).")
 
     def fill(self, text):
         def sub(m):

@@ -49,6 +49,11 @@ def print_rows(specs, values, drawn):
             return f"{float(pick(hit, key=lambda r: float(r['value']))['value']):.{digits}f}" if hit else "-"
         worst = pick(rows, key=lambda r: float(r["value"]))
         kinds = sorted({drawn if r["netlist"] == "schematic" and drawn else r["netlist"] for r in rows})
+        bench = spec["figure"].split(".")[0]
+        if bench == "ctrl_rtl":
+            kinds = ["the control's RTL (Icarus, Verilator)"]
+        elif bench == "ctrl_flow":
+            kinds = ["the control's routed block (OpenSTA, the router, Magic, Netgen)"]
         if name == "startup":
             t0, t1 = at("tt tramp=1e-08"), at("tt tramp=0.0001")
             cells = (f"{t0} (10 ns ramp)", f"{t1} (100 us ramp)")

@@ -60,79 +60,104 @@ of MIM, behind 1 ohm).
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/piano_tank.toml` on 2026-12-24 on the
-design as committed here (every row met, every planted fault caught; the pending list holds only
-items of the project's own), after trim (codes tt 00, ss with high passives 11, ff with low 00).
-"Extracted" means that the run simulated the drawn core's extraction (capacitance only; `make
-extract`, which signoff matches against the schematic) with the other blocks as schematics with
-their wire loads. The twelve corners are the four of the locked limits and eight crossings of
-the specification's ranges kept as corners: the worst point of each row over the crossing grid
-and the points where a row missed on an earlier design (`signoff/piano_tank.toml`). The table
-is printed by `scripts/results_table.py` from that run's `build/signoff/piano_tank/spec/values.csv`.
+Every row of the specification, from `signoff run signoff/piano_tank.toml` on 2026-12-24 (run S
+of the datasheet), after trim (codes tt 00, ss with high passives 11, ff with low 00). "Extracted"
+means that the run simulated the drawn core's extraction (capacitance only; `make extract`, which
+signoff matches against the schematic) with the other blocks as schematics with their wire loads
+and the control as the flow's typed-out netlist. The twelve corners are the four of the locked
+limits and eight crossings of the specification's ranges kept as corners: the worst point of each
+row over the crossing grid and the points where a row missed on an earlier design
+(`signoff/piano_tank.toml`). Every row of the specification is met at every corner. That run ended FAIL on
+two items, both mended after it without touching a circuit: one record of the trim table's
+comments (x_ss_typ_lv_cold, code 10's IIP3 on the search's short transient, 0.62 against 0.61 dBm,
+after the control netlist's fingers were joined; renewed from that run's own trim bench, `scripts/trim.py
+--from-run`) and the planted fault band_decode_inverted, whose rebuild through the flow crashed
+under `make -j` (the flow now runs one step at a time). The verdict of the commit as it stands is
+CI's (`.ci/run`). The tables are printed by `scripts/results_table.py` from that run's
+`build/signoff/piano_tank/spec/values.csv`.
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 15.91 | 16.75 | 14.86 (x_ss_low_lv_hot band=0) | extracted lna_core, other blocks schematic |
-| gain_typical | >= 12 dB | 15.91 | 16.75 | 15.91 (tt band=0) | extracted lna_core, other blocks schematic |
-| s11 | <= -8 dB | -18.90 | -20.68 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| peak | <= 6 % | 0.93 | 0.29 | 5.16 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| nf | <= 5.5 dB | 3.91 | 3.87 | 4.93 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| iip3 | >= -12 dBm | 3.10 | -0.43 | -6.01 (ss_cold band=1) | extracted lna_core, other blocks schematic |
-| stability | >= 1  | 10.29 | 9.01 | 4.45 (ff_cold band=1) | extracted lna_core, other blocks schematic |
+| gain | >= 12 dB | 15.91 | 16.76 | 14.86 (x_ss_low_lv_hot band=0) | extracted lna_core, other blocks schematic |
+| gain_typical | >= 12 dB | 15.91 | 16.76 | 15.91 (tt band=0) | extracted lna_core, other blocks schematic |
+| s11 | <= -8 dB | -18.93 | -20.67 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| peak | <= 6 % | 0.94 | 0.31 | 5.18 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| nf | <= 5.5 dB | 3.91 | 3.87 | 4.94 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| iip3 | >= -12 dBm | 3.10 | -0.43 | -6.00 (ss_cold band=1) | extracted lna_core, other blocks schematic |
+| stability | >= 1  | 10.56 | 8.99 | 4.65 (ff_cold band=1) | extracted lna_core, other blocks schematic |
 | startup | >= 0.95 and <= 1.05  | 1.0000 (10 ns ramp) | 1.0000 (100 us ramp) | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | extracted lna_core, other blocks schematic |
-| power | <= 28 mW | 23.95 | 24.65 | 24.65 (tt band=1) | extracted lna_core, other blocks schematic |
+| power | <= 28 mW | 24.89 | 25.59 | 25.59 (tt band=1) | extracted lna_core, other blocks schematic |
 | model | <= 1 dB | 0.03 | 0.03 | 0.04 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| gain_mismatch | >= 12 dB | 15.62 | 16.49 | 15.62 (tt band=0 sample 24) | extracted lna_core, other blocks schematic |
-| s11_mismatch | <= -8 dB | -18.28 | -18.90 | -18.28 (tt band=0 sample 27) | extracted lna_core, other blocks schematic |
+| gain_mismatch | >= 12 dB | 15.69 | 16.56 | 15.69 (tt band=0 sample 5) | extracted lna_core, other blocks schematic |
+| s11_mismatch | <= -8 dB | -18.40 | -19.32 | -18.40 (tt band=0 sample 9) | extracted lna_core, other blocks schematic |
 | nf_stretch | <= 3.5 dB | 3.91 | 3.87 | 3.91 (tt band=0) | extracted lna_core, other blocks schematic |
-| s11_stretch | <= -12 dB | -18.90 | -20.68 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| s11_stretch | <= -12 dB | -18.93 | -20.67 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
 
 The project's own rows, from the same run: the tank MOS capacitor's channel, the supply
 resonance's Q, the peak and S11 on the silicon estimate (below), power-down leakage and wake-up,
-the trim table's freshness, the feedback follower's floor and headroom, the shunt-feedback loop's
-phase margin by Tian's method (with the 50 ohm port, and with the port open as a stretch), and
-S11 over 60 mismatch samples at ss_hot, the corner where S11 is worst (-9.06 dB on a second seed,
-7, run outside CI with `--seed 7`).
+the trim table's freshness (the record above), the feedback follower's floor and headroom, the
+shunt-feedback loop's phase margin by Tian's method (with the 50 ohm port, and with the port open
+as a stretch), S11 over 60 mismatch samples at ss_hot, the corner where S11 is worst (-9.12 dB on
+a second seed, 7, run outside CI with `--seed 7`), and the control logic: its RTL bench, its
+flow's timing, DRC and LVS, and its drivers on transistors.
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
 | cmos_channel | >= 98 % | 99.83 (no band) | - | 99.58 (ss_hot) | extracted lna_core, other blocks schematic |
 | cmos_rcg | >= 1 and <= 1.5  | 1.20 (no band) | - | 1.12 (ss_hot) | extracted lna_core, other blocks schematic |
-| supply_q | <= 3  | 2.45 (no band) | - | 2.84 (x_ss_low_lv_cold) | extracted lna_core, other blocks schematic |
-| peak_silicon | <= 6 % | 0.29 | 0.18 | 5.11 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| s11_silicon | <= -8 dB | -16.13 | -20.34 | -9.25 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| pd_leak | <= 10 uA | 0.02 (no band) | - | 1.86 (x_ff_high_lv_hot) | extracted lna_core, other blocks schematic |
+| supply_q | <= 3  | 2.46 (no band) | - | 2.83 (x_ss_low_hv_cold) | extracted lna_core, other blocks schematic |
+| peak_silicon | <= 6 % | 0.28 | 0.20 | 5.10 (ff_cold band=0) | extracted lna_core, other blocks schematic |
+| s11_silicon | <= -8 dB | -16.15 | -20.33 | -9.26 (ff_cold band=0) | extracted lna_core, other blocks schematic |
+| pd_leak | <= 10 uA | 0.01 (no band) | - | 0.08 (x_ff_high_lv_hot) | extracted lna_core, other blocks schematic |
 | pd_wake | >= 0.95 and <= 1.05  | 1.0000 (no band) | - | 0.9998 (x_ss_low_lv_hot) | extracted lna_core, other blocks schematic |
-| trim_table | <= 0  | 0.00 (no band) | - | 0.00 (tt) | extracted lna_core, other blocks schematic |
-| fb_floor | >= 1.5  | 2.17 | 2.13 | 1.53 (x_ff_high_lv_cold band=1) | extracted lna_core, other blocks schematic |
+| trim_table | <= 0  | 0.00 (no band) | - | 1.00 (x_ss_typ_lv_cold) | extracted lna_core, other blocks schematic |
+| fb_floor | >= 1.5  | 2.18 | 2.13 | 1.53 (x_ff_high_lv_cold band=1) | extracted lna_core, other blocks schematic |
 | fb_headroom | >= 0.05 V | 0.61 | 0.59 | 0.19 (x_ss_low_lv_hot band=1) | extracted lna_core, other blocks schematic |
-| loop_pm | >= 45 deg | 180.00 | 180.00 | 117.62 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
-| loop_pm_open | >= 45 deg | 40.87 | 34.11 | 33.25 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
-| s11_mismatch_worst | <= -8 dB | - | - | -9.21 (ss_hot band=0 sample 28) | extracted lna_core, other blocks schematic |
+| loop_pm | >= 45 deg | 180.00 | 180.00 | 117.60 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
+| loop_pm_open | >= 45 deg | 40.91 | 34.11 | 33.28 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
+| s11_mismatch_worst | <= -8 dB | - | - | -9.15 (ss_hot band=0 sample 5) | extracted lna_core, other blocks schematic |
+| ctrl_rtl_failures | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
+| ctrl_rtl_vectors | >= 16  | 16.00 (no band) | - | 16.00 (tt) | the control's RTL (Icarus, Verilator) |
+| ctrl_rtl_unknown | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
+| ctrl_rtl_pd_off | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
+| ctrl_rtl_lint | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
+| ctrl_setup_slow | >= 0 ns | 0.23 (no band) | - | 0.23 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_setup_slow_hot | >= 0 ns | 0.59 (no band) | - | 0.59 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_setup_fast | >= 0 ns | 1.41 (no band) | - | 1.41 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_unconstrained | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_drv | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_drc | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_antenna | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_magic_drc | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_lvs | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_delay | <= 2 ns | - (no band) | - | 1.46 (ss_cold) | extracted lna_core, other blocks schematic |
+| ctrl_level_high | <= 10 mV | - (no band) | - | 0.13 (ss_cold) | extracted lna_core, other blocks schematic |
+| ctrl_level_low | <= 10 mV | - (no band) | - | 0.12 (ss_hot) | extracted lna_core, other blocks schematic |
 
-All are met but the stretch rows (`signoff/pending`). `signoff run signoff/lna_core.toml` on the
-same day (DRC, LVS, extraction, the core's gain at tt and two extremes, 17.24 dB at least, and a
-planted layout fault that LVS must catch) ends in SIGNOFF PASS.
+All are met but the stretch rows (`signoff/pending`) and, in that run, the trim record above. `signoff run
+signoff/lna_core.toml` on the same day (DRC, LVS, extraction, the core's gain at tt and two
+extremes, 17.24 dB at least, and a planted layout fault that LVS must catch) ends in SIGNOFF PASS.
 
 **The crossing grid.** Resistors and capacitors vary apart from the MOS devices, so every row is
 also run at the 16 crossings of ss and ff MOS, low and high passives, 1.62 and 1.98 V, -40 and
 105 C (`make crossings`, a minute on 8 cores, writes `doc/crossings.md`). On this design every
 point meets every row in both bands on both netlists: worst gain 14.86 dB, S11 -9.62 dB, peak
-5.16 %, NF 4.93 dB, K 4.45. The follower, loop and IIP3 rows were run once at the same points
-(worst fb_floor 1.53, loop_pm 117.6 degrees, IIP3 -6.01 dBm).
+5.18 %, NF 4.94 dB, K 4.65. The follower, loop and IIP3 rows were run once at the same points,
+on the design before its replicas grew and its control became kit cells (worst fb_floor 1.53,
+loop_pm 117.6 degrees, IIP3 -6.01 dBm).
 
 **The silicon estimate.** The kit's Magic rules count the metal4 over metal3 overlap under each
 MIM's top plate, which the plate shields on silicon. `make extract` also writes the extraction
 without the capacitance between each signal MIM's own two plates (`scripts/silicon.py`), and the
 `silicon` bench runs the ac deck on it at every corner (rows `peak_silicon`, `s11_silicon`). The
-tank is centred on the midpoint of band 0's span over both netlists: -5.16 to +5.11 % over the
+tank is centred on the midpoint of band 0's span over both netlists: -5.18 to +5.10 % over the
 grid.
 
 **The model.** `model/` writes the amplifier as its nodal equations (M1's gm and Cgs, the cascode,
 the feedback's Rf, Cc and follower, the tank's L, Csw with the switch's Ron or Coff, Cmos, Rq, the
 output follower, the mixer load and the rails), every element taken from block runs at the
 corner (`scripts/model_bench.py`). The locked `model` row compares its gain with the transistors'
-at every corner: 0.039 dB apart at most. `make sweeps` (outside CI) uses it for an out-of-band
+at every corner: 0.042 dB apart at most. `make sweeps` (outside CI) uses it for an out-of-band
 blocker, the cascade with a mixer and the band-0 peak's spread split into its causes
 (`doc/sweeps.md`, `doc/sweeps.png`); every figure there is the model's.
 
