@@ -95,11 +95,12 @@ plots: deps extract
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
 layout: build/layout/lna_core.gds
-build/layout/lna_core.gds: layout/lna_core.tcl $(CORE_BLOCKS:%=design/%.spice)
+build/layout/lna_core.gds: layout/lna_core.tcl layout/idioms.tcl scripts/rg1.py $(CORE_BLOCKS:%=design/%.spice)
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	grep -q "lna_core.tcl: wrote lna_core.mag and lna_core.gds" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) scripts/rg1.py build/layout/lna_core.rg1.json | tee build/layout/rg1.log
 
 # The drawn core's netlist for the simulations: Magic's flat extraction with capacitance, every
 # finger a transistor (build/layout/lna_core.fingers.spice), then each device's fingers joined
@@ -114,6 +115,15 @@ build/layout/lna_core.spice: build/layout/lna_core.gds layout/extract.tcl script
 	grep -q "extract.tcl: wrote lna_core.fingers.spice" build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/layout/lna_core.fingers.spice $@
 	$(PYTHON) scripts/silicon.py $@ build/layout/lna_core.silicon.spice
+
+# The XOR of a layout against an earlier GDS of the same cell (layout/xor.py, KLayout on one
+# thread): after a change to a layout script that must move no shape, it prints 0 differing
+# polygons. make layout-xor XOR_REF=old.gds [XOR_CELL=lna_core]
+XOR_CELL ?= lna_core
+.PHONY: layout-xor
+layout-xor:
+	@test -n "$(XOR_REF)" || { echo "make layout-xor: give XOR_REF=the earlier GDS"; exit 1; }
+	klayout -zz -t -rd a=$(XOR_REF) -rd b=build/layout/$(XOR_CELL).gds -rd cell=$(XOR_CELL) -r layout/xor.py
 
 .PHONY: layout-png
 layout-png: doc/lna_core_layout.png

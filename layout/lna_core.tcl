@@ -72,281 +72,12 @@ set GATE_LICONS 2    ;# poly contacts at each end of M1's fingers (Rg1: 152 ohm 
 set STEM_GAP   0.075 ;# um from M1's diffusion to where its gate stems widen to the pad
 set VCAS_GAP   10.0  ;# um from Cvcas to the input stage: vcas, Rb, g1 and g1m ports between
 
-# ----------------------------------------------------------------------------------------------
-# The table against the netlists
-# ----------------------------------------------------------------------------------------------
-proc spice_devices {file} {
-    # instance -> {model W L nf m} from an xschem netlist (continuation lines joined)
-    set f [open $file]; set text [read $f]; close $f
-    regsub -all {\n\+} $text { } text
-    set out [dict create]
-    foreach line [split $text \n] {
-        if {![regexp {^(X\S+)\s} $line -> inst]} continue
-        regexp {sky130_fd_pr__(\S+)} $line -> model
-        set p [dict create W 0 L 0 nf 1 m 1]
-        foreach {- k v} [regexp -all -inline {\m(W|L|nf|m|MF)=([0-9.e+-]+)} $line] {
-            if {$k eq "MF"} continue
-            dict set p $k $v
-        }
-        dict set out $inst [list $model [dict get $p W] [dict get $p L] [dict get $p nf] [dict get $p m]]
-    }
-    return $out
-}
-proc check_sizes {} {
-    global SIZES S ROOT
-    set bad {}
-    foreach {block inst model W L nf m} $SIZES {
-        if {![info exists nl($block)]} {set nl($block) [spice_devices $ROOT/design/$block.spice]}
-        if {![dict exists $nl($block) $inst]} {lappend bad "$block $inst: not in the netlist"; continue}
-        lassign [dict get $nl($block) $inst] nmodel nW nL nnf nm
-        if {$nmodel ne $model || abs($nW - $W) > 1e-6 || abs($nL - $L) > 1e-6 || $nnf != $nf || $nm != $m} {
-            lappend bad "$block $inst: netlist $nmodel W=$nW L=$nL nf=$nnf m=$nm, table $model W=$W L=$L nf=$nf m=$m"
-        }
-        set S([string range $inst 1 end]) [dict create model $model w $W l $L nf $nf m $m wf [expr {double($W) / $nf}]]
-    }
-    foreach block [array names nl] {
-        foreach inst [dict keys $nl($block)] {
-            if {[lsearch -exact $SIZES $inst] < 0} {lappend bad "$block $inst: in the netlist, not in the table"}
-        }
-    }
-    if {[llength $bad]} {error "lna_core.tcl: sizes differ from the netlists:\n  [join $bad "\n  "]"}
-}
+# the painting idioms (layout/idioms.tcl draws nothing by itself)
+if {![info exists ROOT]} {set ROOT [file normalize [file join [file dirname [info script]] ..]]}
+if {![info exists TOP]} {set TOP lna_core}
+source [file join $ROOT layout idioms.tcl]
 
-# ----------------------------------------------------------------------------------------------
-# Painting in um (snapped to the 5 nm grid)
-# ----------------------------------------------------------------------------------------------
-proc snap5 {v} {expr {round($v * 200.0) / 200.0}}
-proc u {v} {return "[format %.3f [snap5 $v]]um"}
-proc box_um {x0 y0 x1 y1} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    box values [u $x0] [u $y0] [u $x1] [u $y1]
-}
-proc rect {layer x0 y0 x1 y1} {box_um $x0 $y0 $x1 $y1; paint $layer}
-proc m1 {args} {rect metal1 {*}$args}
-proc m2 {args} {rect metal2 {*}$args}
-proc m3 {args} {rect metal3 {*}$args}
-proc m4 {args} {rect metal4 {*}$args}
-proc grow {x0 y0 x1 y1 dx dy} {
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    list [expr {$x0 - $dx}] [expr {$y0 - $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]
-}
-# A via over a region; the metals below and above are grown so every surround rule holds.
-# dx, dy: the growth of the metals in x and y (one pair of sides is enough for the directional
-# rules), given so that dense rows of vias keep their spacing.
-proc via {kind x0 y0 x1 y1 {dx 0.06} {dy 0.06}} {
-    switch $kind {
-        mcon {set lo locali;  set hi metal1; set c mcon; set min 0.17}
-        v1   {set lo metal1;  set hi metal2; set c via1; set min 0.26}
-        v2   {set lo metal2;  set hi metal3; set c via2; set min 0.28}
-        v3   {set lo metal3;  set hi metal4; set c via3; set min 0.32}
-    }
-    if {$x0 > $x1} {lassign [list $x1 $x0] x0 x1}
-    if {$y0 > $y1} {lassign [list $y1 $y0] y0 y1}
-    if {$x1 - $x0 < $min} {set c2 [expr {($x0 + $x1) / 2.0}]; set x0 [expr {$c2 - $min / 2}]; set x1 [expr {$c2 + $min / 2}]}
-    if {$y1 - $y0 < $min} {set c2 [expr {($y0 + $y1) / 2.0}]; set y0 [expr {$c2 - $min / 2}]; set y1 [expr {$c2 + $min / 2}]}
-    rect $lo {*}[grow $x0 $y0 $x1 $y1 $dx $dy]
-    rect $hi {*}[grow $x0 $y0 $x1 $y1 $dx $dy]
-    rect $c $x0 $y0 $x1 $y1
-}
-# A via stack centred on (x, y) from one metal to another, each landing large enough for the
-# minimum-area rules; w, h: the size of the via regions.
-proc stack {x y from to {w 0.4} {h 0.4}} {
-    set order {m1 m2 m3 m4}
-    set kinds {v1 v2 v3}
-    set i [lsearch $order $from]; set j [lsearch $order $to]
-    for {set k $i} {$k < $j} {incr k} {
-        set kind [lindex $kinds $k]
-        set pw [expr {max($w, $kind eq "v3" ? 0.32 : ($kind eq "v2" ? 0.28 : 0.26))}]
-        set ph [expr {max($h, $kind eq "v3" ? 0.32 : ($kind eq "v2" ? 0.28 : 0.26))}]
-        via $kind [expr {$x - $pw/2}] [expr {$y - $ph/2}] [expr {$x + $pw/2}] [expr {$y + $ph/2}] 0.1 0.1
-    }
-    # minimum area on the middle metals (metal3 and metal4: 0.24 um2)
-    foreach k [lrange $order [expr {$i + 1}] [expr {$j - 1}]] {
-        if {$k in {m3 m4}} {rect [string map {m metal} $k] [expr {$x - 0.26}] [expr {$y - 0.26}] [expr {$x + 0.26}] [expr {$y + 0.26}]}
-    }
-}
-proc label_port {name layer x0 y0 x1 y1 n} {
-    # a port: the label on its metal, in the top cell, numbered in the schematic's order
-    box_um $x0 $y0 $x1 $y1
-    label $name c $layer
-    port make $n
-}
 
-# ----------------------------------------------------------------------------------------------
-# Kit devices: made by the kit's generator, placed with their origin at (x, y), their geometry
-# read back from the generated cell (contacts of strips, gate pads, resistor ends, MIM units).
-# ----------------------------------------------------------------------------------------------
-proc parse_mag {file} {
-    set f [open $file]; set lines [split [read $f] \n]; close $f
-    set scale 0.01
-    set layer ""
-    set r [dict create]
-    foreach line $lines {
-        if {[regexp {^magscale 1 2} $line]} {set scale 0.005}
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {[regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> a b c d]} {
-            dict lappend r $layer [list [expr {$a * $scale}] [expr {$b * $scale}] [expr {$c * $scale}] [expr {$d * $scale}]]
-        }
-    }
-    return $r
-}
-proc bbox_of {rects} {
-    set x0 1e9; set y0 1e9; set x1 -1e9; set y1 -1e9
-    foreach q $rects {lassign $q a b c d
-        set x0 [expr {min($x0, $a)}]; set y0 [expr {min($y0, $b)}]
-        set x1 [expr {max($x1, $c)}]; set y1 [expr {max($y1, $d)}]}
-    list $x0 $y0 $x1 $y1
-}
-# make (or reuse) the generated cell of a kit device; its paint is read back from its .mag
-proc make {gen params} {
-    global MADE GEO
-    set key [list $gen $params]
-    if {[info exists MADE($key)]} {return $MADE($key)}
-    set g [magic::gencell_makecell sky130::$gen {*}$params]
-    load $g
-    save $g
-    load $::TOP
-    set MADE($key) $g
-    set GEO($g) [parse_mag $g.mag]
-    set all {}
-    foreach layer [dict keys $GEO($g)] {
-        if {$layer ni {checkpaint properties}} {lappend all {*}[dict get $GEO($g) $layer]}
-    }
-    set GEO($g,bbox) [bbox_of $all]
-    return $g
-}
-proc size_of {g} {lassign $::GEO($g,bbox) a b c d; list [expr {$c - $a}] [expr {$d - $b}]}
-# place cell g as instance name with its bounding box's lower left at (x, y); orient "" or "h"
-# (mirrored left to right); its geometry is kept in G(name,...) in the top cell's um
-proc place {name g x y {orient ""}} {
-    global G GEO
-    lassign $GEO($g,bbox) a b c d
-    set sx [expr {$orient eq "h" ? -1 : 1}]
-    set ox [expr {$orient eq "h" ? $x + $c : $x - $a}]
-    set oy [expr {$y - $b}]
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $g child 0 0 parent [u $ox] [u $oy]
-    } else {
-        getcell $g $orient child 0 0 parent [u $ox] [u $oy]
-    }
-    identify $name
-    select clear
-    set geo {}
-    foreach layer [dict keys $GEO($g)] {
-        set out {}
-        foreach q [dict get $GEO($g) $layer] {lassign $q p0 q0 p1 q1
-            set xa [expr {$sx * $p0 + $ox}]; set xb [expr {$sx * $p1 + $ox}]
-            lappend out [list [expr {min($xa,$xb)}] [expr {$q0 + $oy}] [expr {max($xa,$xb)}] [expr {$q1 + $oy}]]}
-        dict set geo $layer $out
-    }
-    set G($name,bbox) [list $x $y [expr {$x + $c - $a}] [expr {$y + $d - $b}]]
-    set G($name,raw) $geo
-    # MOS: strips (x centre, y0, y1 of the diffusion contact, in x order, and the kit's side:
-    # 0 for the drain side of finger 0, alternating), gate pads above and below the strips.
-    if {[dict exists $geo ndiffc]} {
-        set strips [lsort -real -index 0 [lmap q [dict get $geo ndiffc] {lassign $q p0 q0 p1 q1; list [expr {($p0 + $p1) / 2.0}] $q0 $q1}]]
-        set par [expr {$sx < 0 ? ([llength $strips] - 1) % 2 : 0}]
-        set i 0
-        set G($name,strips) [lmap st $strips {set k [expr {($i + $par) % 2}]; incr i; list {*}$st $k}]
-        set yc [expr {([lindex $strips 0 1] + [lindex $strips 0 2]) / 2.0}]
-        set top {}; set bot {}
-        if {[dict exists $geo polycont]} {
-            foreach q [dict get $geo polycont] {lassign $q p0 q0 p1 q1
-                set pad [list [expr {($p0 + $p1) / 2.0}] [expr {($q0 + $q1) / 2.0}] $p0 $p1]
-                if {($q0 + $q1) / 2.0 > $yc} {lappend top $pad} else {lappend bot $pad}}
-        }
-        set G($name,top) [lsort -real -index 0 $top]
-        set G($name,bot) [lsort -real -index 0 $bot]
-        set G($name,yc) $yc
-    }
-    if {[dict exists $geo psubdiffcont]} {set G($name,ring) [bbox_of [dict get $geo psubdiffcont]]}
-    return $name
-}
-proc bbox {name} {return $::G($name,bbox)}
-# strip x, bottom, top and kind (0: the kit's drain side, 1: source side) of strip i of device
-proc strip {name i} {lindex $::G($name,strips) $i}
-proc nstrips {name} {llength $::G($name,strips)}
-
-# ----------------------------------------------------------------------------------------------
-# Wiring idioms
-# ----------------------------------------------------------------------------------------------
-# metal2 over a strip (via1 along its contact), extended to y = to, w wide beyond the strip
-# (the supply-current strips are widened for 3 times their typical current at 2.8 mA/um)
-proc strip_m2 {name i to {w 0.26}} {
-    lassign [strip $name $i] x y0 y1
-    via v1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1 0 0.06
-    set h [expr {$w / 2.0}]
-    if {$to < $y0} {
-        m2 [expr {$x - 0.13}] [expr {$y0 - 0.06}] [expr {$x + 0.13}] $y1
-        m2 [expr {$x - $h}] $to [expr {$x + $h}] [expr {$y0 - 0.06}]
-    } else {
-        m2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] [expr {$y1 + 0.06}]
-        m2 [expr {$x - $h}] [expr {$y1 + 0.06}] [expr {$x + $h}] $to
-    }
-}
-# a metal1 strap over a row of gate pads (side top or bot), h: its height away from the device
-proc strap {name side {h 0.5} {from ""} {to ""}} {
-    set pads $::G($name,$side)
-    if {![llength $pads]} return
-    set yp [lindex $pads 0 1]
-    set xa [lindex $pads 0 2]; set xb [lindex $pads end 3]
-    if {$from ne ""} {set xa $from}
-    if {$to ne ""} {set xb $to}
-    if {$side eq "top"} {m1 $xa [expr {$yp - 0.115}] $xb [expr {$yp - 0.115 + $h}]} \
-    else {m1 $xa [expr {$yp + 0.115 - $h}] $xb [expr {$yp + 0.115}]}
-    return $yp
-}
-# p-tap ring (tap diffusion, licon, li, mcon, metal1) with outer box x0 y0 x1 y1, width w
-proc tap_ring {x0 y0 x1 y1 {w 0.6} {m1w ""}} {
-    if {$m1w eq ""} {set m1w $w}
-    foreach {a b c d} [list $x0 $y0 $x1 [expr {$y0 + $w}] $x0 [expr {$y1 - $w}] $x1 $y1 \
-                           $x0 $y0 [expr {$x0 + $w}] $y1 [expr {$x1 - $w}] $y0 $x1 $y1] {
-        rect psubdiff $a $b $c $d
-        rect locali $a $b $c $d
-    }
-    # contacts: 0.17 cuts in the middle of each side, kept 0.3 from the corners' crossings
-    set e [expr {($w - 0.17) / 2.0}]
-    rect psubdiffcont [expr {$x0 + $w + 0.1}] [expr {$y0 + $e}] [expr {$x1 - $w - 0.1}] [expr {$y0 + $e + 0.17}]
-    rect psubdiffcont [expr {$x0 + $w + 0.1}] [expr {$y1 - $e - 0.17}] [expr {$x1 - $w - 0.1}] [expr {$y1 - $e}]
-    rect psubdiffcont [expr {$x0 + $e}] [expr {$y0 + $w + 0.1}] [expr {$x0 + $e + 0.17}] [expr {$y1 - $w - 0.1}]
-    rect psubdiffcont [expr {$x1 - $e - 0.17}] [expr {$y0 + $w + 0.1}] [expr {$x1 - $e}] [expr {$y1 - $w - 0.1}]
-    # mcon over li along each side, and metal1
-    rect mcon [expr {$x0 + $w + 0.1}] [expr {$y0 + $e}] [expr {$x1 - $w - 0.1}] [expr {$y0 + $e + 0.17}]
-    rect mcon [expr {$x0 + $w + 0.1}] [expr {$y1 - $e - 0.17}] [expr {$x1 - $w - 0.1}] [expr {$y1 - $e}]
-    rect mcon [expr {$x0 + $e}] [expr {$y0 + $w + 0.1}] [expr {$x0 + $e + 0.17}] [expr {$y1 - $w - 0.1}]
-    rect mcon [expr {$x1 - $e - 0.17}] [expr {$y0 + $w + 0.1}] [expr {$x1 - $e}] [expr {$y1 - $w - 0.1}]
-    set m [expr {($m1w - $w) / 2.0}]
-    m1 [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y0 + $w + $m}]
-    m1 [expr {$x0 - $m}] [expr {$y1 - $w - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]
-    m1 [expr {$x0 - $m}] [expr {$y0 - $m}] [expr {$x0 + $w + $m}] [expr {$y1 + $m}]
-    m1 [expr {$x1 - $w - $m}] [expr {$y0 - $m}] [expr {$x1 + $m}] [expr {$y1 + $m}]
-}
-
-# local figures of a generated MOS cell, relative to its bounding box's lower left: the y of its
-# bottom and top gate-pad centres and of its strips' contacts (y0, y1)
-proc mos_local {g} {
-    global GEO
-    lassign $GEO($g,bbox) a b c d
-    set dc [dict get $GEO($g) ndiffc]
-    set y0 [expr {[lindex $dc 0 1] - $b}]; set y1 [expr {[lindex $dc 0 3] - $b}]
-    set ym [expr {($y0 + $y1) / 2.0}]
-    set top ""; set bot ""
-    if {[dict exists $GEO($g) polycont]} {
-        foreach q [dict get $GEO($g) polycont] {
-            set yp [expr {([lindex $q 1] + [lindex $q 3]) / 2.0 - $b}]
-            if {$yp > $ym} {set top $yp} else {set bot $yp}
-        }
-    }
-    dict create y0 $y0 y1 $y1 top $top bot $bot
-}
-proc nmos {w l nf args} {
-    # the kit's nfet_01v8 generator: w is the finger width. Short gates get every finger's poly
-    # contacted at both ends (min_allc 0, with the pitch stretched to 0.55 um by min_effl 0.26).
-    list w $w l $l nf $nf guard 0 min_allc 0 min_effl 0.26 {*}$args
-}
 
 # ----------------------------------------------------------------------------------------------
 # The input stage: M1's row (dummy, M1a, Mrep, M1b, dummy: the replica inside M1's array, same
@@ -561,110 +292,34 @@ proc draw_input {X0 Y0} {
 }
 # ----------------------------------------------------------------------------------------------
 # Rg1: M1's gate resistance from the drawn geometry, for the top level (the kit's model has no
-# gate resistance, the extraction no wire resistance). Sheet and contact resistances are the
-# kit's Magic extraction values. A resistor network: each finger's poly (R/12 when fed at both
-# ends) behind its two ends; an end is its stem (poly from the gate to the first licon), its
-# licons (li and poly ladders between them) and the mcon; the strap to the nearest via stack
-# (via1 + via2) onto the g1m lines (metal3), which are joined at both ends and by the metal4 bar,
-# and fed from the port. Returns {total licons poly stems mcon wiring} in ohm.
+# gate resistance, the extraction no wire resistance). The network is solved by scripts/rg1.py;
+# this writes what it reads, in um, to lna_core.rg1.json: M1's finger, the gate's end and the
+# first pad (the stem), the g1m lines' stacks on each side, every finger's pads at both ends, the
+# lines' ends, the metal4 bar and its via3 arrays, and the port's metal3.
 # ----------------------------------------------------------------------------------------------
-proc solve_r {n edges src} {
-    # nodal analysis: edges {i j R} (j -1: ground); 1 A into node src; returns V(src)
-    for {set i 0} {$i < $n} {incr i} {set row($i) [lrepeat $n 0.0]}
-    foreach e $edges {
-        lassign $e i j r
-        set g [expr {1.0 / $r}]
-        lset row($i) $i [expr {[lindex $row($i) $i] + $g}]
-        if {$j >= 0} {
-            lset row($j) $j [expr {[lindex $row($j) $j] + $g}]
-            lset row($i) $j [expr {[lindex $row($i) $j] - $g}]
-            lset row($j) $i [expr {[lindex $row($j) $i] - $g}]
-        }
-    }
-    set b [lrepeat $n 0.0]; lset b $src 1.0
-    for {set k 0} {$k < $n} {incr k} {
-        set pk [lindex $row($k) $k]
-        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
-            set f [expr {[lindex $row($i) $k] / $pk}]
-            if {$f == 0} continue
-            set ri $row($i); set rk $row($k)
-            for {set j $k} {$j < $n} {incr j} {lset ri $j [expr {[lindex $ri $j] - $f * [lindex $rk $j]}]}
-            set row($i) $ri
-            lset b $i [expr {[lindex $b $i] - $f * [lindex $b $k]}]
-        }
-    }
-    set x [lrepeat $n 0.0]
-    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
-        set sum [lindex $b $i]
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {set sum [expr {$sum - [lindex $row($i) $j] * [lindex $x $j]}]}
-        lset x $i [expr {$sum / [lindex $row($i) $i]}]
-    }
-    lindex $x $src
-}
-proc rg1_estimate {nlic} {
+proc jlist {xs} {return "\[[join [lmap x $xs {format %.4f $x}] {, }]\]"}
+proc rg1_geometry {file} {
     global S G IN
-    set RPOLY 48.2; set RLI 12.8; set RM1 0.125; set RM3 0.047; set RM4 0.047
-    set RLICON 152.0; set RMCON 9.3; set RVIA1 4.5; set RVIA2 3.41; set RVIA3 3.41
-    set w [dict get $S(M1) wf]; set l [dict get $S(M1) l]
-    # one end: the licon ladder (li nodes 0..n-1, poly nodes n..2n-1; in at li 0, out at poly 0)
-    set e {}
-    set rli [expr {$RLI * 0.34 / 0.33}]; set rpo [expr {$RPOLY * 0.34 / 0.33}]
-    for {set k 0} {$k < $nlic} {incr k} {
-        lappend e [list $k [expr {$nlic + $k}] $RLICON]
-        if {$k > 0} {lappend e [list [expr {$k - 1}] $k $rli] [list [expr {$nlic + $k - 1}] [expr {$nlic + $k}] $rpo]}
-    }
-    lappend e [list $nlic -1 1e-6]
-    set rlic [solve_r [expr {2 * $nlic}] $e 0]
-    # the stem: poly of the gate's length from the gate's end to the first licon
-    set gtop [gate_end m1a top]
-    set rstem [expr {$RPOLY * ($::STEM_GAP / $l + ([lindex $G(m1a,top) 0 1] - 0.085 - $gtop - $::STEM_GAP) / 0.33)}]
-    set rend [expr {$RMCON + $rlic + $rstem}]
-    set rfin [expr {$RPOLY * $w / $l / 12.0}]
-    # the network: nodes 0 port, 1 bar left, 2 bar right, then the g1m lines' nodes, then fingers
     set d $IN(rg1)
-    set gx0 [dict get $d gx0]; set gx1 [dict get $d gx1]
-    set xl [expr {$gx0 + 0.6}]; set xr [expr {$gx1 - 0.6}]
-    set n 3; set edges {}
-    foreach side {top bot} {
-        set xs [lsort -real -unique [concat $xl $IN(st_$side) $xr]]
-        set prev -1
-        foreach x $xs {
-            set node($side,$x) $n
-            if {$prev >= 0} {lappend edges [list [expr {$n - 1}] $n [expr {$RM3 * ($x - $prev) / 0.6}]]}
-            set prev $x; incr n
-        }
-        set XS($side) $IN(st_$side)
-    }
-    # the joins at both ends (metal3 1.2 wide), the bar (metal4) and its via3 arrays at the ends
-    set rv [expr {$RM3 * ([dict get $d yt] - [dict get $d yb]) / 1.2}]
-    lassign [dict get $d bar] b0 b1
-    lassign [dict get $d via3] vw vh
-    set ncut [expr {int(($vw - 0.2) / 0.4 + 1) * int(($vh - 0.2) / 0.4 + 1)}]
-    foreach x [list $xl $xr] m {1 2} {
-        lappend edges [list $node(top,$x) $node(bot,$x) $rv]
-        lappend edges [list $m $node(bot,$x) [expr {$RVIA3 / $ncut + $rv / 2.0}]]
-    }
-    lappend edges [list 1 2 [expr {$RM4 * ($xr - $xl) / ($b1 - $b0)}]]
-    lappend edges [list 0 $node(bot,$xl) [expr {$RM3 * ($xl - [dict get $d port]) / [dict get $d portw]}]]
-    # fingers: each end to the nearest stack on its side (strap in metal1, 0.55 wide), then the
-    # stack's via1 and via2 to the line
-    set nf 0
+    set pads_top {}; set pads_bot {}
     foreach dv {m1a m1b} {
-        foreach pt $G($dv,top) pb $G($dv,bot) {
-            set f $n; incr n; incr nf
-            lappend edges [list $f -1 $rfin]
-            foreach side {top bot} pad [list $pt $pb] {
-                set xp [lindex $pad 0]
-                set best ""; set bd 1e9
-                foreach x $XS($side) {if {abs($x - $xp) < $bd} {set bd [expr {abs($x - $xp)}]; set best $x}}
-                lappend edges [list $f $node($side,$best) [expr {$rend + $RM1 * $bd / 0.55 + $RVIA1 + $RVIA2}]]
-            }
-        }
+        foreach pt $G($dv,top) pb $G($dv,bot) {lappend pads_top [lindex $pt 0]; lappend pads_bot [lindex $pb 0]}
     }
-    set total [solve_r $n $edges 0]
-    set fing [expr {($rend / 2.0 + $rfin) / $nf}]
-    list $total [expr {$rlic / 2.0 / $nf}] [expr {$rfin / $nf}] [expr {$rstem / 2.0 / $nf}] \
-        [expr {$RMCON / 2.0 / $nf}] [expr {$total - $fing}]
+    set f [open $file w]
+    puts $f "\{"
+    puts $f [format {  "finger_w": %.4f, "finger_l": %.4f, "stem_gap": %.4f,} [dict get $S(M1) wf] [dict get $S(M1) l] $::STEM_GAP]
+    puts $f [format {  "gate_top": %.4f, "pad_top": %.4f,} [gate_end m1a top] [lindex $G(m1a,top) 0 1]]
+    puts $f [format {  "gx0": %.4f, "gx1": %.4f, "yt": %.4f, "yb": %.4f, "port": %.4f, "portw": %.4f,} \
+        [dict get $d gx0] [dict get $d gx1] [dict get $d yt] [dict get $d yb] [dict get $d port] [dict get $d portw]]
+    puts $f "  \"bar\": [jlist [dict get $d bar]], \"via3\": [jlist [dict get $d via3]],"
+    puts $f "  \"stacks_top\": [jlist $IN(st_top)],"
+    puts $f "  \"stacks_bot\": [jlist $IN(st_bot)],"
+    puts $f "  \"pads_top\": [jlist $pads_top],"
+    puts $f "  \"pads_bot\": [jlist $pads_bot],"
+    puts $f "  \"licons\": $::GATE_LICONS"
+    puts $f "\}"
+    close $f
+    puts "lna_core.tcl: wrote $file (Rg1's geometry, for scripts/rg1.py)"
 }
 # a source's metal2 end on the vss ring (via1) and the vss bus above it (via2)
 proc vss_drop {x Y0 ring} {
@@ -672,91 +327,6 @@ proc vss_drop {x Y0 ring} {
     via v2 [expr {$x - 0.14}] [expr {$Y0 + $ring + 0.1}] [expr {$x + 0.14}] [expr {$Y0 + $::VSS_BUS - 0.2}] 0 0.06
 }
 
-# ----------------------------------------------------------------------------------------------
-# MIM capacitors: a column of equal units (the kit's array with top and bottom plates joined down
-# the column). G(name,units): unit centres; G(name,plates): the top plates' metal4 (capm + 0.005);
-# G(name,bx): x range of the bottom-plate contact strip (metal4 on via3, right of the units, left
-# when mirrored); G(name,y): y range of the column's stubs (0.6 beyond the end units).
-# ----------------------------------------------------------------------------------------------
-proc mim_col {name w l ny x y {orient ""}} {
-    global G
-    set g [make sky130_fd_pr__cap_mim_m3_1 [list w $w l $l nx 1 ny $ny]]
-    place $name $g $x $y $orient
-    set geo $G($name,raw)
-    set G($name,units) [lsort -real -index 1 [lmap q [dict get $geo mimcapcontact] {lassign $q a b c d; list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}]}]]
-    set G($name,plates) [lmap q [dict get $geo mimcapcontact] {grow {*}$q 0.005 0.005}]
-    set G($name,caps) [lmap q [dict get $geo mimcapcontact] {grow {*}$q 0.2 0.2}]
-    lassign [bbox_of [dict get $geo via3]] a b c d
-    set G($name,bx) [list [expr {$a - 0.02}] [expr {$c + 0.02}]]
-    lassign [bbox $name] a b c d
-    set G($name,y) [list $b $d]
-    # the metal3 under the column (bottom plates, 0.2 round capm) and its outline
-    lassign [bbox_of $G($name,caps)] a b c d
-    set G($name,m3) [list [expr {$a - 0.2}] [expr {$b - 0.2}] [expr {$c + 0.2}] [expr {$d + 0.2}]]
-    return $name
-}
-# extend a column's top-plate stub (metal4 down its centre line) to y = to
-proc top_stub {name to} {
-    set xc [lindex $::G($name,units) 0 0]
-    lassign $::G($name,y) y0 y1
-    if {$to > $y1} {m4 [expr {$xc - 0.26}] [expr {$y1 - 0.3}] [expr {$xc + 0.26}] $to} \
-    else {m4 [expr {$xc - 0.26}] $to [expr {$xc + 0.26}] [expr {$y0 + 0.3}]}
-    return $xc
-}
-# extend a column's bottom-plate strip to y = to
-proc bot_stub {name to} {
-    lassign $::G($name,bx) xa xb
-    lassign $::G($name,y) y0 y1
-    if {$to > $y1} {m4 $xa [expr {$y1 - 0.3}] $xb $to} else {m4 $xa $to $xb [expr {$y0 + 0.3}]}
-    return [expr {($xa + $xb) / 2.0}]
-}
-proc res_local {g} {
-    # a res_high_po's ends (xpolycontact) or a generic poly resistor's (polycont), low end first
-    global GEO
-    lassign $GEO($g,bbox) a b c d
-    if {[dict exists $GEO($g) xpolycontact]} {set q [dict get $GEO($g) xpolycontact]} \
-    else {set q [dict get $GEO($g) polycont]}
-    lsort -real -index 1 [lmap r $q {lassign $r p0 q0 p1 q1; list [expr {$p0 - $a}] [expr {$q0 - $b}] [expr {$p1 - $a}] [expr {$q1 - $b}]}]
-}
-# a resistor placed with its lower left at (x, y); G(name,ends): its two contact rects, low first
-proc res {name gen params x y} {
-    global G
-    set g [make $gen $params]
-    place $name $g $x $y
-    set G($name,ends) [lmap r [res_local $g] {lassign $r a b c d; list [expr {$a + $x}] [expr {$b + $y}] [expr {$c + $x}] [expr {$d + $y}]}]
-    return $name
-}
-# metal1 over a resistor end: the generator's own (li, mcon, metal1) where it drew them, else
-# drawn here; returns the end's centre and the rect of its metal1
-proc overlaps {q r} {
-    lassign $q a b c d; lassign $r e f g h
-    expr {$a < $g && $e < $c && $b < $h && $f < $d}
-}
-proc res_end {name i} {
-    set end [lindex $::G($name,ends) $i]
-    lassign $end a b c d
-    set raw $::G($name,raw)
-    set mine {}
-    if {[dict exists $raw viali]} {
-        foreach q [dict get $raw viali] {if {[overlaps $q $end]} {lappend mine $q}}
-    }
-    if {[llength $mine]} {
-        # the generator's pad: its mcon and metal1 pieces that touch the end, grown to closure
-        set pieces [concat [dict get $raw viali] [dict get $raw metal1]]
-        set reach [grow {*}$end 0.01 0.01]
-        for {set k 0} {$k < 8} {incr k} {
-            set hit {}
-            foreach q $pieces {if {[overlaps $q $reach]} {lappend hit $q}}
-            set reach [grow {*}[bbox_of $hit] 0.01 0.01]
-        }
-        lassign [bbox_of $hit] a b c d
-    } else {
-        rect locali $a $b $c $d
-        via mcon [expr {$a + 0.05}] [expr {$b + 0.05}] [expr {$c - 0.05}] [expr {$d - 0.05}] 0.06 0.06
-        lassign [grow $a $b $c $d 0.01 0.01] a b c d
-    }
-    list [expr {($a + $c) / 2.0}] [expr {($b + $d) / 2.0}] $a $b $c $d
-}
 
 # ----------------------------------------------------------------------------------------------
 # Bottom band, left: Cin (mirrored: bottom plates, rfin, on the left edge) and Cc (bottom plates,
@@ -997,21 +567,6 @@ proc draw_msw {X0 Y0} {
 #   bottom to top: sfb bus, i_fb strap, mirror row, sink buses, switch row, vss (metal3).
 # (X0, Y0): the ring's lower left; the sfb bus lies below it. Sets SK(...).
 # ----------------------------------------------------------------------------------------------
-proc interleave {counts} {
-    # a sequence of names with counts spread evenly (largest share still owed goes next)
-    set total 0; foreach {nm c} $counts {incr total $c}
-    set seq {}
-    foreach {nm c} $counts {set done($nm) 0}
-    for {set i 1} {$i <= $total} {incr i} {
-        set best ""; set bestv -1e9
-        foreach {nm c} $counts {
-            set v [expr {double($c) * $i / $total - $done($nm)}]
-            if {$v > $bestv + 1e-9} {set best $nm; set bestv $v}
-        }
-        lappend seq $best; incr done($best)
-    }
-    return $seq
-}
 proc draw_sinks {X0 Y0} {
     global S G SK SINK_BUS BASE_BUS
     # sinks: mirror device, switch device, enable net (the names of lna_feedback)
@@ -1179,15 +734,6 @@ proc draw_sinks {X0 Y0} {
 # ----------------------------------------------------------------------------------------------
 proc port_order {} {return {rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss}}
 proc pn {name} {expr {[lsearch [port_order] $name] + 1}}
-proc res_params {key args} {
-    global S
-    set w [dict get $S($key) w]
-    return [list w $w l [dict get $S($key) l] guard 0 {*}$args]
-}
-proc hp_gen {w} {
-    # the kit's res_high_po generator for a width
-    return "sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $w]]"
-}
 proc draw_core {} {
     global S G GEO IN CP DC SW SK VSS_BUS TANK_BUS VDD_BUS SINK_BUS RSD_SEGS CORE VCAS_GAP
     # ---- bottom band: Cin | Cc, the gap column (Rf), the third column (Csw, Msw, Cvcas), decap
@@ -1235,10 +781,7 @@ proc draw_core {} {
     set xdrop [expr {$cpr - 0.5 - $TANK_BUS / 2.0}]
     set xin [expr {$xdrop - $TANK_BUS / 2.0 - 0.6 - [input_width]}]
     draw_input $xin $F
-    foreach n [list $::GATE_LICONS 1] {
-        lassign [rg1_estimate $n] t a b c d e
-        puts [format "lna_core.tcl: Rg1 %.2f ohm with %d licon(s) a finger end: licons %.2f, poly %.2f, stems %.2f, mcon %.2f, straps, vias and g1m lines %.2f" $t $n $a $b $c $d $e]
-    }
+    rg1_geometry $::TOP.rg1.json
     lassign $IN(box) ix0 iy0 ix1 iy1
     lassign $IN(tank) tb0 tb1
     # the foot vss bus, the whole width, and the decap's vss sheet joined to it
@@ -1508,8 +1051,6 @@ proc draw_ports {} {
 # ----------------------------------------------------------------------------------------------
 # Main: check the table, draw, save lna_core.mag and write lna_core.gds (in the working folder)
 # ----------------------------------------------------------------------------------------------
-if {![info exists ROOT]} {set ROOT [file normalize [file join [file dirname [info script]] ..]]}
-if {![info exists TOP]} {set TOP lna_core}
 if {![info exists PART]} {set PART all}
 check_sizes
 drc off
