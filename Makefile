@@ -91,12 +91,13 @@ plots: deps extract
 	$(PYTHON) scripts/plots.py
 
 # The drawn core: Magic in batch on the layout script (the kit's generators place the devices),
-# writing build/layout/lna_core.mag and .gds; then its picture. Neither is committed but the PNG.
+# writing build/layout/lna_core.mag and .gds; then Rg1 from the geometry it logs; then its
+# picture. None is committed but the PNG. The other drawn blocks are in folders of their own
+# under build/layout/ (below), which the core's rule leaves alone.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 .PHONY: layout
-layout: build/layout/lna_core.gds
 build/layout/lna_core.gds: layout/lna_core.tcl layout/idioms.tcl scripts/rg1.py $(CORE_BLOCKS:%=design/%.spice)
-	rm -rf build/layout && mkdir -p build/layout
+	mkdir -p build/layout && find build/layout -maxdepth 1 -type f -delete
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/lna_core.tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	grep -q "lna_core.tcl: wrote lna_core.mag and lna_core.gds" build/layout/magic.log || { tail -20 build/layout/magic.log; exit 1; }
@@ -108,13 +109,35 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/idioms.tcl scripts/rg1.py 
 # the silicon estimate, that netlist less the signal MIMs' plate-to-plate overlap
 # (build/layout/lna_core.silicon.spice; architecture: Silicon estimate of the MIM capacitors).
 .PHONY: extract
-extract: build/layout/lna_core.spice
 build/layout/lna_core.spice: build/layout/lna_core.gds layout/extract.tcl scripts/merge_fingers.py scripts/silicon.py
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/extract.tcl </dev/null >extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
 	grep -q "extract.tcl: wrote lna_core.fingers.spice" build/layout/extract.log || { tail -20 build/layout/extract.log; exit 1; }
 	$(PYTHON) scripts/merge_fingers.py build/layout/lna_core.fingers.spice $@
 	$(PYTHON) scripts/silicon.py $@ build/layout/lna_core.silicon.spice
+
+# The other drawn blocks (architecture: Beyond the specification, the rest of the amplifier
+# drawn): each script layout/BLOCK.tcl draws BLOCK in build/layout/BLOCK/ (BLOCK.mag, BLOCK.gds),
+# and its extraction is written as the core's: flat, capacitance only, every finger a transistor
+# (BLOCK.fingers.spice), then each device's fingers joined (BLOCK.spice, the configuration's
+# extracted netlist). A block is drawn once its script is under layout/.
+BLOCKS_DRAWN := $(filter-out lna_core,$(basename $(notdir $(wildcard layout/lna_*.tcl))))
+define drawn_block
+build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/idioms.tcl design/$(1).spice
+	rm -rf build/layout/$(1) && mkdir -p build/layout/$(1)
+	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+	grep -q "$(1).tcl: wrote $(1).mag and $(1).gds" build/layout/$(1)/magic.log || { tail -20 build/layout/$(1)/magic.log; exit 1; }
+build/layout/$(1)/$(1).spice: build/layout/$(1)/$(1).gds layout/extract.tcl scripts/merge_fingers.py
+	cd build/layout/$(1) && CELL=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >extract.log 2>&1 \
+	  || { tail -20 extract.log; exit 1; }
+	grep -q "extract.tcl: wrote $(1).fingers.spice" build/layout/$(1)/extract.log || { tail -20 build/layout/$(1)/extract.log; exit 1; }
+	$(PYTHON) scripts/merge_fingers.py build/layout/$(1)/$(1).fingers.spice $$@
+endef
+$(foreach b,$(BLOCKS_DRAWN),$(eval $(call drawn_block,$(b))))
+
+layout: build/layout/lna_core.gds $(foreach b,$(BLOCKS_DRAWN),build/layout/$(b)/$(b).gds)
+extract: build/layout/lna_core.spice $(foreach b,$(BLOCKS_DRAWN),build/layout/$(b)/$(b).spice)
 
 # The XOR of a layout against an earlier GDS of the same cell (layout/xor.py, KLayout on one
 # thread): after a change to a layout script that must move no shape, it prints 0 differing
@@ -123,11 +146,15 @@ XOR_CELL ?= lna_core
 .PHONY: layout-xor
 layout-xor:
 	@test -n "$(XOR_REF)" || { echo "make layout-xor: give XOR_REF=the earlier GDS"; exit 1; }
-	klayout -zz -t -rd a=$(XOR_REF) -rd b=build/layout/$(XOR_CELL).gds -rd cell=$(XOR_CELL) -r layout/xor.py
+	klayout -zz -t -rd a=$(XOR_REF) -rd b=$(if $(filter lna_core,$(XOR_CELL)),build/layout/lna_core.gds,build/layout/$(XOR_CELL)/$(XOR_CELL).gds) -rd cell=$(XOR_CELL) -r layout/xor.py
 
+# The layouts' pictures: doc/BLOCK_layout.png for the core and every drawn block.
 .PHONY: layout-png
-layout-png: doc/lna_core_layout.png
+layout-png: doc/lna_core_layout.png $(BLOCKS_DRAWN:%=doc/%_layout.png)
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/png.py
+	mkdir -p doc
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
+doc/%_layout.png: build/layout/%/%.gds layout/png.py
 	mkdir -p doc
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
 

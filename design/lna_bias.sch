@@ -161,42 +161,42 @@ C {lab_pin.sym} -20 1820 0 0 {name=l113 lab=vpb}
 C {lab_pin.sym} 20 1850 0 1 {name=l114 lab=vcas}
 C {lab_pin.sym} 20 1820 0 1 {name=l115 lab=vdd}
 T {PC2: vcas stack source, unit 2 of 2} 60 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 1820 0 0 {name=M2R W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1820 0 0 {name=M2R W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 1790 0 1 {name=l116 lab=vcas}
 C {lab_pin.sym} 880 1820 0 0 {name=l117 lab=vcas}
 C {lab_pin.sym} 920 1850 0 1 {name=l118 lab=vx}
 C {lab_pin.sym} 920 1820 0 1 {name=l119 lab=vss}
-T {M2R: one M2 finger as a diode (nfet_01v8_lvt, as M2) at 2 units, near M2's density: vcas - vx tracks Vgs2 with its body effect and threshold, so M1's Vds stays near vx wherever vcas is not clipped} 960 1800 0 0 0.2 0.2 {}
+T {M2R: one M2 finger as a diode (nfet_01v8, as M2) at 2 units, near M2's density: vcas - vx tracks Vgs2 with its body effect and threshold, so M1's Vds stays near vx wherever vcas is not clipped} 960 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 1820 0 0 {name=RX1 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 1790 0 0 {name=l120 lab=vx}
 C {lab_pin.sym} 1800 1850 0 0 {name=l121 lab=vx1}
 C {lab_pin.sym} 1780 1820 0 0 {name=l122 lab=vss}
-T {RX1: unit 1 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 1860 1800 0 0 0.2 0.2 {}
+T {RX1: unit 1 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the cascode leaves M1 about 0.15 V over Vdsat there} 1860 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 1820 0 0 {name=RX2 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 1790 0 0 {name=l123 lab=vx1}
 C {lab_pin.sym} 2700 1850 0 0 {name=l124 lab=vx2}
 C {lab_pin.sym} 2680 1820 0 0 {name=l125 lab=vss}
-T {RX2: unit 2 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 2760 1800 0 0 0.2 0.2 {}
+T {RX2: unit 2 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the cascode leaves M1 about 0.15 V over Vdsat there} 2760 1800 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=RX3 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2050 0 0 {name=l126 lab=vx2}
 C {lab_pin.sym} 0 2110 0 0 {name=l127 lab=vx3}
 C {lab_pin.sym} -20 2080 0 0 {name=l128 lab=vss}
-T {RX3: unit 3 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 60 2060 0 0 0.2 0.2 {}
+T {RX3: unit 3 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the cascode leaves M1 about 0.15 V over Vdsat there} 60 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 2080 0 0 {name=RX4 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 900 2050 0 0 {name=l129 lab=vx3}
 C {lab_pin.sym} 900 2110 0 0 {name=l130 lab=vx4}
 C {lab_pin.sym} 880 2080 0 0 {name=l131 lab=vss}
-T {RX4: unit 4 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 960 2060 0 0 0.2 0.2 {}
+T {RX4: unit 4 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the cascode leaves M1 about 0.15 V over Vdsat there} 960 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1800 2080 0 0 {name=RX5 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1800 2050 0 0 {name=l132 lab=vx4}
 C {lab_pin.sym} 1800 2110 0 0 {name=l133 lab=vx5}
 C {lab_pin.sym} 1780 2080 0 0 {name=l134 lab=vss}
-T {RX5: unit 5 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 1860 2060 0 0 0.2 0.2 {}
+T {RX5: unit 5 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the cascode leaves M1 about 0.15 V over Vdsat there} 1860 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 2700 2080 0 0 {name=RX6 W=2.85 L=4.8 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 2700 2050 0 0 {name=l135 lab=vx5}
 C {lab_pin.sym} 2700 2110 0 0 {name=l136 lab=vss}
 C {lab_pin.sym} 2680 2080 0 0 {name=l137 lab=vss}
-T {RX6: unit 6 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the lvt cascode leaves M1 0.23 V over Vdsat there} 2760 2060 0 0 0.2 0.2 {}
+T {RX6: unit 6 of 6, RS's unit geometry: vx = 2 units x 6 RX = 4 Iref Rs, which tracks M1's Vdsat and sets M1's drain 0.25-0.3 V over it; at the highest-current crossing the supply clips vcas, and the cascode leaves M1 about 0.15 V over Vdsat there} 2760 2060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 2340 0 0 {name=SP1 W=0.42 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 2310 0 1 {name=l138 lab=vdd}
 C {lab_pin.sym} -20 2340 0 0 {name=l139 lab=pd}

@@ -18,12 +18,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1m}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {M1: 64 fingers of 2.5 um at 8.1 mA (tt): gm1 54 mS at tt, 45.5 at ss_hot, 50 at ff with high passives, 1.62 V, 105 C; four more fingers than the first cut at the same current raise gm/Id for the noise figure, but add Cgs1 and T, which move the gain peak up at ff_cold (72 fingers: 7.5 %); gate contacted at both finger ends} 60 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 0 0 0 {name=M2 W=180 L=0.15 nf=72 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=M2 W=180 L=0.15 nf=72 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 1 {name=l5 lab=tank}
 C {lab_pin.sym} 880 0 0 0 {name=l6 lab=vcas}
 C {lab_pin.sym} 920 30 0 1 {name=l7 lab=d1}
 C {lab_pin.sym} 920 0 0 1 {name=l8 lab=vss}
-T {M2: cascode, 72 fingers of nfet_01v8_lvt: its lower Vgs leaves M1 0.23 V over Vdsat at the highest-current crossing (14.5 mA, vcas clipped at 1.49 V), and 12 fingers fewer than the first cut take 6 um2 of drain and its overlap off the tank} 960 -20 0 0 0.2 0.2 {}
+T {M2: cascode, 72 fingers of nfet_01v8, the device that the specification names for the input stage (design review F21; lvt before): M1 keeps about 0.15 V over Vdsat at the highest-current crossing (vcas clipped near 1.5 V), and 12 fingers fewer than the first cut take 6 um2 of drain and its overlap off the tank} 960 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 0 0 0 {name=Mrep W=10 L=0.15 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 -30 0 1 {name=l9 lab=i_g1}
 C {lab_pin.sym} 1780 0 0 0 {name=l10 lab=i_g1}

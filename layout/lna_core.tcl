@@ -28,7 +28,7 @@
 # ----------------------------------------------------------------------------------------------
 set SIZES {
   lna_input    XM1    nfet_01v8        160   0.15   64  1
-  lna_input    XM2    nfet_01v8_lvt    180   0.15   72  1
+  lna_input    XM2    nfet_01v8        180   0.15   72  1
   lna_input    XMrep  nfet_01v8        10    0.15    4  1
   lna_input    XRb    res_high_po      0.35  3.5     1  1
   lna_input    XCin   cap_mim_m3_1     30    30      1  4

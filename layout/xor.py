@@ -28,11 +28,13 @@ def region_by_layer(path):
         r = pya.Region(top.begin_shapes_rec(li))
         r.merge()
         out[(info.layer, info.datatype)] = r
-    return out, layout.dbu
+    # the layout is returned too: a region read from it is only valid while the layout lives
+    return out, layout
 
 
-ra, dbu_a = region_by_layer(a)
-rb, dbu_b = region_by_layer(b)
+ra, lay_a = region_by_layer(a)
+rb, lay_b = region_by_layer(b)
+dbu_a, dbu_b = lay_a.dbu, lay_b.dbu
 if abs(dbu_a - dbu_b) > 1e-12:
     print(f"xor.py: database units differ ({dbu_a} against {dbu_b})")
     sys.exit(1)

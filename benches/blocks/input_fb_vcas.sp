@@ -23,10 +23,10 @@ Rsrc src rfin 50
 set num_threads=1
 op
 let m1_margin_v = @m.xdut.xcore.xin.xm1.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xcore.xin.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_margin_v = @m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2_margin_v = @m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8[vdsat]
 let m1_vdsat_v = @m.xdut.xcore.xin.xm1.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_vdsat_v = @m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-let m2r_margin_v = @m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8_lvt[vds]-@m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+let m2_vdsat_v = @m.xdut.xcore.xin.xm2.msky130_fd_pr__nfet_01v8[vdsat]
+let m2r_margin_v = @m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xbias.xm2r.msky130_fd_pr__nfet_01v8[vdsat]
 let mo_margin_v = @m.xdut.xout.xmo.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xout.xmo.msky130_fd_pr__nfet_01v8[vdsat]
 let ms_margin_v = @m.xdut.xout.xms.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xout.xms.msky130_fd_pr__nfet_01v8[vdsat]
 let mfb_margin_v = @m.xdut.xcore.xfb.xmfb.msky130_fd_pr__nfet_01v8[vds]-@m.xdut.xcore.xfb.xmfb.msky130_fd_pr__nfet_01v8[vdsat]

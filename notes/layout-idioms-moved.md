@@ -15,8 +15,15 @@ logs (`build/layout/lna_core.rg1.json`); `tests/test_rg1.py` solves an R-2R ladd
 and a one-finger network built by hand to their known answers, and holds the top level's `Rg1` to
 the drawn geometry's within 5 mohm. `lna_core.tcl` is 1,088 lines.
 
-Run: `make layout` before the move (commit 2326d1c) and after it, then `make layout-xor
-XOR_REF=<the earlier lna_core.gds>` (layout/xor.py, KLayout on one thread, every layer flattened
-and merged): 27 layers compared, 0 differing polygons. `rg1.py` prints the same figures as the
+Run: `make layout` before the move (commit 2326d1c) and after it (commit b686054), then `make
+layout-xor XOR_REF=<the earlier lna_core.gds>` (layout/xor.py, KLayout on one thread, every layer
+flattened and merged): 27 layers compared, 0 differing polygons.
+
+The XOR's first version printed 0 for any pair of files: it read each layer into a region from a
+layout that Python released when the function returned, and the regions came back empty. It was
+found when the cascode's swap to nfet_01v8 (design review F21) also printed 0, though the lvt
+implant (125/44) had gone. Fixed by keeping each layout alive beside its regions; the corrected
+script printed 0 again for the move (b686054 against 2326d1c) and, for the swap, 1 differing
+polygon on 125/44 of 113.14 um2, M2's lvt implant, and nothing else. `rg1.py` prints the same figures as the
 Tcl solver did: 2.63 ohm with 2 licons a finger end (licons 0.70, poly 1.05, stems 0.32, mcon
 0.07, straps, vias and g1m lines 0.49), 3.12 ohm with one.
