@@ -308,16 +308,6 @@ def ctrl_bit(text, where):
     return int(text)
 
 
-def ctrl_level(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasurementError(f"{where}: a level that is not a number: {text!r}") from None
-    if not np.isfinite(value):
-        raise MeasurementError(f"{where}: a level that is not finite: {text!r}")
-    return value
-
-
 def ctrl_truth(path=CTRL_TRUTH):
     """lna_ctrl's truth table: {(band, trim0, trim1, pd): the six outputs, 0 or 1}."""
     return ctrl_table(path, ctrl_bit)
@@ -327,7 +317,7 @@ def post_ctrl(run):
     """Every vector's six levels (fractions of the supply) against the truth table: a 1 must be
     within 10 % of vdd, a 0 within 10 % of vss."""
     truth = ctrl_truth()
-    levels = ctrl_table(run / "ctrl_levels.txt", ctrl_level)
+    levels = ctrl_table(run / "ctrl_levels.txt", ngspice.number)
     errors = 0
     for vector, want in sorted(truth.items()):
         for name, bit, level in zip(CTRL_OUTPUTS, want, levels[vector]):

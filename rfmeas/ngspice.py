@@ -15,7 +15,8 @@ from . import MeasurementError
 _HEADER_KEYS = ("Title", "Date", "Plotname", "Flags", "No. Variables", "No. Points")
 
 
-def _number(text, where):
+def number(text, where):
+    """A finite float from text, or MeasurementError naming where it was read."""
     try:
         value = float(text)
     except ValueError:
@@ -89,9 +90,9 @@ def read_raw(path):
                 re_s, sep, im_s = tokens[k].partition(",")
                 if not sep:
                     raise MeasurementError(f"{where}: not a complex value: {tokens[k]!r}")
-                data[p, v] = complex(_number(re_s, where), _number(im_s, where))
+                data[p, v] = complex(number(re_s, where), number(im_s, where))
             else:
-                data[p, v] = _number(tokens[k], where)
+                data[p, v] = number(tokens[k], where)
             k += 1
     return header["Plotname"], {name: data[:, v] for v, name in enumerate(names)}
 
@@ -113,5 +114,5 @@ def read_figures(text):
     for n, line in enumerate(text.splitlines(), 1):
         m = _FIGURE.match(line)
         if m:
-            figures[m.group(1)] = _number(m.group(2), f"line {n}")
+            figures[m.group(1)] = number(m.group(2), f"line {n}")
     return figures

@@ -8,7 +8,8 @@ Runs read, none started here (make signoff and make crossings make them):
   S  `signoff run signoff/piano_tank.toml`: build/signoff/piano_tank (spec/values.csv, report.json)
   C  `signoff run signoff/lna_core.toml`: build/signoff/lna_core (the drawn core's area)
   G  `make crossings`: build/crossings (ac, noise, sp and silicon at the 16 crossings and tt)
-The sign-off run must be of the files as they stand: every input that its report.json lists
+The sign-off runs must have passed (verdict PASS, or OPEN only on rows of the pending list; a
+FAIL, an ERROR or a partial run is refused) and be of the files as they stand: every input that its report.json lists
 (decks, blocks, the extraction, the faults) is hashed again, and one that differs fails. A row of
 a configuration with no figure in the run fails too; nothing is left blank.
 
@@ -59,6 +60,9 @@ SOURCES = {
 }
 
 
+ACCEPTED_VERDICTS = ("PASS", "OPEN")
+
+
 def fail(msg):
     sys.exit(f"datasheet.py: {msg}")
 
@@ -70,6 +74,12 @@ def load_run(folder):
         if not f.is_file():
             fail(f"no {f}: run signoff first")
     rep = json.loads(report.read_text())
+    # a datasheet cites a run that passed: SIGNOFF PASS, or OPEN only on the pending list's rows
+    if rep.get("verdict") not in ACCEPTED_VERDICTS:
+        fail(f"{folder} ended {rep.get('verdict', 'with no verdict')}: a datasheet is made only from "
+             f"a run whose verdict is one of {', '.join(ACCEPTED_VERDICTS)}")
+    if rep.get("not_run"):
+        fail(f"{folder} left checks out ({rep['not_run']}): a partial run signs nothing off")
     stale = [p for p, h in rep.get("inputs", {}).items()
              if not (ROOT / p).is_file() or hashlib.sha256((ROOT / p).read_bytes()).hexdigest() != h]
     if stale:
@@ -113,8 +123,7 @@ class Datasheet:
     def __init__(self, signoff_dir, core_dir, grid_dir):
         self.signoff_dir = signoff_dir
         self.rep, self.values, self.date = load_run(signoff_dir)
-        self.core_rep = json.loads((core_dir / "report.json").read_text()) \
-            if (core_dir / "report.json").is_file() else fail(f"no {core_dir}/report.json")
+        self.core_rep, _, _ = load_run(core_dir)
         self.limits = tomllib.loads((ROOT / "signoff" / "piano_tank.limits.toml").read_text())
         self.config = tomllib.loads((ROOT / "signoff" / "piano_tank.toml").read_text())
         self.grid = self.load_grid(grid_dir)

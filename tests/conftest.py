@@ -26,3 +26,27 @@ def run_ngspice(deck_text, folder, name="deck.sp"):
     if proc.returncode != 0 or "error" in log.lower():
         pytest.fail(f"ngspice failed on {name}:\n{log[-3000:]}")
     return log
+
+
+# The resistive pad through a noise bench's port and analysis: the one template of the pad decks
+# of tests/test_pad.py (the noise bench's port, benches/noise_port.inc) and tests/test_nf_sweep.py
+# (the NF sweep's, benches/nf_sweep_port.inc).
+PAD_NOISE_DECK = """* resistive pad through a noise bench's port and analysis ({port})
+.temp {temp}
+.param Ldb={loss}
+.param fc={fc}
+.csparam fc={fc}
+.include {ROOT}/tests/cases/pad.inc
+* The pad's load carries the benches' load name, which the figure leaves out; the port's
+* reference, the chip's vss in the benches, is ground here.
+Rmix out 0 50
+Vvss vss 0 0
+.include {ROOT}/benches/{port}
+.end
+"""
+
+
+def pad_noise_deck(port, fc, temp_c, loss_db):
+    """The pad deck for the port file benches/PORT at centre fc, pad temperature and loss."""
+    return (PAD_NOISE_DECK.replace("{port}", port).replace("{temp}", str(temp_c))
+            .replace("{loss}", str(loss_db)).replace("{fc}", repr(float(fc))))

@@ -12,28 +12,13 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import ROOT, run_ngspice
+from conftest import ROOT, pad_noise_deck, run_ngspice
 from rfmeas import ngspice
 
 sys.path.insert(0, str(ROOT / "benches"))
 import nf_sweep_post  # noqa: E402
 
 LOSS_DB = 6.0
-
-DECK = """* resistive pad through the NF sweep's port and analysis
-.temp {temp}
-.param Ldb={loss}
-.param fc=2.45e9
-.csparam fc={fc}
-.include {ROOT}/tests/cases/pad.inc
-* The pad's load carries the bench's load name, which the figure leaves out; the port's
-* reference, the chip's vss in the benches, is ground here.
-Rmix out 0 50
-Vvss vss 0 0
-.include {ROOT}/benches/nf_sweep_port.inc
-.end
-"""
-
 
 def post(folder):
     return subprocess.run([sys.executable, str(ROOT / "benches" / "nf_sweep_post.py"), str(folder)],
@@ -42,7 +27,7 @@ def post(folder):
 
 @pytest.mark.parametrize("temp_c", [16.85, 105.0, -40.0])
 def test_pad_reads_its_loss_at_every_point(tmp_path, temp_c):
-    run_ngspice(DECK.replace("{temp}", str(temp_c)).replace("{loss}", str(LOSS_DB)), tmp_path)
+    run_ngspice(pad_noise_deck("nf_sweep_port.inc", 2.45e9, temp_c, LOSS_DB), tmp_path)
     loss = 10 ** (LOSS_DB / 10)
     expected_db = 10 * math.log10(1 + (loss - 1) * (temp_c + 273.15) / 290.0)
     f, nf = nf_sweep_post.nf_curve(tmp_path)

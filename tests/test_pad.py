@@ -12,7 +12,7 @@ import numpy as np
 import pytest
 import skrf
 
-from conftest import ROOT, run_ngspice
+from conftest import ROOT, pad_noise_deck, run_ngspice
 from rfmeas import ngspice, sparams
 
 LOSS_DB = 6.0
@@ -76,23 +76,8 @@ def test_k_and_mu_of_an_active_two_port_against_skrf():
     assert sparams.rollett_k(s)[0] < 1 and sparams.mu_factor(s)[0] < 1
 
 
-NOISE_DECK = """* resistive pad through the noise bench's port and analysis
-.temp {temp}
-.param Ldb={loss}
-.param fc=1.85e9
-.csparam fc={fc}
-.include {ROOT}/tests/cases/pad.inc
-* The pad's load carries the noise bench's load name, which the figure leaves out; the port's
-* reference, the chip's vss in the benches, is ground here.
-Rmix out 0 50
-Vvss vss 0 0
-.include {ROOT}/benches/noise_port.inc
-.end
-"""
-
-
 def nf_of_pad(tmp_path, temp_c, loss=LOSS_DB):
-    run_ngspice(NOISE_DECK.replace("{temp}", str(temp_c)).replace("{loss}", str(loss)), tmp_path)
+    run_ngspice(pad_noise_deck("noise_port.inc", 1.85e9, temp_c, loss), tmp_path)
     proc = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "noise", str(tmp_path)],
                           capture_output=True, text=True, cwd=ROOT)
     assert proc.returncode == 0, proc.stderr
