@@ -128,6 +128,9 @@ build/layout/$(1)/$(1).gds: layout/$(1).tcl layout/idioms.tcl design/$(1).spice
 	cd build/layout/$(1) && magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$(1).tcl </dev/null >magic.log 2>&1 \
 	  || { tail -20 magic.log; exit 1; }
 	grep -q "$(1).tcl: wrote $(1).mag and $(1).gds" build/layout/$(1)/magic.log || { tail -20 build/layout/$(1)/magic.log; exit 1; }
+doc/$(1)_layout.png: build/layout/$(1)/$(1).gds layout/png.py
+	mkdir -p doc
+	klayout -zz -rd gds=$$< -rd png=$$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
 build/layout/$(1)/$(1).spice: build/layout/$(1)/$(1).gds layout/extract.tcl scripts/merge_fingers.py
 	cd build/layout/$(1) && CELL=$(1) magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/extract.tcl </dev/null >extract.log 2>&1 \
 	  || { tail -20 extract.log; exit 1; }
@@ -152,9 +155,6 @@ layout-xor:
 .PHONY: layout-png
 layout-png: doc/lna_core_layout.png $(BLOCKS_DRAWN:%=doc/%_layout.png)
 doc/lna_core_layout.png: build/layout/lna_core.gds layout/png.py
-	mkdir -p doc
-	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
-doc/%_layout.png: build/layout/%/%.gds layout/png.py
 	mkdir -p doc
 	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
 

@@ -1,9 +1,12 @@
 * iip3: two-tone IIP3 of piano-tank (specification row iip3)
 * Tones at fc -+ 25 MHz, -30 dBm available each (EMF 20 mV peak per tone into 50 ohm). The
-* transient starts from the operating point and settles 1 us (the 100 pF DC block's 100 ns
-* many times over); benches/post.py iip3 takes the spectrum over 8 common periods of 40 ns
-* (320 ns) after that, cubic-resampled to a uniform grid, rectangular window: tones and
-* products sit on bins (design review R5). The time step is held at 5 ps or less.
+* transient starts from the operating point, where the output's 100 pF DC block is already
+* charged, and settles 200 ns with the tones on; benches/post.py iip3 takes the spectrum over one
+* common period of the tones, 40 ns, after that (rfmeas.twotone: SETTLE_S, PERIODS), cubic-
+* resampled to a uniform grid, rectangular window: tones and products sit on bins (design review
+* R5), as in the trim search. The time step is held at 5 ps or less. On the design as it stood it
+* read within 0.2 dB of the long run it replaced (1 us of settling, eight periods;
+* notes/iip3-short-transient.md).
 .param band=0
 .param fc={1.85e9 + 0.6e9*band}
 .csparam fc={fc}
@@ -18,7 +21,7 @@ Rsrc src rfin 50
 .control
 set filetype=ascii
 save v(out) v(vss)
-tran 5p 1.33u 0 5p
+tran 5p 240n 0 5p
 let v_out = v(out) - v(vss)
 write iip3.raw v_out
 print fc > fc.txt

@@ -2,7 +2,8 @@
 
 The tones sit at fc -+ 25 MHz, so both tones and the third-order products 2f1-f2 and 2f2-f1 are
 whole multiples of 25 MHz: one common period is 40 ns. The spectrum is taken over a whole number
-of common periods (the bench: 8, so 320 ns) after the settling time, on a uniform grid resampled
+of common periods (the bench: one, 40 ns) after the settling time (the bench: 200 ns from the
+operating point), on a uniform grid resampled
 from ngspice's own time points by a cubic spline, with a rectangular window. Every tone and
 product then falls on a bin and nothing leaks (design review R5).
 
@@ -18,8 +19,8 @@ from . import MeasurementError
 
 TONE_OFFSET_HZ = 25e6
 COMMON_PERIOD_S = 40e-9
-PERIODS = 8
-SETTLE_S = 1e-6
+PERIODS = 1
+SETTLE_S = 200e-9
 
 
 def tone_plan(fc):

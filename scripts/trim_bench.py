@@ -14,10 +14,9 @@ from benches/post.py's own functions, so the search reads each row as the row's 
     follower  floor, headroom_v
     loop      pm_deg_50 (and pm_deg, the port open)
     power     power_mw, at a corner whose rows hold power (typical only)
-    iip3      iip3_dbm: the iip3 deck with a shorter transient, 200 ns of settling from the
-              operating point, one 40 ns common period (tones and products on bins, as in the
-              bench) and 10 ps steps; it reads 0.07-0.17 dB under the bench's 1 us, 320 ns and
-              5 ps where IIP3 is least (notes/trim-iip3-short-transient.md)
+    iip3      iip3_dbm: the iip3 deck, 200 ns of settling from the operating point and one
+              40 ns common period (tones and products on bins), at 10 ps steps where the bench
+              takes 5 ps (notes/trim-iip3-short-transient.md, notes/iip3-short-transient.md)
 
 Each figure is printed as BENCH_NAME_cCC_bB = value (for example ac_s11_db_c01_b0). The rows the
 code does not move are not run: start-up (the trim sinks take no part in the bias loop) and the
@@ -42,17 +41,17 @@ from benchdeck import bench_text, deck, load_post, post_figures, run  # noqa: E4
 CODES = (0, 1, 2, 3)
 BANDS = (0, 1)
 SMALL_SIGNAL = ("ac", "noise", "sp", "follower", "loop")
-IIP3_SETTLE_S = 200e-9
-IIP3_STOP_S = IIP3_SETTLE_S + twotone.COMMON_PERIOD_S
+IIP3_STOP_S = twotone.SETTLE_S + twotone.PERIODS * twotone.COMMON_PERIOD_S
 IIP3_PIN_DBM = -30.0
 
 
 def iip3_text():
+    """The iip3 bench's deck with its 5 ps step taken as 10 ps (its window and settling kept)."""
     text = bench_text("iip3")
-    text, n = re.subn(r"^tran 5p 1\.33u 0 5p$", f"tran 10p {IIP3_STOP_S * 1e9:.0f}n 0 10p", text,
-                      flags=re.MULTILINE)
+    stop = f"{IIP3_STOP_S * 1e9:.0f}n"
+    text, n = re.subn(rf"^tran 5p {stop} 0 5p$", f"tran 10p {stop} 0 10p", text, flags=re.MULTILINE)
     if n != 1:
-        raise MeasurementError("benches/iip3.sp: its transient line is not the one this search shortens")
+        raise MeasurementError("benches/iip3.sp: its transient line is not the one this search steps")
     return text
 
 
@@ -67,8 +66,7 @@ def iip3_of(folder, band):
     _, vec = ngspice.read_raw(folder / "iip3.raw")
     t = ngspice.vector(vec, "time").real
     v = ngspice.vector(vec, "v_out").real
-    return twotone.iip3(t, v, BAND_CENTRES_HZ[band], IIP3_PIN_DBM, t_start=IIP3_SETTLE_S,
-                        periods=1)["iip3_dbm"]
+    return twotone.iip3(t, v, BAND_CENTRES_HZ[band], IIP3_PIN_DBM)["iip3_dbm"]
 
 
 def main():

@@ -70,6 +70,6 @@ def test_one_beat_window_puts_the_tones_between_bins():
 
 def test_window_beyond_the_transient_fails():
     t, y = cubic_run(1.85e9, -5.0)
-    keep = t < 1.2e-6
+    keep = t < twotone.SETTLE_S + 0.5 * twotone.PERIODS * twotone.COMMON_PERIOD_S
     with pytest.raises(MeasurementError):
         twotone.iip3(t[keep], y[keep], 1.85e9, PIN_DBM)
