@@ -5,6 +5,7 @@ V {}
 S {}
 E {}
 T {lna_output: source follower Mo from the tank into the mixer, its sink mirrored from i_out.} -900 -500 0 0 0.25 0.25 {}
+T {Drawn by layout/lna_output.tcl: its extraction holds its own wires, so the sheet carries no wire loads; the route from out to the mixer's input (200 um) is the top level's.} -900 -460 0 0 0.2 0.2 {}
 C {iopin.sym} -900 -240 0 0 {name=p1 lab=tank}
 C {opin.sym} -900 -200 0 0 {name=p2 lab=out}
 C {iopin.sym} -900 -160 0 0 {name=p3 lab=i_out}
@@ -42,19 +43,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2700 0 0 0 {name=Cfo W=30 L=30 MF=1 model=cap_
 C {lab_pin.sym} 2700 -30 0 0 {name=l13 lab=i_out}
 C {lab_pin.sym} 2700 30 0 0 {name=l14 lab=vss}
 T {Cfo: 1.8 pF on the mirror gate: a pole well under 100 MHz keeps the reference's noise, mirrored 21 times, off the bands} 2760 -20 0 0 0.2 0.2 {}
-C {capa.sym} 0 260 0 0 {name=Cw_out m=1 value=20f}
-C {lab_pin.sym} 0 230 0 0 {name=l15 lab=out}
-C {lab_pin.sym} 0 290 0 0 {name=l16 lab=vss}
-T {Cw_out: wire load, 200 um to the mixer's input} 60 240 0 0 0.2 0.2 {}
-C {capa.sym} 900 260 0 0 {name=Cw_i_out m=1 value=3f}
-C {lab_pin.sym} 900 230 0 0 {name=l17 lab=i_out}
-C {lab_pin.sym} 900 290 0 0 {name=l18 lab=vss}
-T {Cw_i_out: wire load, the sink's gate line, 30 um} 960 240 0 0 0.2 0.2 {}
-C {capa.sym} 1800 260 0 0 {name=Cw_nso m=1 value=3f}
-C {lab_pin.sym} 1800 230 0 0 {name=l25 lab=nso}
-C {lab_pin.sym} 1800 290 0 0 {name=l26 lab=vss}
-T {Cw_nso: wire load, Ms's sources to Rso, 30 um} 1860 240 0 0 0.2 0.2 {}
-C {capa.sym} 2700 260 0 0 {name=Cw_nsd m=1 value=2f}
-C {lab_pin.sym} 2700 230 0 0 {name=l27 lab=nsd}
-C {lab_pin.sym} 2700 290 0 0 {name=l28 lab=vss}
-T {Cw_nsd: wire load, Md's source to Rdo, 20 um} 2760 240 0 0 0.2 0.2 {}
