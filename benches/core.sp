@@ -16,9 +16,11 @@
 *               as drawn (make layout: 64 fingers contacted at both ends, two licons an end:
 *               licons 0.70, distributed poly 1.05, stems 0.32, mcon 0.07, straps, vias and
 *               g1m lines 0.49 ohm)
-* The tank's fixed capacitance is the project's lna_cmos schematic. The controls follow band and
-* the trim table (design/trim.spice, by process_index). vdd and vss reach the chip through a bond
-* wire each (1 nH, 0.1 ohm); the core's own decoupling closes the tank's current.
+* The tank's fixed capacitance is the project's lna_cmos (its schematic: lna_cmos is no cell of this
+* configuration) behind its losses, design/cmos_loss.spice, as the top level joins them. The
+* controls follow band and the trim table (design/trim.spice, by process_index). vdd and vss reach
+* the chip through a bond wire each (1 nH, 0.1 ohm); the core's own decoupling closes the tank's
+* current.
 * Prints core_gain_db and core_s11_db at the centre.
 .param vdd=1.8 process_index=0 band=0
 .param fc={1.85e9 + 0.6e9*band}
@@ -29,6 +31,7 @@
 .param ifb={process_index == 0 ? 114.0e-6 : process_index == 1 ? 115.4e-6 : 113.4e-6}
 .include design/trim.spice
 .include design/lna_cmos.spice
+.include design/cmos_loss.spice
 * supply through the bond wires
 Vvdd vdd_pcb 0 {vdd}
 Lbvdd vdd_pcb vdd_bw 1n
@@ -58,7 +61,8 @@ Vsrc src vss dc 0 ac 2
 Rsrc src rfin 50
 Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss lna_core
 Rg1 g1 g1m {rg1}
-Xcmos tank vss lna_cmos
+Xcmos_loss tank cg_cmos cmos_loss
+Xcmos cg_cmos vss lna_cmos
 .control
 ac lin 1 $&fc $&fc
 let core_gain_db = db(v(tank) - v(vss))

@@ -67,9 +67,11 @@ def post_tank(run):
 
 
 def post_cmos(run):
-    figures = figures_file(run, "cmos.txt", ("cmos_gds_s", "cmos_cgg_f", "cmos_rcg_ohm"))
+    """The cmos bench: R_ch from a kit device of Cmos's geometry beside the cell, C and Rcg + Rpo
+    from the deck's own nets (tank, cg), which survive the cell's extraction (benches/cmos.sp)."""
+    figures = figures_file(run, "cmos.txt", ("cmos_gds_s", "cmos_c_f", "cmos_rcg_ohm"))
     r_ch = 1.0 / figures["cmos_gds_s"]
-    c = figures["cmos_cgg_f"]
+    c = figures["cmos_c_f"]
     w = 2 * np.pi * 2.45e9
     half_k = np.sqrt(1j * w * r_ch * c) / 2
     y = 1j * w * c * np.tanh(half_k) / half_k
@@ -99,13 +101,16 @@ def post_ac(run):
 
 
 BLOCKS = ("xin", "xfb", "xtank", "xcmos", "xcoil", "xout", "xbias", "xctrl", "xcore")
+# instances that count with a block: lna_cmos's losses (design/cmos_loss.spice, Rcg and Rpo) beside
+# the drawn cell, in the top level
+SHARES_WITH = {"xcmos_loss": "xcmos"}
 
 
 def block_of(name):
     """The block a noise contribution belongs to, from its instance path (onoise_..xdut.xin...).
     The drawn core's extraction is flat (xdut.xcore.x12), so there its input stage, feedback and
     tank count together, as xcore; on its schematic each has its own share."""
-    parts = name.lower().replace("onoise_", "", 1).split(".")
+    parts = [SHARES_WITH.get(p, p) for p in name.lower().replace("onoise_", "", 1).split(".")]
     for p in parts:
         if p in BLOCKS and p != "xcore":
             return p

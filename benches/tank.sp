@@ -1,7 +1,8 @@
 * tank: f0 of the loaded tank at each corner (design review R4; block bench, not a row)
-* coil + lna_tank + lna_cmos + the output follower's gate (real, biased), and an ideal capacitor that
-* stands for the input stage's cascode drain and the feedback follower's gate (0.12 pF: what those
-* blocks add to the tank at tt, from the input-stage block bench). A 1 A ac
+* coil + lna_tank + lna_cmos behind its losses (design/cmos_loss.spice) + the output follower's
+* gate (real, biased), and an ideal capacitor that stands for the input stage's cascode drain and
+* the feedback follower's gate (0.12 pF: what those blocks add to the tank at tt, from the
+* input-stage block bench). A 1 A ac
 * current into tank reads Z(tank); benches/post.py tank prints f0_hz (the peak of |Z|),
 * f0_error_pct against the band centre and zl_ohm (|Z| at the centre).
 .param band=0
@@ -17,7 +18,9 @@ Rbvss vss_bw 0 0.1
 Esw sw vss vdd vss {1-band}
 Xcoil vdd tank coil
 Xtank tank sw vdd vss lna_tank
-Xcmos tank vss lna_cmos
+.include design/cmos_loss.spice
+Xcmos_loss tank cg_cmos cmos_loss
+Xcmos cg_cmos vss lna_cmos
 Xout tank out i_out vdd vss lna_output
 Iout vdd i_out 100u
 .include benches/mixer_load.inc

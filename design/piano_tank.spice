@@ -1,6 +1,9 @@
 * piano_tank: dual-band (1.85 / 2.45 GHz) inductorless-input LNA, top level (hand-written).
 * Ports: rfin out band trim0 trim1 pd ibias vdd vss. The leaf cells are the netlists beside this
 * file (xschem's, and lna_ctrl's from the flow); the parasitic estimates of the floorplan are written here as such.
+* lna_cmos's losses, which can't be drawn (cmos_loss, beside this file; a path relative to this
+* file, which signoff and a bare ngspice both read)
+.include cmos_loss.spice
 .subckt piano_tank rfin out band trim0 trim1 pd ibias vdd vss
 * control decode: sw = en_b0 = pd_b & !band, en_b1 = pd_b & band, en_t* = pd_b & trim*; the
 * OpenROAD flow's routed netlist of rtl/lna_ctrl.sv on the kit's cells, typed out in SPICE
@@ -20,8 +23,11 @@ Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss lna_cor
 Rg1 g1 g1p 2.63
 * Vg1m: 0 V in series with Rg1, where the loop bench breaks the shunt-feedback loop (Tian's method)
 Vg1m g1p g1m dc 0
-* the tank's fixed capacitance with its channel loss, a schematic beside the core
-Xcmos tank vss lna_cmos
+* the tank's fixed capacitance, drawn (lna_cmos: Cmos, its port at the gate cg), behind the losses
+* that no netlist of the drawn cell holds (cmos_loss: Rcg, the channel's, at each corner's own value,
+* and Rpo, the drawn gate's; ideal resistors, beside the cell as Rg1 is; design review F26)
+Xcmos_loss tank cg_cmos cmos_loss
+Xcmos cg_cmos vss lna_cmos
 * lumped coil, outside the core, beside it
 Xcoil vdd tank coil
 * output follower into the mixer

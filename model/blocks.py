@@ -12,7 +12,7 @@ neighbours for DC only (at 50 MHz it is 0.3 Gohm). The ports:
         rfin g1 g1m tank vdd, and three inner nets found by their devices (model/netlist.py):
         d1 (M1's drain), sfb (the feedback follower's source), sd (the band switch's drain)
     lna_output:   tank_o (Mo's gate), out, vdd_o
-    lna_cmos:     tank_m
+    lna_cmos:     tank_m (its gate port behind Rcg and Rpo, design/cmos_loss.spice)
     coil:         vdd_l, tank_l
 
 One .ac sweep per port, that port at 1 V and the rest at 0 V, gives each block's short-circuit
@@ -137,6 +137,7 @@ def deck_body(p, fc):
         ".param band=0",
         ".param vdd=1.8 process_index=0",
         f".include {Path(__file__).resolve().parent.parent / 'design' / 'trim.spice'}",
+        f".include {Path(__file__).resolve().parent.parent / 'design' / 'cmos_loss.spice'}",
         ".param " + " ".join(f"a_{q}=0" for q in PORTS),
         "* supply: the ideal source, the two bond wires' DC drop (0.2 ohm in all), 1 H to each block",
         "Vvdd vdd_src 0 {vdd}",
@@ -162,7 +163,10 @@ def deck_body(p, fc):
         "Lf_tank_m tank_dc tank_m 1",
         "Lf_tank_l tank_dc tank_l 1",
         "Xout tank_o out i_out vdd_o 0 lna_output",
-        "Xcmos tank_m 0 lna_cmos",
+        "* lna_cmos behind its losses (design/cmos_loss.spice), as the top level joins them: the",
+        "* port tank_m sees Cmos with Rcg and Rpo",
+        "Xcmos_loss tank_m cg_cmos cmos_loss",
+        "Xcmos cg_cmos 0 lna_cmos",
         "Xcoil vdd_l tank_l coil",
         "* ports: an ideal ac source through 1 F; Hn_ reads its current for .noise",
     ]

@@ -1,4 +1,5 @@
-* blk_tank: the loaded tank at one corner and band. coil + lna_tank + lna_cmos + the output
+* blk_tank: the loaded tank at one corner and band. coil + lna_tank + lna_cmos behind its losses
+* (design/cmos_loss.spice) + the output
 * follower's gate (real, biased by an ideal i_out), a 0.12 pF stand-in for the input stage's
 * cascode drain and the feedback follower's gate, the mixer load, and the supply through the
 * package's bond wires. A 1 A ac current into tank reads Z(tank). Prints the peak of |Z| against the
@@ -17,7 +18,11 @@ Rbvss vss_bw 0 0.1
 Esw sw vss vdd vss {1-band}
 Xcoil vdd tank coil
 Xtank tank sw vdd vss lna_tank
-Xcmos tank vss lna_cmos
+.include design/cmos_loss.spice
+Xcmos_loss tank cg_cmos cmos_loss
+* Vcmos: 0 V into lna_cmos's gate port, whose current is the Cmos branch's
+Vcmos cg_cmos cg_cell dc 0
+Xcmos cg_cell vss lna_cmos
 Xout tank out i_out vdd vss lna_output
 Iout vdd i_out 100u
 .include benches/mixer_load.inc
@@ -28,14 +33,10 @@ op
 let lcoil = @l.xcoil.l1[inductance]
 let rscoil = @r.xcoil.r1[resistance]
 let rpcoil = @r.xcoil.r2[resistance]
-* Cmos's branch current is its gate's, jw cgg v(cg) (source, drain and body at AC ground): a
-* resistor's reported value is its nominal one, before tc1 and tc2, so Rcg's would misread hot and cold
-let cgcmos = @m.xcmos.xcmos.msky130_fd_pr__nfet_01v8[cgg]
 let cmim = @c.xtank.xcsw.c1[capacitance]
 set lcoil = $&lcoil
 set rscoil = $&rscoil
 set rpcoil = $&rpcoil
-set cgcmos = $&cgcmos
 set cmim = $&cmim
 ac lin 2401 1.2e9 3.6e9
 let zm = mag(v(tank) - v(vss))
@@ -65,7 +66,9 @@ ac lin 1 $&fc $&fc
 let w = 2*pi*fc
 let vt = v(tank) - v(vss)
 let ysw = j(w)*$cmim*(v(tank) - v(xtank.sd))/vt
-let ycm = j(w)*$cgcmos*(v(xcmos.cg) - v(vss))/vt
+* Cmos's branch: the current into lna_cmos's gate port through Vcmos (a net of the deck, on the
+* schematic and the extraction alike; the kit's cgg alone would leave out its overlaps)
+let ycm = i(vcmos)/vt
 let ycoil = 1/(j(w)*$lcoil + $rscoil) + 1/$rpcoil
 let yrest = 1/vt - ycoil - ysw - ycm
 let csw_e = real(imag(ysw)/w)
