@@ -269,66 +269,6 @@ C {lab_pin.sym} 2680 2860 0 0 {name=l183 lab=pd}
 C {lab_pin.sym} 2720 2890 0 1 {name=l184 lab=vss}
 C {lab_pin.sym} 2720 2860 0 1 {name=l185 lab=vss}
 T {ND6: power-down pull-down of i_out} 2760 2840 0 0 0.2 0.2 {}
-C {capa.sym} 0 3120 0 0 {name=Cw_i_g1 m=1 value=20f}
-C {lab_pin.sym} 0 3090 0 0 {name=l186 lab=i_g1}
-C {lab_pin.sym} 0 3150 0 0 {name=l187 lab=vss}
-T {Cw_i_g1: wire load, 200 um to the core} 60 3100 0 0 0.2 0.2 {}
-C {capa.sym} 900 3120 0 0 {name=Cw_i_fb m=1 value=20f}
-C {lab_pin.sym} 900 3090 0 0 {name=l188 lab=i_fb}
-C {lab_pin.sym} 900 3150 0 0 {name=l189 lab=vss}
-T {Cw_i_fb: wire load, 200 um to the core} 960 3100 0 0 0.2 0.2 {}
-C {capa.sym} 1800 3120 0 0 {name=Cw_vcas m=1 value=20f}
-C {lab_pin.sym} 1800 3090 0 0 {name=l190 lab=vcas}
-C {lab_pin.sym} 1800 3150 0 0 {name=l191 lab=vss}
-T {Cw_vcas: wire load, 200 um to the core} 1860 3100 0 0 0.2 0.2 {}
-C {capa.sym} 2700 3120 0 0 {name=Cw_i_out m=1 value=10f}
-C {lab_pin.sym} 2700 3090 0 0 {name=l192 lab=i_out}
-C {lab_pin.sym} 2700 3150 0 0 {name=l193 lab=vss}
-T {Cw_i_out: wire load, 100 um to the output follower} 2760 3100 0 0 0.2 0.2 {}
-C {capa.sym} 0 3380 0 0 {name=Cw_ibias m=1 value=10f}
-C {lab_pin.sym} 0 3350 0 0 {name=l194 lab=ibias}
-C {lab_pin.sym} 0 3410 0 0 {name=l195 lab=vss}
-T {Cw_ibias: wire load, 100 um to the pin} 60 3360 0 0 0.2 0.2 {}
-C {capa.sym} 900 3380 0 0 {name=Cw_vpb m=1 value=30f}
-C {lab_pin.sym} 900 3350 0 0 {name=l196 lab=vpb}
-C {lab_pin.sym} 900 3410 0 0 {name=l197 lab=vss}
-T {Cw_vpb: wire load, the mirror's gate line across its 21 units (11 of them i_g1's), 300 um} 960 3360 0 0 0.2 0.2 {}
-C {capa.sym} 1800 3380 0 0 {name=Cw_nb m=1 value=4f}
-C {lab_pin.sym} 1800 3350 0 0 {name=l198 lab=nb}
-C {lab_pin.sym} 1800 3410 0 0 {name=l199 lab=vss}
-T {Cw_nb: wire load, 40 um} 1860 3360 0 0 0.2 0.2 {}
-C {capa.sym} 2700 3380 0 0 {name=Cw_y m=1 value=3f}
-C {lab_pin.sym} 2700 3350 0 0 {name=l200 lab=y}
-C {lab_pin.sym} 2700 3410 0 0 {name=l201 lab=vss}
-T {Cw_y: wire load, 30 um} 2760 3360 0 0 0.2 0.2 {}
-C {capa.sym} 0 3640 0 0 {name=Cw_nx m=1 value=3f}
-C {lab_pin.sym} 0 3610 0 0 {name=l202 lab=nx}
-C {lab_pin.sym} 0 3670 0 0 {name=l203 lab=vss}
-T {Cw_nx: wire load, 30 um} 60 3620 0 0 0.2 0.2 {}
-C {capa.sym} 900 3640 0 0 {name=Cw_ns m=1 value=2f}
-C {lab_pin.sym} 900 3610 0 0 {name=l204 lab=ns}
-C {lab_pin.sym} 900 3670 0 0 {name=l205 lab=vss}
-T {Cw_ns: wire load, 20 um} 960 3620 0 0 0.2 0.2 {}
-C {capa.sym} 1800 3640 0 0 {name=Cw_vcn m=1 value=3f}
-C {lab_pin.sym} 1800 3610 0 0 {name=l206 lab=vcn}
-C {lab_pin.sym} 1800 3670 0 0 {name=l207 lab=vss}
-T {Cw_vcn: wire load, 30 um} 1860 3620 0 0 0.2 0.2 {}
-C {capa.sym} 2700 3640 0 0 {name=Cw_su m=1 value=2f}
-C {lab_pin.sym} 2700 3610 0 0 {name=l208 lab=su}
-C {lab_pin.sym} 2700 3670 0 0 {name=l209 lab=vss}
-T {Cw_su: wire load, 20 um} 2760 3620 0 0 0.2 0.2 {}
-C {capa.sym} 0 3900 0 0 {name=Cw_vx m=1 value=3f}
-C {lab_pin.sym} 0 3870 0 0 {name=l210 lab=vx}
-C {lab_pin.sym} 0 3930 0 0 {name=l211 lab=vss}
-T {Cw_vx: wire load, 30 um along the stack} 60 3880 0 0 0.2 0.2 {}
-C {capa.sym} 2700 4160 0 0 {name=Cw_ns2 m=1 value=2f}
-C {lab_pin.sym} 2700 4130 0 0 {name=l218 lab=ns2}
-C {lab_pin.sym} 2700 4190 0 0 {name=l219 lab=vss}
-T {Cw_ns2: wire load, between Rs_bias units, 20 um} 2760 4140 0 0 0.2 0.2 {}
-C {capa.sym} 0 4420 0 0 {name=Cw_ns3 m=1 value=2f}
-C {lab_pin.sym} 0 4390 0 0 {name=l220 lab=ns3}
-C {lab_pin.sym} 0 4450 0 0 {name=l221 lab=vss}
-T {Cw_ns3: wire load, between Rs_bias units, 20 um} 60 4400 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 4420 0 0 {name=PG4 W=440 L=2 nf=88 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 4390 0 1 {name=l600 lab=vdd}
 C {lab_pin.sym} 880 4420 0 0 {name=l601 lab=vpb}
