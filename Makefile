@@ -142,6 +142,18 @@ $(foreach b,$(BLOCKS_DRAWN),$(eval $(call drawn_block,$(b))))
 layout: build/layout/lna_core.gds $(foreach b,$(BLOCKS_DRAWN),build/layout/$(b)/$(b).gds)
 extract: build/layout/lna_core.spice $(foreach b,$(BLOCKS_DRAWN),build/layout/$(b)/$(b).spice)
 
+# The floorplan of the whole amplifier (layout/floorplan.py): every drawn block placed, the wires
+# between them measured along their planned paths; writes build/floorplan/wires.spice (the top
+# level's wire loads, which design/piano_tank.spice carries between its markers) and its picture,
+# doc/piano_tank_floorplan.png.
+.PHONY: floorplan
+floorplan: build/floorplan/wires.spice doc/piano_tank_floorplan.png
+build/floorplan/wires.spice build/floorplan/piano_tank_floorplan.gds: layout/floorplan.py build/layout/lna_core.gds \
+		$(foreach b,$(BLOCKS_DRAWN),build/layout/$(b)/$(b).gds) $(CTRL_RESULTS)/6_final.v
+	klayout -zz -rd root=. -rd out=build/floorplan -r layout/floorplan.py
+doc/piano_tank_floorplan.png: build/floorplan/piano_tank_floorplan.gds layout/png.py
+	klayout -zz -rd gds=$< -rd png=$@ -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -r layout/png.py
+
 # The XOR of a layout against an earlier GDS of the same cell (layout/xor.py, KLayout on one
 # thread): after a change to a layout script that must move no shape, it prints 0 differing
 # polygons. make layout-xor XOR_REF=old.gds [XOR_CELL=lna_core]

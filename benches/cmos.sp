@@ -5,7 +5,7 @@
 * only what survives extraction (signoff renumbers the cell's devices): its own nets tank and cg,
 * and a kit device of its own:
 *   R_ch  the channel's resistance at Vds = 0, 1/gds of Mch, a kit nfet_01v8 of Cmos's drawn
-*         geometry (40 fingers of 1.98 x 1 um, as design/lna_cmos.spice: change both together)
+*         geometry (40 fingers of 1.795 x 1 um, as design/lna_cmos.spice: change both together)
 *         beside the cell, gate at vdd, source, drain and body at 0: only the intrinsic device
 *         has it
 *   C     the cell's capacitance at its gate port cg at 2.45 GHz, Im(Y)/w: the kit model's cgg
@@ -26,7 +26,7 @@ Xloss tank cg cmos_loss
 Xcmos cg 0 lna_cmos
 * Mch: the intrinsic channel, alone on its own gate
 Vgch gch 0 {vdd}
-XMch 0 gch 0 0 sky130_fd_pr__nfet_01v8 L=1 W=79.2 nf=40
+XMch 0 gch 0 0 sky130_fd_pr__nfet_01v8 L=1 W=71.8 nf=40
 .control
 op
 let gds = @m.xmch.msky130_fd_pr__nfet_01v8[gds]

@@ -32,17 +32,45 @@ Xcmos cg_cmos vss lna_cmos
 Xcoil vdd tank coil
 * output follower into the mixer
 Xout tank out i_out vdd vss lna_output
-* wire loads of the floorplan: the core's tank port to the coil beside it (100 um of 5 um wide
-* metal4, 10 fF) and to the output follower (50 um, 5 fF)
+* Wire loads between the blocks, from the floorplan of the whole amplifier (layout/floorplan.py,
+* make floorplan): every block's drawn GDS placed (the core at 0 0; lna_bias left of it, mirrored,
+* level with i_g1; lna_cmos and lna_output on the tank bus above the core either side of its tank
+* port; lna_ctrl beside the enables; the coil's port 100 um above the tank port), each wire's
+* length along its planned path x 0.1 fF/um (architecture: Wire loads on schematics). The drawn
+* blocks' own wires are in their extractions. Between the markers: make floorplan's
+* build/floorplan/wires.spice as written (tests/test_floorplan.py holds them equal).
+* floorplan wires: begin
+* the core's tank port to the coil's, 5 um of metal4: 100 um
 Cw_tank_coil tank vss 10f
-Cw_tank_out tank vss 5f
-* wire loads of the floorplan between lna_ctrl and its loads: about 150 um of metal2-metal3 at
-* 0.1 fF/um to the core's switch and sink gates and to the bias block's pd gates, 15 fF each, as
-* the control's SDC gives its outputs (its own routes are in its typed-out netlist)
-Cw_ctrl_sw sw vss 15f
-Cw_ctrl_en_b0 en_b0 vss 15f
-Cw_ctrl_en_b1 en_b1 vss 15f
-Cw_ctrl_en_t0 en_t0 vss 15f
-Cw_ctrl_en_t1 en_t1 vss 15f
-Cw_ctrl_pd_b pd_b vss 15f
+* the tank bus to lna_output's gate: 26 um
+Cw_tank_out tank vss 3f
+* the tank bus to lna_cmos's gate: 46 um
+Cw_tank_cmos tank vss 5f
+* lna_bias to the core's replica: 11 um
+Cw_i_g1 i_g1 vss 1f
+* lna_bias to the core's cascode gate: 86 um
+Cw_vcas vcas vss 9f
+* lna_bias over the core's top edge to its right edge (the feedback's reference): 426 um
+Cw_i_fb i_fb vss 43f
+* lna_bias to lna_output's sink diode: 233 um
+Cw_i_out i_out vss 23f
+* lna_ctrl round the core's right side to the band switch's gate at its bottom edge: 582 um
+Cw_sw sw vss 58f
+* lna_ctrl to the core: 68 um
+Cw_en_b0 en_b0 vss 7f
+* lna_ctrl to the core: 42 um
+Cw_en_b1 en_b1 vss 4f
+* lna_ctrl to the core: 77 um
+Cw_en_t0 en_t0 vss 8f
+* lna_ctrl to the core: 75 um
+Cw_en_t1 en_t1 vss 8f
+* lna_ctrl along the core's top edge to lna_bias's pd gates: 250 um
+Cw_pd_b pd_b vss 25f
+* the pd pin at lna_ctrl to lna_bias's pd gates: 252 um
+Cw_pd pd vss 25f
+* the output to the mixer's input, outside the IP: 200 um, planned
+Cw_out out vss 20f
+* the bias monitor to its pad, outside the IP: 100 um, planned
+Cw_ibias ibias vss 10f
+* floorplan wires: end
 .ends piano_tank

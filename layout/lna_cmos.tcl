@@ -6,7 +6,7 @@
 # gate's contacts and straps, the vss wiring, the tap ring and the labels.
 #
 # Floorplan (x to the right, y up; um as drawn, make logs them): one array of 40 equal gates,
-# ROWS rows of 10 fingers of 1.98 x 1 um, in one p-tap ring (vss, the substrate's tap):
+# ROWS rows of 10 fingers of 1.795 x 1 um, in one p-tap ring (vss, the substrate's tap):
 #
 #      ring ───────────────────────────────────────────────
 #      │ ┃ ══════ strap 4 (row 3's top pads) ══════════ ┃ │
@@ -34,7 +34,7 @@
 # Sizes: one table, checked against design/lna_cmos.spice (check_sizes stops on a difference).
 # ----------------------------------------------------------------------------------------------
 set SIZES {
-  lna_cmos     XCmos  nfet_01v8        79.2  1      40  1
+  lna_cmos     XCmos  nfet_01v8        71.8  1      40  1
 }
 # Layout choices (not in the schematic):
 set ROWS         4    ;# rows of equal fingers: 4 x 10 keeps each gate strap 13 um long

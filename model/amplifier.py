@@ -59,7 +59,8 @@ NODES = ("rfin", "g1", "g1m", "d1", "tank", "sfb", "sd", "vdd", "out", "mix")
 RS_OHM = 50.0                 # the RF port
 RG1_OHM = 2.63                # M1's gate resistance from the drawn geometry (top level's Rg1)
 C_WIRE_TANK_COIL_F = 10e-15   # floorplan: the core's tank port to the coil, 100 um of metal4
-C_WIRE_TANK_OUT_F = 5e-15     # floorplan: the tank to the output follower, 50 um
+C_WIRE_TANK_OUT_F = 8e-15     # floorplan: the tank bus to lna_output's gate (26 um, 3 fF) and to
+                              # lna_cmos's (46 um, 5 fF), the top level's Cw_tank_out + Cw_tank_cmos
 L_BOND_H = 1e-9               # the bench's bond wire, in each of vdd and vss
 R_BOND_OHM = 0.1
 C_DC_BLOCK_F = 100e-12        # the mixer load: an ideal DC block to 1 kohm || 200 fF on vss

@@ -1,5 +1,6 @@
 * bias_op: lna_bias at one corner, its outputs loaded by the blocks that use them
-* run: signoff sim signoff/piano_tank.toml blk_bias_op --corner tt --samples 0
+* run: signoff sim signoff/piano_tank.toml blk_bias_op --corner tt --samples 0 --schematic
+* (--schematic: it reads lna_bias's devices by name, which the drawn block's extraction renumbers)
 * (any corner of signoff/piano_tank.toml or signoff/crossings.toml; the corner sets supply and
 * temperature). The consumers are the real cells: i_g1 into lna_input's replica Mrep (M1 and M2
 * with the tank at vdd), i_fb into lna_feedback's reference diode (band 0, trim code from the trim

@@ -1,5 +1,6 @@
 * bias_pdstart: lna_bias starts when pd falls (power-down released), the supply steady
-* run: signoff sim signoff/piano_tank.toml blk_bias_pdstart --corner ss_cold --samples 0
+* run: signoff sim signoff/piano_tank.toml blk_bias_pdstart --corner ss_cold --samples 0 --schematic
+* (--schematic: it reads lna_bias's devices by name, which the drawn block's extraction renumbers)
 * Architecture (Modes): pd falling is a start-up like a supply ramp and must start the same way.
 * pd is high (power-down) until tpd and falls in tfall; the transient starts from the power-down
 * operating point (its own .op at time 0, pd high), so every branch starts off. lna_ctrl makes

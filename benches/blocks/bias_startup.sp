@@ -1,5 +1,6 @@
 * bias_startup: lna_bias starts from a supply ramp, with nothing to help it (uic: every node at 0 V)
-* run: signoff sim signoff/piano_tank.toml blk_bias_startup --corner ss_cold --samples 0
+* run: signoff sim signoff/piano_tank.toml blk_bias_startup --corner ss_cold --samples 0 --schematic
+* (--schematic: it reads lna_bias's devices by name, which the drawn block's extraction renumbers)
 *      (tramp = 10 ns; the 100 us ramp: add --at tramp=1e-4)
 * The supply ramps 0 -> vdd in tramp. lna_ctrl makes pd_b from pd = 0 as on chip; the consumers
 * are the real cells (lna_input's replica with M1 and M2, lna_feedback's reference diode,

@@ -1,5 +1,6 @@
 * output_ac: lna_output at one corner, its sink fed by lna_bias's i_out as on chip
-* run: signoff sim signoff/piano_tank.toml blk_output_ac --corner tt --samples 0
+* run: signoff sim signoff/piano_tank.toml blk_output_ac --corner tt --samples 0 --schematic
+* (--schematic: it reads lna_output's devices by name, which the drawn block's extraction renumbers)
 * Copy A: Mo's gate driven by an ideal source at the tank's DC (vdd): DC (out, Mo's current, the
 * sink's Vds - Vdsat), the gain from the gate into the mixer (1 kohm || 200 fF through an ideal
 * 100 pF DC block) at each centre, and Mo's input conductance with its load over 0.1-10 GHz

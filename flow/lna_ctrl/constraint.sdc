@@ -18,20 +18,20 @@ set_timing_derate -late  1.05
 # output buffer; each input is driven by the kit's buf_1, the weakest buffer.
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_1 -pin X [all_inputs]
 
-# Loads: each output's real gate load in the amplifier, plus 15 fF of wire from this block to the
-# core or the bias block (about 150 um of metal2-metal3 at 0.1 fF/um; the top level carries the
-# same 15 fF on each output net, Cw_ctrl_*). Gate loads are gate charge / vdd from a tt transient, 0 to 1.8 V with
-# drain and source at vss, on the drawn core's extracted devices (build/layout/lna_core.spice),
-# plus the core's extracted wire capacitance on the net:
-#   sw:    Msw, 64 fingers of 5/0.15 um: 409 fF; core wire 60 fF           -> 0.484 pF
-#   en_b0: Msb0, 40 fingers of 6/0.15 um: 306 fF; core wire 18 fF          -> 0.339 pF
-#   en_b1: Msb1, as Msb0                                                   -> 0.339 pF
-#   en_t0: Mst0, 2 fingers of 6/0.15 um: 15 fF; core wire 3 fF             -> 0.033 pF
-#   en_t1: Mst1a and Mst1b, 4 fingers of 6/0.15 um: 31 fF; core wire 5 fF  -> 0.051 pF
-#   pd_b:  lna_bias's XMFS (0.42/3 um) and XPD (pfet 1/0.15 um): 8 fF      -> 0.023 pF
-set_load 0.484 [get_ports sw]
-set_load 0.339 [get_ports en_b0]
-set_load 0.339 [get_ports en_b1]
-set_load 0.033 [get_ports en_t0]
-set_load 0.051 [get_ports en_t1]
-set_load 0.023 [get_ports pd_b]
+# Loads: each output's real gate load in the amplifier, plus its wire from this block to the core
+# or the bias block, as the floorplan of the whole amplifier measures it (layout/floorplan.py, at
+# 0.1 fF/um; the top level carries the same wires, Cw_sw, Cw_en_*, Cw_pd_b). Gate loads are gate
+# charge / vdd from a tt transient, 0 to 1.8 V with drain and source at vss, on the drawn core's
+# extracted devices (build/layout/lna_core.spice), plus the core's extracted wire on the net:
+#   sw:    Msw, 64 fingers of 5/0.15 um: 409 fF; core wire 60 fF; floorplan 58 fF  -> 0.527 pF
+#   en_b0: Msb0, 40 fingers of 6/0.15 um: 306 fF; core wire 18 fF; floorplan 7 fF  -> 0.331 pF
+#   en_b1: Msb1, as Msb0; floorplan 4 fF                                           -> 0.328 pF
+#   en_t0: Mst0, 2 fingers of 6/0.15 um: 15 fF; core wire 3 fF; floorplan 8 fF     -> 0.026 pF
+#   en_t1: Mst1a and Mst1b, 4 fingers of 6/0.15 um: 31 fF; core wire 5 fF; 8 fF    -> 0.044 pF
+#   pd_b:  lna_bias's XMFS (0.42/3 um) and XPD (pfet 1/0.15 um): 8 fF; floorplan 25 fF -> 0.033 pF
+set_load 0.527 [get_ports sw]
+set_load 0.331 [get_ports en_b0]
+set_load 0.328 [get_ports en_b1]
+set_load 0.026 [get_ports en_t0]
+set_load 0.044 [get_ports en_t1]
+set_load 0.033 [get_ports pd_b]
