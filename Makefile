@@ -60,18 +60,20 @@ ctrl-repeat: ctrl
 	cmp $(CTRL_RESULTS)/6_final.def build/ctrl-repeat/results/sky130hd/lna_ctrl/base/6_final.def
 	@echo "ctrl-repeat: a second run wrote the same 6_final.v and 6_final.def"
 
-# Both configurations' sign-offs; with make -j they run side by side, each into its own log,
-# printed whole when it ends (its last line is its verdict).
-.PHONY: signoff signoff-piano_tank signoff-lna_core
-signoff: signoff-piano_tank signoff-lna_core
-signoff-piano_tank signoff-lna_core: signoff-%: deps extract ctrl
+# Every configuration's sign-off: the amplifier's (piano_tank, kind models) and each drawn block's
+# alone (kind analog); with make -j they run side by side, each into its own log, printed whole
+# when it ends (its last line is its verdict).
+ANALOG_CONFIGS := lna_core lna_bias lna_output lna_cmos
+.PHONY: signoff signoff-piano_tank $(ANALOG_CONFIGS:%=signoff-%)
+signoff: signoff-piano_tank $(ANALOG_CONFIGS:%=signoff-%)
+signoff-piano_tank $(ANALOG_CONFIGS:%=signoff-%): signoff-%: deps extract ctrl
 	@mkdir -p build
 	@status=0; signoff run signoff/$*.toml > build/signoff-$*.log 2>&1 || status=$$?; \
 	  echo "== signoff run signoff/$*.toml"; cat build/signoff-$*.log; exit $$status
 
 # The drawn core and its extraction and the control's flow first (the simulations read them),
-# then the tests (measurement code, netlists, the trim table) and both sign-offs, which make -j
-# runs side by side.
+# then the tests (measurement code, netlists, the trim table, the floorplan) and every sign-off,
+# which make -j runs side by side.
 .PHONY: test pytest
 test: pytest signoff
 pytest: deps extract ctrl

@@ -57,12 +57,12 @@ C {lab_pin.sym} 2680 260 0 0 {name=l25 lab=en_b0}
 C {lab_pin.sym} 2720 290 0 1 {name=l26 lab=vss}
 C {lab_pin.sym} 2720 260 0 1 {name=l27 lab=vss}
 T {Msb0: enable, one 6/0.15 finger per sink unit: 8 mV at tt, 20 mV at 4.4 mA and 105 C, the same in Msref} 2760 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mb1 W=72 L=0.25 nf=48 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 520 0 0 {name=Mb1 W=75 L=0.25 nf=50 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l28 lab=sfb}
 C {lab_pin.sym} -20 520 0 0 {name=l29 lab=i_fb}
 C {lab_pin.sym} 20 550 0 1 {name=l30 lab=nb1}
 C {lab_pin.sym} 20 520 0 1 {name=l31 lab=vss}
-T {Mb1: band-1 base sink, 48 units, 2.4 mA: band 1's peak signal current is a fifth above band 0's, so at ff, high R, -40 C its code still carries 1.5 times it at -19.6 dBm (1.39 with 40 units)} 60 500 0 0 0.2 0.2 {}
+T {Mb1: band-1 base sink, 50 units, 2.5 mA: band 1's peak signal current is a fifth above band 0's, so at ff, high R, -40 C its code still carries 1.5 times it at -19.6 dBm (1.39 with 40 units; 1.49 with 48 once the cascode moved to nfet_01v8 and the bias, follower and MOS capacitor were drawn, notes/lna_feedback-band1-floor-drawn.md); 25 a side of the reference: 12 pairs and a single} 60 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 520 0 0 {name=Msb1 W=240 L=0.15 nf=40 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 490 0 1 {name=l32 lab=nb1}
 C {lab_pin.sym} 880 520 0 0 {name=l33 lab=en_b1}

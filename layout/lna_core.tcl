@@ -41,7 +41,7 @@ set SIZES {
   lna_feedback XCg    cap_mim_m3_1     30    30      1  2
   lna_feedback XMb0   nfet_01v8        60    0.25   40  1
   lna_feedback XMsb0  nfet_01v8        240   0.15   40  1
-  lna_feedback XMb1   nfet_01v8        72    0.25   48  1
+  lna_feedback XMb1   nfet_01v8        75    0.25   50  1
   lna_feedback XMsb1  nfet_01v8        240   0.15   40  1
   lna_feedback XMt0   nfet_01v8        3     0.25    2  1
   lna_feedback XMst0  nfet_01v8        12    0.15    2  1

@@ -7,11 +7,11 @@ capacitor; a constant-gm beta multiplier biases it. It runs from one 1.62-1.98 V
 -40 to 105 C, and drives a mixer input modelled as 1 kohm in parallel with 200 fF.
 
 Every block is transistors on the kit. The core (input stage, feedback, switched bank, Rq and
-the supply decoupling) is drawn by a Magic Tcl script, checked by DRC and LVS, and every row is
-simulated on its extraction (capacitance only); the coil, the tank's MOS capacitor, the output
-follower and the bias are schematics, and the control decode is SystemVerilog taken through the
-OpenROAD flow onto sky130_fd_sc_hd cells, whose routed netlist, typed out in SPICE, is what the
-amplifier simulates. A Python model of the amplifier as its design equations (`model/`) is
+the supply decoupling), the bias block, the output follower and the tank's MOS capacitor are each
+drawn by a short Magic Tcl script, checked by DRC and LVS alone, and every row is simulated on
+their extractions (capacitance only); the coil is a lumped model beside them, and the control
+decode is SystemVerilog taken through the OpenROAD flow onto sky130_fd_sc_hd cells, whose routed
+netlist, typed out in SPICE, is what the amplifier simulates. A Python model of the amplifier as its design equations (`model/`) is
 checked against the transistors at every corner.
 
 **For an integrator: the datasheet, [`doc/datasheet.md`](doc/datasheet.md)** (pins, operating
@@ -32,9 +32,9 @@ met). `make touchstone` writes the two-port as Touchstone files per corner and b
         │     └──── Cc ── Rf ── Mfb + sinks (lna_feedback) ◄─ i_fb, en_*       │
         │           Csw + switch Msw, Rsd, Rq, decoupling (lna_tank) ◄─ sw     │
         └───────────────────────────────────────────────────┘     └─────┬──────┘
-              lna_cmos (Cmos + Rcg) on tank, beside the core              │ i_out
+              tank ─ cmos_loss (Rcg, Rpo) ─ lna_cmos (Cmos, drawn)      │ i_out
                   ┌──────────────────────────────────────────────────────┴──┐
-  vcas, i_g1, i_fb┤ lna_bias: constant-gm beta multiplier, vcas replica stack, ├── ibias
+  vcas, i_g1, i_fb┤ lna_bias (drawn): constant-gm beta multiplier, vcas stack  ├── ibias
                   │ start-up, pd gates                                       │
                   └──────────────────────────────────────────────────────────┘
  band, trim0, trim1, pd ── lna_ctrl (kit cells, routed) ── sw, en_b0, en_b1, en_t0, en_t1, pd_b
@@ -48,15 +48,31 @@ symbols. `lna_ctrl` is `rtl/lna_ctrl.sv` taken through the kit's stock OpenROAD 
 sky130hd (`make ctrl`: `flow/lna_ctrl/`, `scripts/ctrl_flow.sh`, routed), its final netlist
 typed out in SPICE from the kit's cell netlists with the flow's extracted wire loads
 (`scripts/ctrl_spice.py`) as `design/lna_ctrl.spice`, generated; signoff's rebuilt check fails
-when that committed copy differs from the flow's fresh one (`make ctrl-netlist` renews it). `design/piano_tank.spice` is the hand-written top level: it joins g1 to
-M1's gate g1m through `Rg1`, M1's gate resistance from the drawn geometry (2.62 ohm), which
-neither the kit's model nor a capacitance-only extraction holds, and carries the floorplan's wire
-from the core to the coil and the output follower. `design/trim.spice` is the generated trim
-table (`make trim`). `layout/lna_core.tcl` draws the core (`make layout`, into `build/layout/`).
-The schematic blocks carry their estimated wire capacitance (capacitors labelled as wire loads);
-the drawn blocks don't, their extraction holds the wires. Every bench feeds vdd and vss through a
-bond wire (1 nH, 0.1 ohm), and the core holds its own decoupling (0.15 nF of MOS gates under 40 pF
-of MIM, behind 1 ohm).
+when that committed copy differs from the flow's fresh one (`make ctrl-netlist` renews it).
+
+Drawn, each by its own script under `layout/` (which sources `layout/idioms.tcl`, the painting
+idioms, and draws nothing else), each signed off alone by `signoff/BLOCK.toml` (DRC, LVS,
+extraction, one row on the block at tt, ss_hot and ff_cold), with its area from that run:
+
+| block | script | what it holds, and the matching it is drawn for | area |
+|---|---|---|---|
+| `lna_core` | `layout/lna_core.tcl` | M1 and its cascode with the replica inside M1's row, Cin, the feedback follower, Rf, Cc and the sink array interdigitated about its reference, Csw over the band switch, Rq, the supply decoupling | 53,659 um2 (308 x 174 um) |
+| `lna_bias` | `layout/lna_bias.tcl` | the pfet mirror's 640 equal fingers as one common-centroid array (every output's centroid at the array's centre, dummies at the row ends), the reference pair with MN1 at the centre of its row, the source resistors and the vx string as one array of equal strips | 21,293 um2 (168 x 127 um) |
+| `lna_output` | `layout/lna_output.tcl` | Mo in one row; the sink Ms and its diode Md in one row with Md at the centre; Rso, Rdo and Cfo | 2,767 um2 (52 x 53 um) |
+| `lna_cmos` | `layout/lna_cmos.tcl` | Cmos as one array of 40 equal gates contacted at both ends, its port at the gate | 329 um2 (19 x 17 um) |
+
+`design/piano_tank.spice` is the hand-written top level. It joins g1 to M1's gate g1m through
+`Rg1`, M1's gate resistance from the drawn geometry (2.63 ohm, `scripts/rg1.py` from the geometry
+that `make layout` logs), which neither the kit's model nor a capacitance-only extraction holds;
+it puts `lna_cmos` behind `cmos_loss` (`design/cmos_loss.spice`: Rcg, the channel's loss that the
+kit's quasi-static model hides, and Rpo, the drawn gate's resistance, ideal resistors that can't be
+drawn, which the cmos bench uses too); and it carries the wires between the blocks as a table from
+the floorplan of the whole amplifier (`make floorplan`, `layout/floorplan.py`: every drawn block
+placed, none routed, the wires measured along their planned paths; `doc/piano_tank_floorplan.png`;
+its blocks and the control take 486 x 244 um beside the coil). `design/trim.spice` is the
+generated trim table (`make trim`). Every bench feeds vdd and vss through a bond wire (1 nH,
+0.1 ohm), and the core holds its own decoupling (0.15 nF of MOS gates under 40 pF of MIM, behind
+1 ohm).
 
 ## Results
 
@@ -183,23 +199,24 @@ piano-tank needs `signoff`, the project's sign-off tool, on the PATH, beside ngs
 Magic, Netgen, KLayout, OpenROAD-flow-scripts (`$FLOW_HOME`), Yosys, Icarus and Verilator, and
 the SKY130 kit under `$PDK_ROOT`. On a fresh machine two commands do all the set-up and the work:
 
-    make signoff    # draws and extracts the core, takes the control through its flow, then signoff run on both configurations
-    make test       # the same, with the tests (pytest) beside the sign-off
+    make signoff    # draws and extracts the blocks, takes the control through its flow, then signoff run on every configuration
+    make test       # the same, with the tests (pytest) beside the sign-offs
 
-Both first install the Python packages of `requirements.txt` with pip; `make -j3` runs the
+Both first install the Python packages of `requirements.txt` with pip; `make -j6` runs the
 independent steps side by side. `.ci/run` checks that the tools and the kit are there, installs
-the same packages and runs `make -j3 test` with an empty HOME.
+the same packages and runs `make -j6 test` with an empty HOME.
 
 Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list, `signoff/pending`, which holds every row not met and every part not
 built yet; it is not a sign-off.
 
-Other targets: `make netlist` (the xschem netlists), `make layout` (the drawn core, into
-`build/layout/`), `make extract` (its extraction, each device's fingers joined into one instance, and the silicon
-estimate), `make trim` (the trim search: every code's figures at every corner, then
+Other targets: `make netlist` (the xschem netlists), `make layout` (the drawn blocks, into
+`build/layout/`), `make extract` (their extractions, each device's fingers joined into one
+instance, and the core's silicon estimate), `make floorplan` (the whole amplifier's floorplan and
+its wires), `make layout-xor XOR_REF=old.gds` (a layout against an earlier GDS), `make trim` (the trim search: every code's figures at every corner, then
 `design/trim.spice`; `make trim TRIM_CONFIG=signoff/crossings.toml` searches the crossings'
 corners too), `make crossings` (the crossing grid, `doc/crossings.md`), `make sweeps` (the
-model's sweeps, `doc/sweeps.md`), `make plots` and `make layout-png` (the two pictures), `make
+model's sweeps, `doc/sweeps.md`), `make plots` and `make layout-png` (the README's ac plot and each drawn block's picture), `make
 ctrl` and `make ctrl-netlist` (the control's flow and its committed netlist), `make touchstone`
 (the two-port per corner and band, `build/touchstone/`), `make datasheet-plots` (the datasheet's
 curves) and `make datasheet` (`doc/datasheet.md`, from the sign-off runs and the grid). One bench at one corner, while designing:
@@ -212,8 +229,10 @@ curves) and `make datasheet` (`doc/datasheet.md`, from the sign-off runs and the
 - `rtl/`: the control decode `lna_ctrl.sv`, its self-checking bench and its reset test (Icarus).
   `flow/lna_ctrl/`: the flow's configuration and SDC (2 ns on every path, the outputs' real
   loads, slow and fast corners with a 5 % derate).
-- `layout/`: `lna_core.tcl`, the Magic script that draws the core; `extract.tcl`, its extraction;
-  `png.py`, its picture.
+- `layout/`: the Magic scripts that draw the blocks (`lna_core.tcl`, `lna_bias.tcl`,
+  `lna_output.tcl`, `lna_cmos.tcl`), the idioms they all source (`idioms.tcl`, which draws nothing);
+  `extract.tcl`, their extraction; `floorplan.py`, the whole amplifier's floorplan and its wires;
+  `png.py`, the pictures; `xor.py`, the XOR of a layout against an earlier GDS (`make layout-xor`).
 - `benches/`: one deck per row that transistors answer (`ac`, `noise`, `iip3`, `sp`, `startup`,
   `power`, `tank`, `cmos`, `supply`, `loop`, `pd_leak`, `pd_wake`, `ctrl_drive`), the
   datasheet's `nf_sweep`, their fixture and post scripts; `benches/blocks/`:
@@ -228,7 +247,8 @@ curves) and `make datasheet` (`doc/datasheet.md`, from the sign-off runs and the
   silicon-estimate checks, and the
   planted faults (`tests/faults/*.patch`) that signoff applies to a copy; `tests/cases/` holds the
   inputs the tests write from.
-- `signoff/`: the configurations (`piano_tank.toml`, `lna_core.toml`, `crossings.toml`), the
+- `signoff/`: the configurations (`piano_tank.toml`, `crossings.toml`, and one of kind analog for
+  each drawn block: `lna_core.toml`, `lna_bias.toml`, `lna_output.toml`, `lna_cmos.toml`), the
   locked limits (a copy of the specification's, never edited) and the pending list.
 - `doc/`: the datasheet (generated from `datasheet.md.in`), the review table, the crossing
   grid's table, the model's sweeps and the pictures. `notes/`: one note per design failure met, with

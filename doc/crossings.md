@@ -2,65 +2,65 @@
 
 # The crossing grid
 
-Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-24, design at 4913f08, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-25, design at ceee406-dirty, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
 
 ## Band 0 (1.85 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 15.91 | -18.93 | -0.94 | 3.91 | 10.56 | 0.28 | -16.15 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.25 | -11.21 | 3.23 | 3.36 | 6.21 | 4.60 | -10.08 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.86 | -12.65 | 2.47 | 4.78 | 8.42 | 3.81 | -11.24 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.46 | -10.66 | 3.69 | 3.31 | 5.67 | 5.08 | -9.63 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.35 | -11.86 | 2.90 | 4.55 | 6.86 | 4.26 | -10.59 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 15.31 | -10.39 | -5.07 | 3.64 | 19.02 | -4.00 | -11.50 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 15.29 | -9.62 | -5.18 | 4.94 | 21.17 | -4.10 | -10.54 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.67 | -11.10 | -4.76 | 3.56 | 17.70 | -3.68 | -12.38 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.74 | -10.47 | -4.91 | 4.78 | 18.92 | -3.83 | -11.57 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.31 | -10.66 | 3.29 | 3.18 | 5.13 | 4.65 | -9.65 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.31 | -11.32 | 3.10 | 4.30 | 6.35 | 4.47 | -10.19 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.51 | -10.18 | 3.72 | 3.12 | 4.65 | 5.10 | -9.26 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.54 | -10.78 | 3.38 | 4.21 | 5.64 | 4.76 | -9.75 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.38 | -11.21 | -5.15 | 3.45 | 16.71 | -4.08 | -12.42 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.57 | -11.41 | -5.09 | 4.59 | 18.98 | -4.01 | -12.59 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.74 | -12.01 | -4.85 | 3.36 | 15.24 | -3.78 | -13.42 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 15.96 | -12.17 | -4.80 | 4.47 | 17.22 | -3.72 | -13.54 |
+| tt | tt, typical passives, 1.8 V, 27 C | 15.95 | -19.92 | -1.02 | 3.94 | 10.71 | 0.19 | -16.81 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.27 | -11.53 | 3.06 | 3.38 | 6.38 | 4.42 | -10.35 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.57 | -13.11 | 1.99 | 4.96 | 9.14 | 3.32 | -11.64 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.50 | -10.89 | 3.55 | 3.33 | 5.79 | 4.93 | -9.83 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.32 | -12.24 | 2.66 | 4.59 | 7.06 | 4.01 | -10.90 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.29 | -9.87 | -5.19 | 3.67 | 17.23 | -4.13 | -10.92 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 15.19 | -9.14 | -5.34 | 5.00 | 20.04 | -4.27 | -10.01 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.67 | -10.58 | -4.84 | 3.59 | 16.47 | -3.76 | -11.79 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.72 | -10.06 | -5.04 | 4.80 | 19.03 | -3.96 | -11.11 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.41 | -10.79 | 3.38 | 3.21 | 5.31 | 4.75 | -9.75 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.30 | -11.61 | 2.98 | 4.39 | 6.75 | 4.35 | -10.42 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.62 | -10.22 | 3.85 | 3.16 | 4.81 | 5.24 | -9.28 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.62 | -10.91 | 3.34 | 4.23 | 5.73 | 4.72 | -9.84 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.44 | -10.55 | -5.04 | 3.50 | 17.18 | -3.96 | -11.71 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.62 | -10.93 | -5.06 | 4.63 | 19.30 | -3.99 | -12.08 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.79 | -11.29 | -4.71 | 3.42 | 15.74 | -3.63 | -12.63 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.03 | -11.66 | -4.75 | 4.51 | 17.49 | -3.66 | -12.99 |
 
 ## Band 1 (2.45 GHz)
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 16.76 | -20.67 | -0.31 | 3.87 | 8.99 | -0.20 | -20.33 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.95 | -14.64 | 1.07 | 3.32 | 6.23 | 1.20 | -14.43 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.64 | -21.22 | -0.10 | 4.75 | 8.55 | 0.03 | -20.34 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.15 | -13.22 | 1.92 | 3.26 | 5.67 | 2.05 | -13.06 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.09 | -16.84 | 0.75 | 4.51 | 6.93 | 0.88 | -16.45 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 16.71 | -14.11 | -2.46 | 3.57 | 7.97 | -2.36 | -14.38 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 16.78 | -13.38 | -2.51 | 4.87 | 8.75 | -2.42 | -13.58 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.02 | -15.37 | -1.77 | 3.50 | 7.61 | -1.68 | -15.72 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.16 | -15.16 | -1.91 | 4.73 | 8.47 | -1.82 | -15.44 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.90 | -13.29 | 1.51 | 3.13 | 5.13 | 1.63 | -13.09 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.99 | -14.67 | 1.31 | 4.26 | 6.39 | 1.44 | -14.39 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 16.10 | -12.23 | 2.29 | 3.07 | 4.65 | 2.41 | -12.07 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.21 | -13.32 | 1.86 | 4.17 | 5.67 | 1.99 | -13.10 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.65 | -16.93 | -2.16 | 3.39 | 9.58 | -2.07 | -17.27 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.92 | -17.73 | -1.94 | 4.53 | 9.83 | -1.85 | -18.08 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.96 | -18.57 | -1.55 | 3.30 | 9.21 | -1.46 | -19.04 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.27 | -19.37 | -1.34 | 4.41 | 9.41 | -1.25 | -19.87 |
+| tt | tt, typical passives, 1.8 V, 27 C | 16.84 | -19.93 | -0.42 | 3.90 | 8.10 | -0.31 | -20.65 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 16.00 | -15.00 | 0.82 | 3.34 | 6.39 | 0.95 | -14.82 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.38 | -24.75 | -0.82 | 4.93 | 9.31 | -0.69 | -23.31 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.21 | -13.39 | 1.74 | 3.28 | 5.79 | 1.87 | -13.25 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.09 | -17.77 | 0.39 | 4.56 | 7.15 | 0.52 | -17.37 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 16.77 | -12.82 | -2.69 | 3.60 | 7.18 | -2.60 | -13.05 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 16.76 | -12.26 | -2.82 | 4.93 | 7.92 | -2.73 | -12.44 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.11 | -14.01 | -1.91 | 3.52 | 6.85 | -1.82 | -14.30 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.22 | -14.00 | -2.17 | 4.74 | 7.69 | -2.08 | -14.26 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 16.06 | -13.28 | 1.77 | 3.16 | 5.31 | 1.89 | -13.10 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 16.03 | -15.19 | 1.22 | 4.36 | 6.81 | 1.34 | -14.92 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 16.26 | -12.09 | 2.63 | 3.10 | 4.81 | 2.75 | -11.95 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.33 | -13.35 | 1.87 | 4.19 | 5.77 | 1.99 | -13.15 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.83 | -15.38 | -1.87 | 3.43 | 8.18 | -1.79 | -15.69 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 17.07 | -16.34 | -1.85 | 4.56 | 8.58 | -1.76 | -16.67 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 17.14 | -16.73 | -1.18 | 3.36 | 7.83 | -1.09 | -17.13 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.43 | -17.65 | -1.19 | 4.45 | 8.20 | -1.10 | -18.08 |
 
 ## Worst point of each row
 
 | row | limit | aim | worst | where | points that miss the limit | points that miss the aim |
 |---|---|---|---|---|---|---|
-| gain | >= 12 | - | 14.86 | x_ss_low_lv_hot band 0 | none | none |
-| s11 | <= -8 | <= -9 | -9.62 | ss_hot band 0 | none | none |
-| peak | within +-6 | within +-5.6 | -5.18 | ss_hot band 0 | none | none |
-| nf | <= 5.5 | <= 5.2 | 4.94 | ss_hot band 0 | none | none |
-| stability | >= 1 | - | 4.65 | ff_cold band 1 | none | none |
-| peak_silicon | within +-6 | within +-5.6 | 5.10 | ff_cold band 0 | none | none |
-| s11_silicon | <= -8 | <= -9 | -9.26 | ff_cold band 0 | none | none |
+| gain | >= 12 | - | 14.57 | x_ss_low_lv_hot band 0 | none | none |
+| s11 | <= -8 | <= -9 | -9.14 | ss_hot band 0 | none | none |
+| peak | within +-6 | within +-5.6 | -5.34 | ss_hot band 0 | none | none |
+| nf | <= 5.5 | <= 5.2 | 5.00 | ss_hot band 0 | none | none |
+| stability | >= 1 | - | 4.81 | ff_cold band 1 | none | none |
+| peak_silicon | within +-6 | within +-5.6 | 5.24 | ff_cold band 0 | none | none |
+| s11_silicon | <= -8 | <= -9 | -9.28 | ff_cold band 0 | none | none |
 
 ## Band 0's peak span over the grid
 
-Extraction: -5.18 to +3.72 %; silicon estimate: -4.10 to +5.10 %. Over both netlists -5.18 to +5.10 %: a span of 10.27 % about a midpoint of -0.04 %, so that a tank centred there reads at most 5.14 % at the grid's ends.
+Extraction: -5.34 to +3.85 %; silicon estimate: -4.27 to +5.24 %. Over both netlists -5.34 to +5.24 %: a span of 10.57 % about a midpoint of -0.05 %, so that a tank centred there reads at most 5.29 % at the grid's ends.
 
