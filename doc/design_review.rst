@@ -3,45 +3,40 @@ piano-tank design review table
 
 Each finding of the design review of the architecture (R1-R6), the case of the second review of
 the plan, each finding of the review of the first cut (F1-F10) and of the review of the drawn
-core (F11-F20): its failing case, severity, the fix or the reason for none, the test or run that
-guards it, and the figure that run printed. The severities of F1-F20 are the reviews'; those of
+core (F11-F20) and of the review of the built design (F21-F26): its failing case, severity, the
+fix or the reason for none, the test or run that guards it, and the figure that run printed. The severities of F1-F26 are the reviews'; those of
 R1-R6 and the case are this table's.
 
-Runs named below, all on the design as committed with this table (2026-12-24); every run but
-pytest, blocks and shares simulates the drawn core extracted (capacitance only) with the other
-blocks as schematics:
+Runs named below, all on the design as committed with this table (2026-12-25); every run but
+pytest, blocks and shares simulates the drawn blocks extracted (capacitance only: the core, the
+bias, the output follower and the tank's MOS capacitor) with the coil's model and the control's
+typed-out netlist:
 
 - **run**: ``signoff run signoff/piano_tank.toml`` (every row at the twelve corners of the
-  configuration, and its four planted faults).
-- **core**: ``signoff run signoff/lna_core.toml`` (DRC, LVS, extraction, the core's own row and
-  its layout fault; SIGNOFF PASS).
+  configuration, and its five planted faults).
+- **core**, **bias**, **output**, **cmos**: ``signoff run signoff/BLOCK.toml`` for lna_core,
+  lna_bias, lna_output and lna_cmos (DRC, LVS, extraction, the block's own row at tt, ss_hot and
+  ff_cold, and the core's and the bias's layout faults; SIGNOFF PASS each).
 - **grid**: ``make crossings`` (ac, noise, sp and the silicon estimate at the 16 crossings of
-  the specification's ranges and tt, both bands; ``doc/crossings.md``), and once, on the same
-  design, ``signoff sim signoff/crossings.toml follower loop`` and ``... iip3`` at the same 17
-  points, both bands (``--samples 0 --at band=0,1``).
+  the specification's ranges and tt, both bands; ``doc/crossings.md``).
 - **trim**: ``make trim TRIM_CONFIG=signoff/crossings.toml`` (every code at the 18 corners of the
   crossings configuration; the records in the trim table).
-- **seed 7**: ``signoff sim signoff/piano_tank.toml ac --corner ss_hot --samples 60 --at
-  band=0,1 --seed 7`` (the second seed of S11 under mismatch, outside CI).
 - **blocks**: ``signoff sim signoff/piano_tank.toml BENCH --corner x_ss_low_lv_hot --samples 0``
-  for each block bench (``--schematic`` for ``blk_input_fb_vcas``, which reads devices inside the
-  core); ``signoff sim signoff/piano_tank.toml tank --samples 0 --at band=0,1`` at every corner.
-  These simulate their blocks as schematics.
-- **shares**: ``signoff sim signoff/piano_tank.toml noise --corner tt,ss_hot,x_ff_high_lv_hot
-  --schematic --at band=0 --samples 0``: the core as its schematic, so that the noise bench
-  splits F-1 into the input stage, feedback and tank (on the flat extraction they count as one).
-- **sweeps**: ``make sweeps`` (the model's runs; ``doc/sweeps.md``).
+  for the block benches, ``--schematic`` for those that read devices by name (every block a
+  schematic there); ``signoff sim signoff/piano_tank.toml tank --samples 0 --at band=0`` at the
+  corners named.
+- **shares**: ``signoff sim signoff/piano_tank.toml noise --corner tt --schematic --at band=0
+  --samples 0``: every block as its schematic, so that the noise bench splits F-1 into the input
+  stage, feedback and tank (on the flat extraction they count as one).
+- **ci**: ``.ci/run`` on a clean clone (the tests and every sign-off).
 - **pytest**: ``python3 -m pytest -q tests`` (part of ``make test``): known-answer cases of the
-  measurement code and the model, the netlist, trim-table and silicon-estimate checks.
+  measurement code, the model and the Rg1 solver, the netlist, floorplan, trim-table and
+  silicon-estimate checks.
 
-After the last changes (the replicas of four and two fingers inside their devices' arrays, the
-control decode on the flow's cells, Rg1 2.63 ohm), run, core, grid (its ac, noise, sp and
-silicon runs), trim, seed 7 and pytest were run again and their figures below are from those
-runs; blocks, shares, sweeps, the grid's follower, loop and iip3 runs, and the figures quoted
-from them are from the runs before those changes (same day), which the replicas
-moved by little where they were run again (the bias block's noise share at tt 0.0024 to 0.0019,
-the follower's floor and headroom within 0.002, gain, S11 and peak at tt, ss_hot and ff_cold
-within 0.01 dB and 0.01 %).
+Not run again on this design, and quoted from the runs of 2026-12-24 where named: the noise
+shares at ss_hot and at the grid's worst NF point, the second mismatch seed (seed 7), the grid's
+follower, loop and iip3 runs, the block benches other than those named above, and the model's
+sweeps (``make sweeps``).
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +54,10 @@ within 0.01 dB and 0.01 %).
      - high
      - equation corrected; gm1 about 50 mS (M1 64 fingers at 8.1 mA); ZL held by Rq
      - noise bench, each block's share of F-1 (shares; the nf row at every corner, run)
-     - tt band 0: input stage 1.02, feedback 0.18, output 0.11, tank 0.037, coil 0.033, Cmos
-       0.004, bias 0.002, Rg1 and bond wires 0.073; F-1 1.46 against the restated 1.35 budget.
-       ss_hot band 0: input stage 1.47, feedback 0.20, output 0.19. Worst NF 4.94 dB (ss_hot
-       band 0) against 5.5
+     - tt band 0: input stage 1.03, feedback 0.18, output 0.11, tank 0.038, coil 0.034, Cmos
+       0.004, bias 0.002, Rg1 and bond wires 0.073; F-1 1.47 against the restated 1.35 budget.
+       ss_hot band 0 (2026-12-24): input stage 1.47, feedback 0.20, output 0.19. Worst NF 5.00 dB
+       (ss_hot band 0) against 5.5
      - row met; budget line missed (pending)
    * - R2
      - one gain budget for both bands: band 0 9-10 dB at ss_hot, or IIP3 under -12 dBm at
@@ -70,9 +65,9 @@ within 0.01 dB and 0.01 %).
      - high
      - Rq dominates ZL; gain and IIP3 budgeted per band
      - gain at ss_hot and IIP3 at ff_cold, both bands (run)
-     - gain at ss_hot 15.29 / 16.78 dB; IIP3 at ff_cold 5.66 / 1.94 dBm. Least gain 14.86 dB
-       (x_ss_low_lv_hot band 0), least IIP3 -6.00 dBm (ss_cold band 1; -6.01 the grid's least,
-       run before the last changes)
+     - gain at ss_hot 15.19 / 16.76 dB; IIP3 at ff_cold 3.46 / -0.58 dBm. Least gain 14.57 dB
+       (x_ss_low_lv_hot band 0), least IIP3 -8.47 dBm (ss_cold band 1; the drawn follower's
+       intercept, notes/lna_output-iip3-drawn.md)
      - fixed
    * - R3
      - ff_cold band 0 with the tank 6 % high: S11 -7.2 dB at 1.80 GHz; the trim can't remove
@@ -81,9 +76,9 @@ within 0.01 dB and 0.01 %).
      - loaded Q 3.3-4.5 by Rq; the tank centred on the grid's span; Rf 294 ohm
      - the trim search's S11 for every code and process (trim); the s11 row's worst frequency
        (run)
-     - worst S11 by code 00 / 01 / 10 / 11: tt -18.93 / -18.82 / -18.72 / -18.63 dB; ss, high
-       passives -9.47 / -9.52 / -9.57 / -9.62; ff, low -10.18 ... -10.08; ss, typical -19.55 ...
-       -19.74; ss, low -10.66 ... -10.55; ff, high -10.97 ... -11.21. Row's worst -9.62 dB
+     - worst S11 by code 00 / 01 / 10 / 11: tt -19.92 / -19.79 / -19.68 / -19.57 dB; ss, high
+       passives -9.00 / -9.05 / -9.09 / -9.14; ff, low -10.22 ... -10.12; ss, typical -17.54 ...
+       -17.83; ss, low -10.89 ... -10.77; ff, high -10.32 ... -10.55. Row's worst -9.14 dB
        (ss_hot band 0)
      - row met; trim out of range (pending)
    * - R4
@@ -92,9 +87,9 @@ within 0.01 dB and 0.01 %).
      - Csw of one 22.2 um unit; fixed capacitance from a MOS gate; the tank centred on the
        grid's span over both netlists (F16)
      - tank bench, f0 of the loaded tank at every corner (blocks); peak row (run)
-     - bare tank, band 0: tt -2.98 %, ss_hot -5.94, ss_cold -6.05, ff_cold +0.12,
-       x_ss_low_lv_hot +0.49, x_ff_high_hv_cold -6.25 % (the loop moves the gain peak up). Peak
-       row's worst 5.18 % (ss_hot band 0)
+     - bare tank, band 0: tt -2.83 %, ss_hot -5.82, ss_cold -5.91, ff_cold +0.32,
+       x_ss_low_lv_hot +0.63, x_ff_high_hv_cold -6.10 % (the loop moves the gain peak up). Peak
+       row's worst 5.34 % (ss_hot band 0)
      - row met
    * - R5
      - every corner: tones between FFT bins, IM3 swamped
@@ -116,23 +111,23 @@ within 0.01 dB and 0.01 %).
    * - case 1
      - a long-channel Cmos detunes and damps the tank; the quasi-static model hides it
      - medium
-     - Cmos of short channels (40 fingers of 1.98 um), source and drain grounded; Rcg at each
-       corner's value
+     - Cmos of short channels (40 fingers of 1.795 um since it was drawn), source and drain
+       grounded; Rcg at each corner's value
      - rows cmos_channel and cmos_rcg (run); ``blk_cmos_channel`` (blocks)
-     - cmos_channel least 99.58 % (ss_hot); cmos_rcg 1.12 (ss_hot) to 1.29 (x_ff_high_hv_cold)
+     - cmos_channel least 99.44 % (ss_hot); cmos_rcg 1.12 (ss_hot) to 1.31 (x_ff_high_hv_cold),
+       on the drawn cell's extraction
      - fixed
    * - F1
      - ss MOS, low R and C, 1.62 V, 105 C: bias 23.9 mA, M1 in triode, gain 11.93 dB, NF 6.3 dB
      - high
      - cascode, follower and sinks sized for current density there; vcas from a replica stack;
-       the cascode an lvt device, so that M1 keeps its margin where the supply clips vcas; the
-       crossing kept as corner x_ss_low_lv_hot
+       the cascode an lvt device at first, nfet_01v8 since F21, M1 keeping 0.15 V where the supply
+       clips vcas; the crossing kept as corner x_ss_low_lv_hot
      - every row at x_ss_low_lv_hot and fb_headroom at every corner (run);
        ``blk_input_fb_vcas``, ``blk_bias_op`` (blocks)
-     - x_ss_low_lv_hot: gain 14.86 / 15.64 dB, NF 4.78 / 4.75 dB, fb_headroom 0.19 V (the row's
-       least, also over the grid). M1's Vds - Vdsat 0.23 V, M2's 0.77 V, the output sink's 0.17
-       V, supply current 23.1 mA (``blk_input_fb_vcas``, schematic core); vcas clipped at 1.50
-       V (pending)
+     - x_ss_low_lv_hot: gain 14.57 / 15.38 dB, NF 4.96 / 4.93 dB, fb_headroom 0.19 V (the row's
+       least). M1's Vds - Vdsat 0.15 V, M2's 0.90 V, the output sink's 0.17 V, supply current
+       23.2 mA (``blk_input_fb_vcas``, every block a schematic); vcas clipped at 1.52 V (pending)
      - fixed
    * - F2
      - ff MOS, high R and C, 1.98 V, -40 C, band 1: code 00 reads IIP3 -12.43 dBm
@@ -140,9 +135,10 @@ within 0.01 dB and 0.01 %).
      - the search judges every row and prints IIP3 for each code; the follower's floor held at
        every corner's own code
      - the trim search (trim); row fb_floor at every corner at its own code (run, grid)
-     - at x_ff_high_hv_cold band 1 IIP3 -4.58 dBm at code 00 and -4.57 dBm at 11 (the search's
-       short transient); the iip3 row -4.56 dBm there. fb_floor least 1.53 (x_ff_high_lv_cold
-       band 1, code 11); 1.38 at code 00 there, which the search refuses
+     - at x_ff_high_hv_cold band 1 IIP3 -7.39 dBm at code 00 and -7.36 dBm at 11 (the search's
+       10 ps steps); the iip3 row -7.34 dBm there. fb_floor least 1.52 (x_ff_high_lv_cold band 1,
+       code 11, with band 1's base sink at 50 units); 1.37 at code 00 there, which the search
+       refuses
      - row fixed; the rule at the input's own 1 dB point and code 00 still open (pending)
    * - F3
      - ss_hot band 0: M1's gate resistance in neither netlist, NF about 0.2 dB low; Rcg held at
@@ -151,8 +147,8 @@ within 0.01 dB and 0.01 %).
      - M1's fingers contacted at both ends; Rg1 2.63 ohm from the drawn geometry (64 fingers)
        between g1 and g1m; Rcg at each corner's value
      - noise at ss_hot with Rg1; iip3 at ff_cold (run)
-     - NF at ss_hot 4.94 / 4.87 dB; Rg1 and the bond wires 0.07-0.09 of F-1 (shares); IIP3 at
-       ff_cold 5.66 / 1.94 dBm
+     - NF at ss_hot 5.00 / 4.93 dB; Rg1 and the bond wires 0.07 of F-1 at tt (shares); IIP3 at
+       ff_cold 3.46 / -0.58 dBm
      - fixed
    * - F4
      - the loop row can't break the loop inside a drawn core; 21.6 pF Cin's bottom plate on
@@ -160,10 +156,8 @@ within 0.01 dB and 0.01 %).
      - medium
      - g1m a port of the core, the loop broken between g1 and g1m; Cin 7.3 pF
      - row loop_pm (Tian, 50 ohm port) and stretch row loop_pm_open, every corner (run, grid)
-     - loop_pm least 117.6 degrees (x_ss_low_hv_cold band 1); no crossover (180) at tt and
-       other corners. Port open: 33.28 degrees (run) and 31.9 (grid, x_ss_high_hv_cold band 1, before the
-       last changes)
-       to 45.1
+     - loop_pm least 113.9 degrees (ff_cold band 1); no crossover (180) at tt and other
+       corners. Port open: 31.48 degrees at least (ss_cold band 1, run) to 46.2
      - fixed; port-open margin under 45 (stretch, pending)
    * - F5
      - ff_cold band 0: the tank's current returns through an ideal supply; peak about 8.5 %
@@ -172,29 +166,31 @@ within 0.01 dB and 0.01 %).
      - 0.15 nF of MOS gates and 40 pF of MIM behind 1 ohm in the core; 1 nH, 0.1 ohm bond
        wires in every bench
      - every row with the bond wires; row supply_q (run)
-     - peak's worst 5.18 % (ss_hot band 0); supply_q 2.06 (x_ff_high_lv_hot) to 2.83
+     - peak's worst 5.34 % (ss_hot band 0); supply_q 2.07 (x_ff_high_lv_hot) to 2.83
        (x_ss_low_hv_cold)
      - fixed
    * - F6
      - every row: no wire loads on the schematics
      - medium
-     - a labelled capacitor per net on each schematic leaf; the drawn blocks by extraction
-     - every row, loads in (run)
+     - a labelled capacitor per net on each schematic leaf; the drawn blocks by extraction, and
+       the wires between blocks from the floorplan in the top level (``make floorplan``)
+     - every row, loads in (run); ``tests/test_floorplan.py`` (pytest)
      - every locked row met at every corner (README, Results)
      - fixed
    * - F7
      - LVS of the drawn core refuses Rcg, an ideal resistor
      - medium
-     - Cmos with Rcg in lna_cmos, a schematic leaf beside the core
+     - Cmos with Rcg in lna_cmos, a schematic leaf beside the core; drawn since, with Rcg and Rpo
+       in design/cmos_loss.spice beside it (F26)
      - rows cmos_rcg (run); LVS of lna_core (core)
-     - cmos_rcg 1.12-1.29; LVS matches
+     - cmos_rcg 1.12-1.31; LVS of lna_core and lna_cmos match
      - fixed
    * - F8
      - block benches name the kit's path and reach other corners by editing
      - low
      - block benches are benches of the configuration; .ci/run takes the kit from PDK_ROOT
      - each block bench at x_ss_low_lv_hot (blocks); ``tests/test_no_install_path.py`` (pytest)
-     - all eleven block benches ran there (for example the bias's own current 0.35 mA, the
+     - all eleven block benches ran there on 2026-12-24 (for example the bias's own current 0.35 mA, the
        output follower -1.67 dB, its intercept +20.7 dBm at -10 dBm, the decode's 16 vectors
        with no error); no committed file names an install path
      - fixed
@@ -203,7 +199,7 @@ within 0.01 dB and 0.01 %).
      - low
      - the locked row gain_typical
      - the row (run)
-     - 15.91 / 16.76 dB at tt
+     - 15.95 / 16.84 dB at tt
      - fixed
    * - F10
      - every process's best code at an end of the range; S11 -8.37 dB over mismatch at ss_hot
@@ -211,8 +207,8 @@ within 0.01 dB and 0.01 %).
      - the bias's reference pair enlarged (F14); none for the range: Re Zin goes with the
        resistor corner and the trim moves only 1/gm_fb, about 13 % of Rf'
      - the trim search (trim); row s11_mismatch_worst, 60 samples at ss_hot (run)
-     - best codes tt 00, ss high 11, ff low 00, ss typical 10, ss low 00, ff high 11: five at an
-       end. s11_mismatch_worst -9.15 dB (ss_hot band 0, sample 5)
+     - best codes tt 00, ss high 11, ff low 00, ss typical 11, ss low 00, ff high 11: all six at
+       an end. s11_mismatch_worst -8.87 dB (ss_hot band 0, sample 60)
      - S11 row fixed; trim range open (pending)
    * - F11
      - ss MOS, low passives, 1.98 V, -40 C, band 0: peak 6.23 % on the extraction; 30 of 32
@@ -222,9 +218,9 @@ within 0.01 dB and 0.01 %).
        kept as corners (x_ss_low_hv_cold, x_ff_high_lv_hot, x_ff_high_lv_cold, and four more);
        the peak's spread narrowed (F16)
      - the grid's table (grid); every row at the kept corners (run)
-     - every row met at all 17 points, both bands, on both netlists; worst: gain 14.86 dB,
-       S11 -9.62 dB, peak 5.18 %, NF 4.94 dB, K 4.65, peak on the silicon estimate 5.10 %, S11
-       there -9.26 dB; before the last changes fb_floor 1.53, fb_headroom 0.19 V, loop_pm 117.6 degrees, IIP3 -6.01 dBm
+     - every row met at all 17 points, both bands, on both netlists; worst: gain 14.57 dB,
+       S11 -9.14 dB, peak 5.34 %, NF 5.00 dB, K 4.81, peak on the silicon estimate 5.24 %, S11
+       there -9.28 dB
      - fixed
    * - F12
      - ff_cold band 0: the tank centred on the extraction's MIM plate overlap; 7.18 % with it
@@ -234,7 +230,7 @@ within 0.01 dB and 0.01 %).
        plate-to-plate capacitance (``scripts/silicon.py``); rows peak_silicon and s11_silicon
        at every corner; the tank centred on both netlists' span
      - rows peak_silicon and s11_silicon (run, grid); ``tests/test_silicon.py`` (pytest)
-     - peak_silicon worst 5.10 % and s11_silicon -9.26 dB (ff_cold band 0); removed: 44 fF
+     - peak_silicon worst 5.24 % and s11_silicon -9.28 dB (ff_cold band 0); removed: 44 fF
        beside Csw, 69 fF beside Cc, 318 fF beside Cin
      - fixed; the 'tool:' row stays open with this check standing in
    * - F13
@@ -243,8 +239,8 @@ within 0.01 dB and 0.01 %).
      - the output sink degenerated by 59 ohm, the follower 32 fingers at 2.4 mA; M1 64 fingers
        at 8.1 mA; Rf 294 ohm (Rs/Rf' lower)
      - noise at the grid's worst point with shares (grid, shares)
-     - 4.60 dB there (shares: input stage 1.32, feedback 0.20, output 0.17, against 1.64, 0.24,
-       0.44); the grid's worst 4.94 dB (ss_hot band 0)
+     - 4.60 dB there on 2026-12-24 (shares: input stage 1.32, feedback 0.20, output 0.17,
+       against 1.64, 0.24, 0.44); the grid's worst 5.00 dB (ss_hot band 0)
      - fixed; output share 0.11 at tt against 0.08 (pending)
    * - F14
      - ss_hot band 0, 60 samples on seed 7: S11 -7.64 dB
@@ -257,15 +253,15 @@ within 0.01 dB and 0.01 %).
        extraction's lines
      - row s11_mismatch_worst over 60 samples (run); seed 7; ``tests/test_merge_fingers.py``
        (pytest)
-     - -9.15 dB (default seed) and -9.12 dB (seed 7), ss_hot band 0; the locked s11_mismatch
-       row -18.40 dB at tt
+     - -8.87 dB (default seed, ss_hot band 0; seed 7 read -9.12 dB on 2026-12-24); the locked
+       s11_mismatch row -19.00 dB at tt
      - fixed
    * - F15
      - tt band 1: power 27.88 mW against 28
      - medium
      - the bias block's own current 0.47 -> 0.24 mA at tt; the output follower 2.4 mA
      - row power (run)
-     - 24.89 / 25.59 mW at tt (the replicas' 0.5 mA included)
+     - 24.53 / 25.41 mW at tt (the replicas' 0.5 mA included)
      - fixed
    * - F16
      - the peak budget can't close as written: 6.7-7 % at the crossings
@@ -273,9 +269,8 @@ within 0.01 dB and 0.01 %).
      - Cc one 28 um unit as the loop's lead; Rf 294 ohm; the bias's gm1 drift at low resistors
        cut (F14's pair); the tank centred on the midpoint of the grid's span over both netlists
      - the grid on both netlists (grid)
-     - band 0 -5.18 to +5.10 % (10.28 %, midpoint -0.04 %); temperature span at most 0.80 /
-       0.82 %, supply span at most 0.46 / 0.47 % (extraction / silicon); band 1 -2.51 to
-       +2.41 %
+     - band 0 -5.34 to +5.24 % (10.57 %, midpoint -0.05 %); band 1 -2.82 to +2.75 %; the temperature
+       and supply spans were split on 2026-12-24 (0.80 / 0.82 % and 0.46 / 0.47 %)
      - fixed; junctions and overlaps on tank 0.12 of C0 against 0.05 (pending)
    * - F17
      - the model had no rails: its 1 dB row starts 0.3 dB down
@@ -284,7 +279,7 @@ within 0.01 dB and 0.01 %).
        its named elements', taken from block runs at each corner
      - row model at every corner (run); fault wire_load_typo (run); ``tests/test_model.py``
        (pytest)
-     - gain_error_db at most 0.042 dB (ff_cold band 0); the fault fails the row, as it must
+     - gain_error_db at most 0.02 dB (ff_cold band 0); the fault fails the row, as it must
      - fixed
    * - F18
      - the power-down current read the bench's DC block: 4-6 uA after 1 us
@@ -300,7 +295,7 @@ within 0.01 dB and 0.01 %).
      - medium
      - M1 at 8.1 mA, the follower at its floor, the bias 0.24 mA
      - fb_floor (run, grid); the noise shares (shares); the power row (run)
-     - fb_floor least 1.53 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 25.59 mW
+     - fb_floor least 1.52 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 25.41 mW
      - fixed
    * - F20
      - the flow's rows judged a decode that the amplifier does not simulate
@@ -317,13 +312,82 @@ within 0.01 dB and 0.01 %).
        ss_hot, ss_cold and ff_cold) (run); rebuilt (run); faults ctrl_trim_ignores_pd and
        band_decode_inverted, now a slip in the RTL built through the flow (run);
        ``tests/test_ctrl_truth.py``, ``tests/test_ctrl_spice.py`` (pytest)
-     - setup slack 0.23 ns at the kit's ss view at 1.60 V and -40 C, 0.59 ns at ss 1.60 V 100 C,
-       1.41 ns at ff 1.95 V -40 C (least delays 0.80, 0.77 and 0.26 ns); 0 unconstrained, 0
-       slew/cap/fanout, 0 router DRC, 0 Magic DRC, 0 antenna nets, LVS matches; RTL 0 failures over
-       16 vectors, 0 unknown outputs; transistors: worst edge 1.46 ns (ss_cold), levels within
-       0.13 mV of the rails; both faults fail their rows (CI's run)
+     - setup slack 0.14 ns at the kit's ss view at 1.60 V and -40 C, 0.53 ns at ss 1.60 V 100 C,
+       1.38 ns at ff 1.95 V -40 C (least delays 0.78, 0.73 and 0.25 ns), with the floorplan's
+       wires in the SDC's loads (sw 0.53 pF); 0 unconstrained, 0 slew/cap/fanout, 0 router DRC, 0
+       Magic DRC, 0 antenna nets, LVS matches; RTL 0 failures over 16 vectors, 0 unknown outputs;
+       transistors: worst edge 1.55 ns (ss_cold), levels within 0.13 mV of the rails; both faults
+       fail their rows (run)
+     - fixed
+   * - F21
+     - the cascode M2 and its replica M2R on nfet_01v8_lvt; the specification names nfet_01v8
+       for the input stage
+     - high
+     - both on nfet_01v8 (the schematics, the core's size table, the bench that saves M2's
+       operating point); the core redrawn, the XOR against the lvt core one polygon (M2's lvt
+       implant, 113 um2); the band-1 base sink grown from 48 to 50 units when the follower's floor
+       fell under 1.5 (notes/lna_feedback-band1-floor-drawn.md); trim and centring renewed
+     - every row (run); the grid on both netlists (grid); blk_bias_op and blk_input_fb_vcas at
+       x_ss_low_lv_hot (blocks)
+     - NF 5.00 dB at worst (ss_hot band 0; 4.94 with lvt); M1 0.15 V over Vdsat at
+       x_ss_low_lv_hot (0.23 with lvt), vcas 1.52 V; IIP3 -8.47 dBm at worst (ss_cold band 1,
+       with the drawn follower); S11 -9.14 dB, peak 5.34 %, gain 14.57 dB at worst (grid)
+     - fixed
+   * - F22
+     - CI 26 min with the two-tone transient 88 of its 208 CPU-minutes; band 2 adds half of
+       every per-band row; a 20 ns window is no common period of the tones
+     - medium
+     - the iip3 row on 200 ns of settling from the operating point and one 40 ns common period,
+       as the trim search's; the trim_table row at the seven corners where the codes are decided;
+       the five sign-offs side by side (make -j6)
+     - the iip3 comparison at tt, ss_cold and ff_cold, both bands, long against short
+       (notes/iip3-short-transient.md); CI's time on a clean clone (ci)
+     - short against long within 0.003 dB at all six points (-6.038 against -6.041 dBm at ss_cold
+       band 1), 48 s of CPU a run against 230 s; CI's time in the closing note of this issue
+     - fixed
+   * - F23
+     - the benches compute the centre as 1.85 GHz + 0.6 GHz x band, so band 2 would read 3.05 GHz;
+       no whole period of band 2's tones in either window
+     - medium
+     - not built in this issue: the third band's issue (one table of centres, windows of 40,
+       40 and 200 ns)
+     - none yet (pending: review_f23)
+     - -
+     - open
+   * - F24
+     - the spiral's substrate path detunes the tank by about 3.8 % over temperature and costs about
+       2 dB of gain
+     - high
+     - not built in this issue: the on-chip coil's issue (a patterned ground shield, budgeted first)
+     - none yet (pending: review_f24)
+     - -
+     - open
+   * - F25
+     - the bias array as planned left out PG4 and PF2: i_g1 25 % low, i_fb halved
+     - high
+     - layout/lna_bias.tcl reads the mirror's devices from the netlist (every 5 x 2 um pfet on
+       vpb and vdd) and stops unless they are 640 fingers; one common-centroid array; PN kept
+       outside at its 4 um fingers; the block's row on the outputs' ratios
+     - signoff run signoff/lna_bias.toml (bias): LVS, the row bias_ratio at tt, ss_hot and
+       ff_cold, the planted fault lna_bias_ifb_pair_open
+     - LVS 46 devices and 9 ports match; i_g1 : i_fb : i_out : ibias 10.976 : 1.995 : 1.996 :
+       0.999 of PA1 at tt, worst error 0.34 % (ss_hot) against 1 %; the fault fails LVS
+     - fixed
+   * - F26
+     - moving Rcg out of the drawn lna_cmos leaves Rpo behind, the cmos rows read Rpo alone
+       (rcg_cover 0.20), and the extraction renames the nodes they read
+     - medium
+     - Rcg and Rpo together in design/cmos_loss.spice, which the top level and benches/cmos.sp
+       use; lna_cmos's port at the gate; the cmos bench reads the deck's own nets and a kit device
+       of Cmos's geometry for the channel
+     - rows cmos_channel and cmos_rcg on the extraction (run); signoff run signoff/lna_cmos.toml
+       (cmos)
+     - cmos_channel 99.44 % at least (ss_hot), cmos_rcg 1.12-1.31 (1.21 at tt); cmos_cap 627.4 fF
+       at tt, 619.3-634.2 fF over the block's corners
      - fixed
 
-The planted layout fault ``mrep_finger_width`` (the replica drawn at another finger width) fails
-LVS in the core run, as it must; the planted faults ``no_startup``, ``band_decode_inverted``,
-``pd_sink_tied_on`` and ``wire_load_typo`` fail their rows in the run.
+The planted layout faults ``mrep_finger_width`` (the replica drawn at another finger width) and
+``lna_bias_ifb_pair_open`` (one i_fb finger pair's drain off its bus) fail LVS in the core's and
+the bias's runs, as they must; the planted faults ``no_startup``, ``band_decode_inverted``,
+``pd_sink_tied_on`` and ``wire_load_typo`` fail their rows in the run (``no_startup`` and
+``pd_sink_tied_on`` are slips in the drawn bias, whose build draws and extracts it again).
