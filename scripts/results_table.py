@@ -48,7 +48,12 @@ def print_rows(specs, values, drawn):
             hit = [r for r in rows if r["where"] == where or r["where"].startswith(where + " sample")]
             return f"{float(pick(hit, key=lambda r: float(r['value']))['value']):.{digits}f}" if hit else "-"
         worst = pick(rows, key=lambda r: float(r["value"]))
-        kinds = sorted({drawn if r["netlist"] == "schematic" and drawn else r["netlist"] for r in rows})
+        # "configured": every cell the bench uses is as configured, the drawn ones extracted (the
+        # cmos bench uses lna_cmos alone)
+        names = {"configured": "extracted, every cell its bench uses (lna_cmos)" if spec["figure"].startswith("cmos.")
+                 else "extracted, every cell its bench uses"}
+        kinds = sorted({drawn if r["netlist"] == "schematic" and drawn else names.get(r["netlist"], r["netlist"])
+                        for r in rows})
         bench = spec["figure"].split(".")[0]
         if bench == "ctrl_rtl":
             kinds = ["the control's RTL (Icarus, Verilator)"]

@@ -59,7 +59,7 @@ extraction, one row on the block at tt, ss_hot and ff_cold), with its area from 
 | `lna_core` | `layout/lna_core.tcl` | M1 and its cascode with the replica inside M1's row, Cin, the feedback follower, Rf, Cc and the sink array interdigitated about its reference, Csw over the band switch, Rq, the supply decoupling | 53,659 um2 (308 x 174 um) |
 | `lna_bias` | `layout/lna_bias.tcl` | the pfet mirror's 640 equal fingers as one common-centroid array (every output's centroid at the array's centre, dummies at the row ends), the reference pair with MN1 at the centre of its row, the source resistors and the vx string as one array of equal strips | 21,293 um2 (168 x 127 um) |
 | `lna_output` | `layout/lna_output.tcl` | Mo in one row; the sink Ms and its diode Md in one row with Md at the centre; Rso, Rdo and Cfo | 2,767 um2 (52 x 53 um) |
-| `lna_cmos` | `layout/lna_cmos.tcl` | Cmos as one array of 40 equal gates contacted at both ends, its port at the gate | 329 um2 (19 x 17 um) |
+| `lna_cmos` | `layout/lna_cmos.tcl` | Cmos as one array of 40 equal gates contacted at both ends, its port at the gate | 316 um2 (19 x 17 um) |
 
 `design/piano_tank.spice` is the hand-written top level. It joins g1 to M1's gate g1m through
 `Rg1`, M1's gate resistance from the drawn geometry (2.63 ohm, `scripts/rg1.py` from the geometry
@@ -76,106 +76,111 @@ generated trim table (`make trim`). Every bench feeds vdd and vss through a bond
 
 ## Results
 
-Every row of the specification, from `signoff run signoff/piano_tank.toml` on 2026-12-24 (run S
-of the datasheet), after trim (codes tt 00, ss with high passives 11, ff with low 00). "Extracted"
-means that the run simulated the drawn core's extraction (capacitance only; `make extract`, which
-signoff matches against the schematic) with the other blocks as schematics with their wire loads
-and the control as the flow's typed-out netlist. The twelve corners are the four of the locked
-limits and eight crossings of the specification's ranges kept as corners: the worst point of each
-row over the crossing grid and the points where a row missed on an earlier design
-(`signoff/piano_tank.toml`). Every row of the specification is met at every corner. That run ended FAIL on
-two items, both mended after it without touching a circuit: one record of the trim table's
-comments (x_ss_typ_lv_cold, code 10's IIP3 on the search's short transient, 0.62 against 0.61 dBm,
-after the control netlist's fingers were joined; renewed from that run's own trim bench, `scripts/trim.py
---from-run`) and the planted fault band_decode_inverted, whose rebuild through the flow crashed
-under `make -j` (the flow now runs one step at a time). The verdict of the commit as it stands is
-CI's (`.ci/run`). The tables are printed by `scripts/results_table.py` from that run's
-`build/signoff/piano_tank/spec/values.csv`.
+Every row of the specification, from `signoff run signoff/piano_tank.toml` on 2026-12-25 at
+commit ca6b9c3 (run S of the datasheet; its verdict SIGNOFF PASS, its five planted faults
+caught), after trim (codes tt 00, ss with high passives 11, ff with low 00, ss with typical 11, ss
+with low 00, ff with high 11). "Extracted" means that the run simulated the drawn blocks'
+extractions (capacitance only; `make extract`, each matched by signoff against its schematic):
+the core, the bias block, the output follower and the tank's MOS capacitor, with the coil's
+lumped model, the control as the flow's typed-out netlist and the floorplan's wires between the
+blocks. The twelve corners are the four of the locked limits and eight crossings of the
+specification's ranges kept as corners: the worst point of each row over the crossing grid and the
+points where a row missed on an earlier design (`signoff/piano_tank.toml`). Every row of the
+specification is met at every corner. The tables are printed by `scripts/results_table.py` from
+that run's `build/signoff/piano_tank/spec/values.csv`; the verdict of the commit as it stands is
+CI's (`.ci/run`).
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 15.91 | 16.76 | 14.86 (x_ss_low_lv_hot band=0) | extracted lna_core, other blocks schematic |
-| gain_typical | >= 12 dB | 15.91 | 16.76 | 15.91 (tt band=0) | extracted lna_core, other blocks schematic |
-| s11 | <= -8 dB | -18.93 | -20.67 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| peak | <= 6 % | 0.94 | 0.31 | 5.18 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| nf | <= 5.5 dB | 3.91 | 3.87 | 4.94 (ss_hot band=0) | extracted lna_core, other blocks schematic |
-| iip3 | >= -12 dBm | 3.10 | -0.43 | -6.00 (ss_cold band=1) | extracted lna_core, other blocks schematic |
-| stability | >= 1  | 10.56 | 8.99 | 4.65 (ff_cold band=1) | extracted lna_core, other blocks schematic |
-| startup | >= 0.95 and <= 1.05  | 1.0000 (10 ns ramp) | 1.0000 (100 us ramp) | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | extracted lna_core, other blocks schematic |
-| power | <= 28 mW | 24.89 | 25.59 | 25.59 (tt band=1) | extracted lna_core, other blocks schematic |
-| model | <= 1 dB | 0.03 | 0.03 | 0.04 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| gain_mismatch | >= 12 dB | 15.69 | 16.56 | 15.69 (tt band=0 sample 5) | extracted lna_core, other blocks schematic |
-| s11_mismatch | <= -8 dB | -18.40 | -19.32 | -18.40 (tt band=0 sample 9) | extracted lna_core, other blocks schematic |
-| nf_stretch | <= 3.5 dB | 3.91 | 3.87 | 3.91 (tt band=0) | extracted lna_core, other blocks schematic |
-| s11_stretch | <= -12 dB | -18.93 | -20.67 | -9.62 (ss_hot band=0) | extracted lna_core, other blocks schematic |
+| gain | >= 12 dB | 15.95 | 16.84 | 14.57 (x_ss_low_lv_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| gain_typical | >= 12 dB | 15.95 | 16.84 | 15.95 (tt band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11 | <= -8 dB | -19.92 | -19.93 | -9.14 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| peak | <= 6 % | 1.02 | 0.42 | 5.34 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| nf | <= 5.5 dB | 3.94 | 3.90 | 5.00 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| iip3 | >= -12 dBm | 1.19 | -2.79 | -8.47 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| stability | >= 1  | 10.71 | 8.10 | 4.81 (ff_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| startup | >= 0.95 and <= 1.05  | 1.0000 (10 ns ramp) | 1.0000 (100 us ramp) | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| power | <= 28 mW | 24.53 | 25.41 | 25.41 (tt band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| model | <= 1 dB | 0.01 | 0.01 | 0.02 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| gain_mismatch | >= 12 dB | 15.83 | 16.73 | 15.83 (tt band=0 sample 9) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_mismatch | <= -8 dB | -19.00 | -19.20 | -19.00 (tt band=0 sample 22) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| nf_stretch | <= 3.5 dB | 3.94 | 3.90 | 3.94 (tt band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_stretch | <= -12 dB | -19.92 | -19.93 | -9.14 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 
 The project's own rows, from the same run: the tank MOS capacitor's channel, the supply
 resonance's Q, the peak and S11 on the silicon estimate (below), power-down leakage and wake-up,
-the trim table's freshness (the record above), the feedback follower's floor and headroom, the
-shunt-feedback loop's phase margin by Tian's method (with the 50 ohm port, and with the port open
-as a stretch), S11 over 60 mismatch samples at ss_hot, the corner where S11 is worst (-9.12 dB on
-a second seed, 7, run outside CI with `--seed 7`), and the control logic: its RTL bench, its
-flow's timing, DRC and LVS, and its drivers on transistors.
+the trim table's freshness (at the seven corners where the codes are decided), the feedback
+follower's floor and headroom, the shunt-feedback loop's phase margin by Tian's method (with the
+50 ohm port, and with the port open as a stretch), S11 over 60 mismatch samples at ss_hot, the
+corner where S11 is worst, and the control logic: its RTL bench, its flow's timing, DRC and LVS,
+and its drivers on transistors.
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
-| cmos_channel | >= 98 % | 99.83 (no band) | - | 99.58 (ss_hot) | extracted lna_core, other blocks schematic |
-| cmos_rcg | >= 1 and <= 1.5  | 1.20 (no band) | - | 1.12 (ss_hot) | extracted lna_core, other blocks schematic |
-| supply_q | <= 3  | 2.46 (no band) | - | 2.83 (x_ss_low_hv_cold) | extracted lna_core, other blocks schematic |
-| peak_silicon | <= 6 % | 0.28 | 0.20 | 5.10 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| s11_silicon | <= -8 dB | -16.15 | -20.33 | -9.26 (ff_cold band=0) | extracted lna_core, other blocks schematic |
-| pd_leak | <= 10 uA | 0.01 (no band) | - | 0.08 (x_ff_high_lv_hot) | extracted lna_core, other blocks schematic |
-| pd_wake | >= 0.95 and <= 1.05  | 1.0000 (no band) | - | 0.9998 (x_ss_low_lv_hot) | extracted lna_core, other blocks schematic |
-| trim_table | <= 0  | 0.00 (no band) | - | 1.00 (x_ss_typ_lv_cold) | extracted lna_core, other blocks schematic |
-| fb_floor | >= 1.5  | 2.18 | 2.13 | 1.53 (x_ff_high_lv_cold band=1) | extracted lna_core, other blocks schematic |
-| fb_headroom | >= 0.05 V | 0.61 | 0.59 | 0.19 (x_ss_low_lv_hot band=1) | extracted lna_core, other blocks schematic |
-| loop_pm | >= 45 deg | 180.00 | 180.00 | 117.60 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
-| loop_pm_open | >= 45 deg | 40.91 | 34.11 | 33.28 (x_ss_low_hv_cold band=1) | extracted lna_core, other blocks schematic |
-| s11_mismatch_worst | <= -8 dB | - | - | -9.15 (ss_hot band=0 sample 5) | extracted lna_core, other blocks schematic |
+| cmos_channel | >= 98 % | 99.78 (no band) | - | 99.44 (ss_hot) | extracted, every cell its bench uses (lna_cmos) |
+| cmos_rcg | >= 1 and <= 1.5  | 1.21 (no band) | - | 1.12 (ss_hot) | extracted, every cell its bench uses (lna_cmos) |
+| supply_q | <= 3  | 2.47 (no band) | - | 2.83 (x_ss_low_hv_cold) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| peak_silicon | <= 6 % | 0.19 | 0.31 | 5.24 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_silicon | <= -8 dB | -16.81 | -20.65 | -9.28 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| pd_leak | <= 10 uA | 0.01 (no band) | - | 0.08 (x_ff_high_lv_hot) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| pd_wake | >= 0.95 and <= 1.05  | 1.0000 (no band) | - | 0.9998 (x_ss_low_lv_hot) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| trim_table | <= 0  | 0.00 (no band) | - | 0.00 (tt) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| fb_floor | >= 1.5  | 2.14 | 2.14 | 1.52 (x_ff_high_lv_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| fb_headroom | >= 0.05 V | 0.61 | 0.59 | 0.19 (x_ss_low_lv_hot band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| loop_pm | >= 45 deg | 180.00 | 180.00 | 113.87 (ff_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| loop_pm_open | >= 45 deg | 39.90 | 32.44 | 31.48 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_mismatch_worst | <= -8 dB | - | - | -8.87 (ss_hot band=0 sample 60) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | ctrl_rtl_failures | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
 | ctrl_rtl_vectors | >= 16  | 16.00 (no band) | - | 16.00 (tt) | the control's RTL (Icarus, Verilator) |
 | ctrl_rtl_unknown | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
 | ctrl_rtl_pd_off | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
 | ctrl_rtl_lint | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
-| ctrl_setup_slow | >= 0 ns | 0.23 (no band) | - | 0.23 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
-| ctrl_setup_slow_hot | >= 0 ns | 0.59 (no band) | - | 0.59 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
-| ctrl_setup_fast | >= 0 ns | 1.41 (no band) | - | 1.41 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_setup_slow | >= 0 ns | 0.14 (no band) | - | 0.14 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_setup_slow_hot | >= 0 ns | 0.53 (no band) | - | 0.53 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
+| ctrl_setup_fast | >= 0 ns | 1.38 (no band) | - | 1.38 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
 | ctrl_unconstrained | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
 | ctrl_drv | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
 | ctrl_drc | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
 | ctrl_antenna | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
 | ctrl_magic_drc | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
 | ctrl_lvs | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's routed block (OpenSTA, the router, Magic, Netgen) |
-| ctrl_delay | <= 2 ns | - (no band) | - | 1.46 (ss_cold) | extracted lna_core, other blocks schematic |
-| ctrl_level_high | <= 10 mV | - (no band) | - | 0.13 (ss_cold) | extracted lna_core, other blocks schematic |
-| ctrl_level_low | <= 10 mV | - (no band) | - | 0.12 (ss_hot) | extracted lna_core, other blocks schematic |
+| ctrl_delay | <= 2 ns | - (no band) | - | 1.55 (ss_cold) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| ctrl_level_high | <= 10 mV | - (no band) | - | 0.13 (ss_cold) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| ctrl_level_low | <= 10 mV | - (no band) | - | 0.12 (ss_hot) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 
-All are met but the stretch rows (`signoff/pending`) and, in that run, the trim record above. `signoff run
-signoff/lna_core.toml` on the same day (DRC, LVS, extraction, the core's gain at tt and two
-extremes, 17.24 dB at least, and a planted layout fault that LVS must catch) ends in SIGNOFF PASS.
+All are met but the stretch rows (`signoff/pending`). Each drawn block's own configuration
+(`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row on the block alone at tt,
+ss_hot and ff_cold) ends in SIGNOFF PASS on the same day: `lna_core` (core_gain 17.13 dB at
+least, and its planted layout fault caught by LVS), `lna_bias` (the outputs against 11 : 2 : 2 : 1
+of PA1 within 0.34 %, and its planted layout fault caught by LVS), `lna_output` (the follower's
+gain into the mixer load -1.91 dB at worst against -3 dB) and `lna_cmos` (627.4 fF at tt, 619.3 to
+634.2 fF over its corners, against 604-649 fF).
 
 **The crossing grid.** Resistors and capacitors vary apart from the MOS devices, so every row is
 also run at the 16 crossings of ss and ff MOS, low and high passives, 1.62 and 1.98 V, -40 and
 105 C (`make crossings`, a minute on 8 cores, writes `doc/crossings.md`). On this design every
-point meets every row in both bands on both netlists: worst gain 14.86 dB, S11 -9.62 dB, peak
-5.18 %, NF 4.94 dB, K 4.65. The follower, loop and IIP3 rows were run once at the same points,
-on the design before its replicas grew and its control became kit cells (worst fb_floor 1.53,
-loop_pm 117.6 degrees, IIP3 -6.01 dBm).
+point meets every row in both bands on both netlists: worst gain 14.57 dB, S11 -9.14 dB, peak
+5.34 %, NF 5.00 dB, K 4.81, and on the silicon estimate peak 5.24 % and S11 -9.28 dB. The
+follower, loop and IIP3 rows were run at the same points on the same design (`signoff sim
+signoff/crossings.toml follower loop iip3 --corner <the 16 points and tt> --at band=0,1 --samples
+0`): worst fb_floor 1.52, fb_headroom 0.19 V, loop_pm 113.9 degrees, IIP3 -8.47 dBm (ss_cold band
+1), and the stretch loop_pm_open 30.05 degrees (x_ss_high_hv_cold band 1).
 
 **The silicon estimate.** The kit's Magic rules count the metal4 over metal3 overlap under each
 MIM's top plate, which the plate shields on silicon. `make extract` also writes the extraction
 without the capacitance between each signal MIM's own two plates (`scripts/silicon.py`), and the
 `silicon` bench runs the ac deck on it at every corner (rows `peak_silicon`, `s11_silicon`). The
-tank is centred on the midpoint of band 0's span over both netlists: -5.18 to +5.10 % over the
-grid.
+tank is centred on the midpoint of band 0's span over both netlists: -5.34 to +5.24 % over the
+grid, about -0.05 %.
 
 **The model.** `model/` writes the amplifier as its nodal equations (M1's gm and Cgs, the cascode,
 the feedback's Rf, Cc and follower, the tank's L, Csw with the switch's Ron or Coff, Cmos, Rq, the
 output follower, the mixer load and the rails), every element taken from block runs at the
 corner (`scripts/model_bench.py`). The locked `model` row compares its gain with the transistors'
-at every corner: 0.042 dB apart at most. `make sweeps` (outside CI) uses it for an out-of-band
+at every corner: 0.02 dB apart at most. `make sweeps` (outside CI) uses it for an out-of-band
 blocker, the cascade with a mixer and the band-0 peak's spread split into its causes
-(`doc/sweeps.md`, `doc/sweeps.png`); every figure there is the model's.
+(`doc/sweeps.md`, `doc/sweeps.png`, on the design before this issue's changes, not run again);
+every figure there is the model's.
 
 ![gain and S11 at tt](doc/ac_tt.png)
 
@@ -187,6 +192,13 @@ Gain and S11 against frequency at tt, both bands, on the extracted core (`make p
 The drawn core, 308 x 174 um (`make layout-png`): the input capacitor's four units and the
 feedback capacitor's one at the left, the switched capacitor over its switch, the decoupling array at the right, and along the
 top the input stage, the feedback follower and its sinks.
+
+![the floorplan](doc/piano_tank_floorplan.png)
+
+The floorplan of the whole amplifier (`make floorplan`): the core at the bottom, the bias block
+at its left, the MOS capacitor, the output follower and the control along its top edge, and the
+coil's planned outline above; the wires between the blocks are measured along their planned paths
+and carried in the top level. Each drawn block's own picture is `doc/BLOCK_layout.png`.
 
 The mismatch rows are the worst of 30 samples at tt. The stretch rows gate nothing and are not
 met (`signoff/pending`). The review table, `doc/design_review.rst`, gives each finding of the
