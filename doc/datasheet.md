@@ -3,18 +3,14 @@
 
 Dual-band low-noise amplifier IP, 1.85 GHz (cellular) and 2.45 GHz (Bluetooth), on SKY130.
 
-Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-24, verdict FAIL; C: `signoff run signoff/lna_core.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at 6f5c384 (scripts/datasheet.py). Run S ran at commit 45e5687 and grid G at
-4913f08, the same circuit (S's control netlist has its parallel fingers joined). Run S met every row of the specification at
-every corner; its verdict FAIL is two items mended after it without a change to any circuit: one
-record of the trim table's comments (code 10's IIP3 at x_ss_typ_lv_cold on the search's short
-transient, 0.62 against 0.61 dBm; the codes are unchanged) and the planted fault
-band_decode_inverted, whose rebuild through the flow crashed under `make -j`. Each figure names its run (S, C or G, and the
-model's sweeps where named) and its netlist: "extraction" is the whole amplifier with the drawn
-core's extraction (capacitance only) and the other blocks (coil, the tank's MOS capacitor, output
-follower, bias, control) as schematics with their wire loads; "silicon estimate" is the same less
-the capacitance between each signal MIM's two plates, which the kit's extraction rules count and
-the top plate shields on silicon; "model" is the Python model of the design equations
-(`model/`); "RTL" and "flow" are the control decode's Icarus benches and its routed block.
+Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at 9c188a0 (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
+the model's sweeps where named) and its netlist: "extraction" is the whole amplifier with every
+drawn block's extraction (capacitance only: the core, the bias block, the output follower and the
+tank's MOS capacitor), the coil's lumped model, the control's typed-out routed netlist and the
+floorplan's wires between the blocks; "silicon estimate" is the same less the capacitance between
+each signal MIM's two plates, which the kit's extraction rules count and the top plate shields on
+silicon; "model" is the Python model of the design equations (`model/`); "RTL" and "flow" are the
+control decode's Icarus benches and its routed block.
 
 ## What it is
 
@@ -38,7 +34,7 @@ temperature; a source follower drives the mixer. One supply, 1.62 to 1.98 V.
         │     └──── Cc ── Rf ── Mfb + sinks (lna_feedback) ◄─ i_fb, en_*       │
         │           Csw + switch Msw, Rsd, Rq, decoupling (lna_tank) ◄─ sw     │
         └───────────────────────────────────────────────────┘     └─────┬──────┘
-              lna_cmos (Cmos + Rcg) on tank, beside the core              │ i_out
+              tank ─ cmos_loss (Rcg, Rpo) ─ lna_cmos (Cmos, drawn)      │ i_out
                   ┌──────────────────────────────────────────────────────┴──┐
   vcas, i_g1, i_fb┤ lna_bias: constant-gm beta multiplier, start-up, pd gates ├── ibias
                   └──────────────────────────────────────────────────────────┘
@@ -87,33 +83,33 @@ from the band centre, in percent of the centre.
 
 | row | band | least | typical | greatest | limit | from |
 |---|---|---|---|---|---|---|
-| gain | 0 | 14.86 (x_ss_low_lv_hot band=0) | 15.91 | 15.96 (x_ff_high_hv_hot band=0, grid) | >= 12 dB | extraction; S, G |
-| gain | 1 | 15.64 (x_ss_low_lv_hot band=1) | 16.76 | 17.27 (x_ff_high_hv_hot band=1, grid) | >= 12 dB | extraction; S, G |
-| gain_typical | 0 | 15.91 (tt band=0) | 15.91 | 15.91 (tt band=0) | >= 12 dB | extraction; S |
-| gain_typical | 1 | 16.76 (tt band=1) | 16.76 | 16.76 (tt band=1) | >= 12 dB | extraction; S |
-| s11 | 0 | -19.85 (x_ss_typ_lv_cold band=0) | -18.93 | -9.62 (ss_hot band=0) | <= -8 dB | extraction; S, G |
-| s11 | 1 | -21.22 (x_ss_low_lv_hot band=1) | -20.67 | -12.23 (ff_cold band=1) | <= -8 dB | extraction; S, G |
-| peak | 0 | 0.937 (tt band=0) | 0.937 | 5.18 (ss_hot band=0) | <= 6 % | extraction; S, G |
-| peak | 1 | 0.105 (x_ss_low_lv_hot band=1) | 0.309 | 2.51 (ss_hot band=1) | <= 6 % | extraction; S, G |
-| nf | 0 | 3.12 (ff_cold band=0) | 3.91 | 4.94 (ss_hot band=0) | <= 5.5 dB | extraction; S, G |
-| nf | 1 | 3.07 (ff_cold band=1) | 3.87 | 4.87 (ss_hot band=1) | <= 5.5 dB | extraction; S, G |
-| iip3 | 0 | -1.92 (ss_cold band=0) | 3.10 | 5.66 (ff_cold band=0) | >= -12 dBm | extraction; S |
-| iip3 | 1 | -6.00 (ss_cold band=1) | -0.432 | 2.58 (x_ff_low_lv_hot band=1) | >= -12 dBm | extraction; S |
-| stability | 0 | 4.65 (ff_cold band=0) | 10.56 | 21.17 (ss_hot band=0) | >= 1 | extraction; S, G |
-| stability | 1 | 4.65 (ff_cold band=1) | 8.99 | 9.83 (x_ff_high_lv_hot band=1) | >= 1 | extraction; S, G |
+| gain | 0 | 14.57 (x_ss_low_lv_hot band=0) | 15.95 | 16.03 (x_ff_high_hv_hot band=0, grid) | >= 12 dB | extraction; S, G |
+| gain | 1 | 15.38 (x_ss_low_lv_hot band=1) | 16.84 | 17.43 (x_ff_high_hv_hot band=1, grid) | >= 12 dB | extraction; S, G |
+| gain_typical | 0 | 15.95 (tt band=0) | 15.95 | 15.95 (tt band=0) | >= 12 dB | extraction; S |
+| gain_typical | 1 | 16.84 (tt band=1) | 16.84 | 16.84 (tt band=1) | >= 12 dB | extraction; S |
+| s11 | 0 | -19.92 (tt band=0) | -19.92 | -9.14 (ss_hot band=0) | <= -8 dB | extraction; S, G |
+| s11 | 1 | -24.75 (x_ss_low_lv_hot band=1) | -19.93 | -12.09 (ff_cold band=1) | <= -8 dB | extraction; S, G |
+| peak | 0 | 1.02 (tt band=0) | 1.02 | 5.34 (ss_hot band=0) | <= 6 % | extraction; S, G |
+| peak | 1 | 0.394 (x_ss_low_hv_hot band=1, grid) | 0.423 | 2.82 (ss_hot band=1) | <= 6 % | extraction; S, G |
+| nf | 0 | 3.16 (ff_cold band=0) | 3.94 | 5.00 (ss_hot band=0) | <= 5.5 dB | extraction; S, G |
+| nf | 1 | 3.10 (ff_cold band=1) | 3.90 | 4.93 (ss_hot band=1) | <= 5.5 dB | extraction; S, G |
+| iip3 | 0 | -3.83 (ss_cold band=0) | 1.19 | 4.26 (x_ff_low_lv_hot band=0) | >= -12 dBm | extraction; S |
+| iip3 | 1 | -8.47 (ss_cold band=1) | -2.79 | 1.17 (x_ff_low_lv_hot band=1) | >= -12 dBm | extraction; S |
+| stability | 0 | 4.81 (ff_cold band=0) | 10.71 | 20.04 (ss_hot band=0) | >= 1 | extraction; S, G |
+| stability | 1 | 4.81 (ff_cold band=1) | 8.10 | 9.31 (x_ss_low_lv_hot band=1) | >= 1 | extraction; S, G |
 | startup | - | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | 1.0000 | 1.0000 (x_ss_typ_lv_cold tramp=1e-08) | >= 0.95 and <= 1.05 | extraction; S |
-| power | 0 | 24.89 (tt band=0) | 24.89 | 24.89 (tt band=0) | <= 28 mW | extraction; S |
-| power | 1 | 25.59 (tt band=1) | 25.59 | 25.59 (tt band=1) | <= 28 mW | extraction; S |
-| model | 0 | 0.014 (ss_hot band=0) | 0.029 | 0.042 (ff_cold band=0) | <= 1 dB | model against the extraction; S |
-| model | 1 | 0.015 (ss_hot band=1) | 0.031 | 0.041 (ff_cold band=1) | <= 1 dB | model against the extraction; S |
-| gain_mismatch | 0 | 15.69 (tt band=0 sample 5) | 15.90 | 16.00 (tt band=0 sample 25) | >= 12 dB | extraction; S |
-| gain_mismatch | 1 | 16.56 (tt band=1 sample 5) | 16.74 | 16.84 (tt band=1 sample 25) | >= 12 dB | extraction; S |
-| s11_mismatch | 0 | -19.45 (tt band=0 sample 5) | -18.93 | -18.40 (tt band=0 sample 9) | <= -8 dB | extraction; S |
-| s11_mismatch | 1 | -22.18 (tt band=1 sample 5) | -20.74 | -19.32 (tt band=1 sample 9) | <= -8 dB | extraction; S |
-| nf_stretch (stretch) | 0 | 3.91 (tt band=0) | 3.91 | 3.91 (tt band=0) | <= 3.5 dB | extraction; S |
-| nf_stretch (stretch) | 1 | 3.87 (tt band=1) | 3.87 | 3.87 (tt band=1) | <= 3.5 dB | extraction; S |
-| s11_stretch (stretch) | 0 | -19.85 (x_ss_typ_lv_cold band=0) | -18.93 | -9.62 (ss_hot band=0) | <= -12 dB | extraction; S, G |
-| s11_stretch (stretch) | 1 | -21.22 (x_ss_low_lv_hot band=1) | -20.67 | -12.23 (ff_cold band=1) | <= -12 dB | extraction; S, G |
+| power | 0 | 24.53 (tt band=0) | 24.53 | 24.53 (tt band=0) | <= 28 mW | extraction; S |
+| power | 1 | 25.41 (tt band=1) | 25.41 | 25.41 (tt band=1) | <= 28 mW | extraction; S |
+| model | 0 | 0.001 (x_ss_low_lv_hot band=0) | 0.012 | 0.020 (ff_cold band=0) | <= 1 dB | model against the extraction; S |
+| model | 1 | 0.000 (x_ff_low_lv_hot band=1) | 0.008 | 0.014 (ff_cold band=1) | <= 1 dB | model against the extraction; S |
+| gain_mismatch | 0 | 15.83 (tt band=0 sample 9) | 15.94 | 16.09 (tt band=0 sample 22) | >= 12 dB | extraction; S |
+| gain_mismatch | 1 | 16.73 (tt band=1 sample 13) | 16.84 | 16.97 (tt band=1 sample 22) | >= 12 dB | extraction; S |
+| s11_mismatch | 0 | -20.44 (tt band=0 sample 19) | -19.93 | -19.00 (tt band=0 sample 22) | <= -8 dB | extraction; S |
+| s11_mismatch | 1 | -20.08 (tt band=1 sample 21) | -19.84 | -19.20 (tt band=1 sample 22) | <= -8 dB | extraction; S |
+| nf_stretch (stretch) | 0 | 3.94 (tt band=0) | 3.94 | 3.94 (tt band=0) | <= 3.5 dB | extraction; S |
+| nf_stretch (stretch) | 1 | 3.90 (tt band=1) | 3.90 | 3.90 (tt band=1) | <= 3.5 dB | extraction; S |
+| s11_stretch (stretch) | 0 | -19.92 (tt band=0) | -19.92 | -9.14 (ss_hot band=0) | <= -12 dB | extraction; S, G |
+| s11_stretch (stretch) | 1 | -24.75 (x_ss_low_lv_hot band=1) | -19.93 | -12.09 (ff_cold band=1) | <= -12 dB | extraction; S, G |
 
 ## Performance: the project's own rows
 
@@ -124,49 +120,50 @@ S11 over 60 mismatch samples at ss_hot, and the control logic.
 
 | row | band | least | typical | greatest | limit | from |
 |---|---|---|---|---|---|---|
-| cmos_channel | - | 99.58 (ss_hot) | 99.83 | 99.93 (x_ff_high_hv_cold) | >= 98 % | extraction; S |
-| cmos_rcg | - | 1.12 (ss_hot) | 1.20 | 1.29 (x_ff_high_hv_cold) | >= 1 and <= 1.5 | extraction; S |
-| supply_q | - | 2.06 (x_ff_high_lv_hot) | 2.46 | 2.83 (x_ss_low_hv_cold) | <= 3 | extraction; S |
-| peak_silicon | 0 | 0.050 (x_ss_typ_lv_cold band=0) | 0.279 | 5.10 (ff_cold band=0) | <= 6 % | silicon estimate; S, G |
-| peak_silicon | 1 | 0.027 (x_ss_low_lv_hot band=1) | 0.197 | 2.42 (ss_hot band=1) | <= 6 % | silicon estimate; S, G |
-| s11_silicon | 0 | -16.78 (x_ss_typ_lv_cold band=0) | -16.15 | -9.26 (ff_cold band=0) | <= -8 dB | silicon estimate; S, G |
-| s11_silicon | 1 | -20.55 (x_ss_typ_lv_cold band=1) | -20.33 | -12.07 (ff_cold band=1) | <= -8 dB | silicon estimate; S, G |
-| pd_leak | - | 0.009 (x_ss_low_lv_cold) | 0.013 | 0.083 (x_ff_high_lv_hot) | <= 10 uA | extraction; S |
+| cmos_channel | - | 99.44 (ss_hot) | 99.78 | 99.91 (x_ff_high_hv_cold) | >= 98 % | extraction; S |
+| cmos_rcg | - | 1.12 (ss_hot) | 1.21 | 1.31 (x_ff_high_hv_cold) | >= 1 and <= 1.5 | extraction; S |
+| supply_q | - | 2.07 (x_ff_high_lv_hot) | 2.47 | 2.83 (x_ss_low_hv_cold) | <= 3 | extraction; S |
+| peak_silicon | 0 | 0.114 (x_ss_typ_lv_cold band=0) | 0.189 | 5.24 (ff_cold band=0) | <= 6 % | silicon estimate; S, G |
+| peak_silicon | 1 | 0.314 (tt band=1) | 0.314 | 2.75 (ff_cold band=1) | <= 6 % | silicon estimate; S, G |
+| s11_silicon | 0 | -17.57 (x_ss_typ_lv_cold band=0) | -16.81 | -9.28 (ff_cold band=0) | <= -8 dB | silicon estimate; S, G |
+| s11_silicon | 1 | -23.31 (x_ss_low_lv_hot band=1) | -20.65 | -11.95 (ff_cold band=1) | <= -8 dB | silicon estimate; S, G |
+| pd_leak | - | 0.011 (x_ss_low_lv_cold) | 0.015 | 0.082 (x_ff_high_lv_hot) | <= 10 uA | extraction; S |
 | pd_wake | - | 0.9998 (x_ss_low_lv_hot) | 1.0000 | 1.0000 (x_ss_typ_lv_cold) | >= 0.95 and <= 1.05 | extraction; S |
-| trim_table | - | 0 (ff_cold) | 0 | 1 (x_ss_typ_lv_cold) | <= 0 | extraction; S |
-| fb_floor | 0 | 1.66 (x_ff_high_lv_cold band=0) | 2.18 | 3.19 (x_ss_low_lv_hot band=0) | >= 1.5 | extraction; S |
-| fb_floor | 1 | 1.53 (x_ff_high_lv_cold band=1) | 2.13 | 3.07 (x_ss_low_lv_hot band=1) | >= 1.5 | extraction; S |
-| fb_headroom | 0 | 0.214 (x_ss_low_lv_hot band=0) | 0.607 | 0.850 (ff_cold band=0) | >= 0.05 V | extraction; S |
-| fb_headroom | 1 | 0.190 (x_ss_low_lv_hot band=1) | 0.590 | 0.852 (x_ff_high_hv_cold band=1) | >= 0.05 V | extraction; S |
-| loop_pm | 0 | 133.43 (ff_cold band=0) | 180 | 180 (x_ss_typ_lv_cold band=0) | >= 45 deg | extraction; S |
-| loop_pm | 1 | 117.60 (x_ss_low_hv_cold band=1) | 180 | 180 (x_ss_typ_lv_cold band=1) | >= 45 deg | extraction; S |
-| loop_pm_open (stretch) | 0 | 40.00 (x_ss_low_hv_cold band=0) | 40.91 | 45.08 (x_ss_low_lv_hot band=0) | >= 45 deg | extraction; S |
-| loop_pm_open (stretch) | 1 | 33.28 (x_ss_low_hv_cold band=1) | 34.11 | 38.66 (x_ss_low_lv_hot band=1) | >= 45 deg | extraction; S |
-| s11_mismatch_worst | 0 | -9.91 (ss_hot band=0 sample 9) | -9.61 | -9.15 (ss_hot band=0 sample 5) | <= -8 dB | extraction; S |
-| s11_mismatch_worst | 1 | -13.85 (ss_hot band=1 sample 9) | -13.36 | -12.63 (ss_hot band=1 sample 5) | <= -8 dB | extraction; S |
+| trim_table | - | 0 (ff_cold) | 0 | 0 (x_ss_typ_lv_cold) | <= 0 | extraction; S |
+| fb_floor | 0 | 1.63 (x_ff_high_lv_cold band=0) | 2.14 | 3.25 (x_ss_low_lv_hot band=0) | >= 1.5 | extraction; S |
+| fb_floor | 1 | 1.52 (x_ff_high_lv_cold band=1) | 2.14 | 3.21 (x_ss_low_lv_hot band=1) | >= 1.5 | extraction; S |
+| fb_headroom | 0 | 0.219 (x_ss_low_lv_hot band=0) | 0.609 | 0.853 (ff_cold band=0) | >= 0.05 V | extraction; S |
+| fb_headroom | 1 | 0.189 (x_ss_low_lv_hot band=1) | 0.588 | 0.852 (x_ff_high_hv_cold band=1) | >= 0.05 V | extraction; S |
+| loop_pm | 0 | 130.31 (ff_cold band=0) | 180 | 180 (x_ss_typ_lv_cold band=0) | >= 45 deg | extraction; S |
+| loop_pm | 1 | 113.87 (ff_cold band=1) | 180 | 180 (x_ss_typ_lv_cold band=1) | >= 45 deg | extraction; S |
+| loop_pm_open (stretch) | 0 | 39.21 (x_ss_low_hv_cold band=0) | 39.90 | 46.21 (x_ss_low_lv_hot band=0) | >= 45 deg | extraction; S |
+| loop_pm_open (stretch) | 1 | 31.48 (ss_cold band=1) | 32.44 | 39.46 (x_ss_low_lv_hot band=1) | >= 45 deg | extraction; S |
+| s11_mismatch_worst | 0 | -9.46 (ss_hot band=0 sample 45) | -9.12 | -8.87 (ss_hot band=0 sample 60) | <= -8 dB | extraction; S |
+| s11_mismatch_worst | 1 | -12.76 (ss_hot band=1 sample 45) | -12.24 | -11.85 (ss_hot band=1 sample 60) | <= -8 dB | extraction; S |
 | ctrl_rtl_failures | - | 0 (tt) | 0 | 0 (tt) | <= 0 | RTL (Icarus); S |
 | ctrl_rtl_vectors | - | 16 (tt) | 16 | 16 (tt) | >= 16 | RTL (Icarus); S |
 | ctrl_rtl_unknown | - | 0 (tt) | 0 | 0 (tt) | <= 0 | RTL (Icarus); S |
 | ctrl_rtl_pd_off | - | 0 (tt) | 0 | 0 (tt) | <= 0 | RTL (Icarus); S |
 | ctrl_rtl_lint | - | 0 (tt) | 0 | 0 (tt) | <= 0 | RTL (Icarus); S |
-| ctrl_setup_slow | - | 0.230 (tt) | 0.230 | 0.230 (tt) | >= 0 ns | the flow's routed block (OpenSTA, router); S |
-| ctrl_setup_slow_hot | - | 0.592 (tt) | 0.592 | 0.592 (tt) | >= 0 ns | the flow's routed block (OpenSTA, router); S |
-| ctrl_setup_fast | - | 1.41 (tt) | 1.41 | 1.41 (tt) | >= 0 ns | the flow's routed block (OpenSTA, router); S |
+| ctrl_setup_slow | - | 0.143 (tt) | 0.143 | 0.143 (tt) | >= 0 ns | the flow's routed block (OpenSTA, router); S |
+| ctrl_setup_slow_hot | - | 0.530 (tt) | 0.530 | 0.530 (tt) | >= 0 ns | the flow's routed block (OpenSTA, router); S |
+| ctrl_setup_fast | - | 1.38 (tt) | 1.38 | 1.38 (tt) | >= 0 ns | the flow's routed block (OpenSTA, router); S |
 | ctrl_unconstrained | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_drv | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_drc | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_antenna | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_magic_drc | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_lvs | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
-| ctrl_delay | - | 0.751 (ff_cold) | - | 1.46 (ss_cold) | <= 2 ns | extraction; S |
-| ctrl_level_high | - | 0.046 (ff_cold) | - | 0.126 (ss_cold) | <= 10 mV | extraction; S |
+| ctrl_delay | - | 0.795 (ff_cold) | - | 1.55 (ss_cold) | <= 2 ns | extraction; S |
+| ctrl_level_high | - | 0.091 (ss_hot) | - | 0.132 (ss_cold) | <= 10 mV | extraction; S |
 | ctrl_level_low | - | 0.080 (ss_cold) | - | 0.115 (ss_hot) | <= 10 mV | extraction; S |
 
 ## Curves
 
 Made by `scripts/datasheet_plots.py` (`make datasheet-plots`), each from a `signoff sim
 signoff/piano_tank.toml BENCH --corner ... --samples 0` run that the script starts, on the
-extraction, at commit c4115e5 (the design of grid G); each PNG's text fields name its run.
+extraction, at commit e2de062 (the design of run S and grid G; the commits after it change
+faults, benches' comments and documents, not a circuit); each PNG's text fields name its run.
 
 ![gain and S11](datasheet_gain_s11.png)
 
@@ -195,12 +192,12 @@ sets the two bits from the process's measured corner (or leaves them at 00, the 
 
 | process_index | process | code (trim1 trim0) | worst S11 of the code over the process's corners |
 |---|---|---|---|
-| 0 | tt | 00 | -18.93 dB |
-| 1 | ss with high passives | 11 | -9.62 dB |
-| 2 | ff with low passives | 00 | -10.18 dB |
-| 3 | ss with typical passives | 10 | -19.79 dB |
-| 4 | ss with low passives | 00 | -10.66 dB |
-| 5 | ff with high passives | 11 | -11.21 dB |
+| 0 | tt | 00 | -19.92 dB |
+| 1 | ss with high passives | 11 | -9.14 dB |
+| 2 | ff with low passives | 00 | -10.22 dB |
+| 3 | ss with typical passives | 11 | -17.83 dB |
+| 4 | ss with low passives | 00 | -10.89 dB |
+| 5 | ff with high passives | 11 | -10.55 dB |
 
 The codes move S11 by under 0.3 dB at any corner: the trim acts on the input resistance only
 through the follower's 1/gm, and the resistor corner moves the rest. The table's codes at an end
@@ -212,10 +209,10 @@ same.
 `pd` = 1 turns every branch off: the bias reference and its start-up, the feedback and output
 sinks, M1's gate pulled to `vss`, the band switch off. The supply current, less what leaves
 through `out` and `ibias` into the bench, averaged over 5-6 us after a 10 ns supply ramp with
-`pd` already high, is 0.009 (x_ss_low_lv_cold) to 0.083 (x_ff_high_lv_hot) uA over the corners of run S (row pd_leak, at most
+`pd` already high, is 0.011 (x_ss_low_lv_cold) to 0.082 (x_ff_high_lv_hot) uA over the corners of run S (row pd_leak, at most
 10 uA). `out` is not pulled low: the output follower's gate sits at `vdd` through the coil, so a
 pull-down would turn it on. With its sink off the follower carries no current, and `out` rests
-near vdd - Vt (0.957 (ss_cold) to 1.39 (x_ff_high_hv_cold) V at 6 us, run S): the mixer's DC block follows it, and for
+near vdd - Vt (0.955 (ss_cold) to 1.40 (x_ff_high_hv_cold) V at 6 us, run S): the mixer's DC block follows it, and for
 microseconds charges through the follower by subthreshold current (the bench's current through
 `out`, not the IP's).
 
@@ -233,32 +230,33 @@ It is `rtl/lna_ctrl.sv`, taken through the kit's stock OpenROAD flow on sky130hd
 16 cells of sky130_fd_sc_hd, 199 um2 of cells in a 60 x 60 um block, routed. The flow's final
 netlist, typed out in SPICE with the flow's extracted wires, is the `lna_ctrl` that every
 amplifier figure above simulates. The SDC gives every input-to-output path 2 ns, the outputs their
-real loads (`sw` the band switch's gate, 0.48 pF; `en_b0` and `en_b1` the base sinks' switch
-gates, 0.34 pF each; the trim enables 0.03-0.05 pF; `pd_b` 0.02 pF, each with 15 fF of wire to the
-core) and a 5 % derate early and late, the inputs driven by buf_1. From run S:
+real loads with the floorplan's wire to each (`sw` the band switch's gate and 58 fF of wire round
+the core, 0.53 pF; `en_b0` and `en_b1` the base sinks' switch gates, 0.33 pF each; the trim
+enables 0.03-0.04 pF; `pd_b` 0.03 pF) and a 5 % derate early and late, the inputs driven by buf_1. From run S:
 
 | check | figure |
 |---|---|
 | self-checking RTL bench, every input vector (Icarus) | 0 failures over 16 vectors |
 | reset test: `pd` high, every other input unknown or undriven | 0 unknown outputs, 0 outputs on |
-| setup slack against 2 ns, kit's ss view, 1.60 V, -40 C (the slowest) | 0.230 ns (worst delay 1.77 ns) |
-| setup slack, ss view, 1.60 V, 100 C | 0.592 ns |
-| setup slack, ff view, 1.95 V, -40 C | 1.41 ns |
-| least delay (the hold slack of a path with no register), ff view | 0.256 ns |
+| setup slack against 2 ns, kit's ss view, 1.60 V, -40 C (the slowest) | 0.143 ns (worst delay 1.86 ns) |
+| setup slack, ss view, 1.60 V, 100 C | 0.530 ns |
+| setup slack, ff view, 1.95 V, -40 C | 1.38 ns |
+| least delay (the hold slack of a path with no register), ff view | 0.247 ns |
 | router's DRC violations; Magic's DRC of the routed GDS; antenna nets | 0; 0; 0 |
 | LVS of the routed GDS against the simulated netlist (Magic, Netgen) | 0 mismatches |
-| transistors: slowest of 17 output edges into the real gates, whole amplifier | 1.46 ns (ss_cold) |
-| transistors: settled outputs from their rails, high / low | 0.126 mV (ss_cold) / 0.115 mV (ss_hot) |
+| transistors: slowest of 17 output edges into the real gates, whole amplifier | 1.55 ns (ss_cold) |
+| transistors: settled outputs from their rails, high / low | 0.132 mV (ss_cold) / 0.115 mV (ss_hot) |
 
 The outputs follow the inputs in under 2 ns at every corner; the rising edges are the slowest, and
-of them `sw`'s when `band` falls to 0, which charges the band switch's 0.48 pF gate (at ss_cold
-1.46 ns). The inputs are static: change `band` or the trim while the receiver is idle;
+of them `sw`'s when `band` falls to 0, which charges the band switch's 0.53 pF gate and wire (at ss_cold
+1.55 ns). The inputs are static: change `band` or the trim while the receiver is idle;
 a band change retunes the tank and moves the base sink, and nothing else switches.
 
 ## Blocker and cascade (model)
 
 From the model's sweeps (`make sweeps`, `doc/sweeps.md`, at tt, on the design before its replicas
-grew and its control became kit cells; not run again since): the blocker level (available power) that compresses a wanted tone by 1 dB. In the 1.85 GHz
+grew, its control became kit cells, its cascode moved to nfet_01v8 and its bias, follower and MOS
+capacitor were drawn; not run again since): the blocker level (available power) that compresses a wanted tone by 1 dB. In the 1.85 GHz
 band: -7.3 dBm 500 MHz above, -5.8 dBm 300 MHz above, -3.8 dBm 200 MHz above, above 0 dBm
 within 100 MHz on either side and up to 300 MHz below, -3.7 and -5.0 dBm 400 and 500 MHz below.
 In the 2.45 GHz band every blocker within 500 MHz takes more than 0 dBm. With an assumed mixer of
@@ -268,12 +266,23 @@ valid to about 1 dB of compression, not the transistors'.
 
 ## Area
 
-The drawn core (input stage, feedback, switched capacitor and switch, Rq, supply decoupling) is
-53,659 um2 (run C), 308 x 174 um. The control is the flow's routed 60 x 60 um block. The
-coil (4.3 nH), the tank's MOS capacitor, the output follower and the bias are not drawn here, so
-the IP's whole area is not known yet; the coil alone will dominate it.
+Each drawn block's area is its own sign-off's (runs C and B):
+
+| block | what it holds | area |
+|---|---|---|
+| lna_core | input stage, feedback, switched capacitor and switch, Rq, supply decoupling; 308 x 174 um | 53,659 um2 |
+| lna_bias | the constant-gm bias: the pfet mirror's 640 fingers in one common-centroid array, the reference pair, the resistor array, start-up and pd; 168 x 127 um | 21,293 um2 |
+| lna_output | the source-follower output stage; 52 x 53 um | 2,767 um2 |
+| lna_cmos | the tank's MOS capacitor; 19 x 17 um | 316 um2 |
+| lna_ctrl | the control decode, the flow's routed block; 60 x 60 um | 3,600 um2 |
+
+The floorplan of the whole amplifier (`make floorplan`) places them in 486 x 244 um, about 0.12
+mm2, beside the coil (4.3 nH), which is a lumped model here and, as a spiral, will take more than
+all of them together (its planned outline is about 305 um square).
 
 ![the drawn core](lna_core_layout.png)
+
+![the floorplan of the drawn blocks](piano_tank_floorplan.png)
 
 ## Not met, and not built
 
@@ -281,21 +290,24 @@ Every row of the specification is met at every corner of run S and every point o
 mismatch rows hold over their samples. Not met, and printed by every sign-off run
 (`signoff/pending` lists each with its reasons and runs):
 
-- The stretch noise figure of 3.5 dB at tt: 3.91 dB (tt band=0). The kit's transistors at
+- The stretch noise figure of 3.5 dB at tt: 3.94 dB (tt band=0). The kit's transistors at
   0.15 um are noisier (gamma about 1.5) than the plan assumed, and more M1 fingers move the peak
   past 6 % at ff_cold.
-- The stretch S11 of -12 dB: -9.62 dB (ss_hot band=0). The input resistance follows the poly
+- The stretch S11 of -12 dB: -9.14 dB (ss_hot band=0). The input resistance follows the poly
   resistor's corner (about 27 to 80 ohm over the grid), and the trim moves it by under 0.3 dB.
 - The shunt-feedback loop's phase margin with the RF port open, a stress case printed against
-  45 degrees: 33.28 deg (x_ss_low_hv_cold band=1). With the 50 ohm source, as in use, the margin is
-  117.60 deg (x_ss_low_hv_cold band=1) or more.
-- The trim reaches an end of its range (code 00 or 11) at five of the six processes: the rows
-  are met at those codes, but the trim has no margin left there.
+  45 degrees: 31.48 deg (ss_cold band=1). With the 50 ohm source, as in use, the margin is
+  113.87 deg (ff_cold band=1) or more.
+- The trim reaches an end of its range (code 00 or 11) at all six processes: the rows are met
+  at those codes, but the trim has no margin left there.
 - Budget lines of the design's own plan (not limits of the specification) that it misses: the noise shares at tt, the gain at tt against its 16 dB budget (band 0),
   the output follower's intercept at its gate, the tank's junction share, the tank's centre and
   loaded Q at the hot low-passive crossing, the bias resistor's value, the cascode bias clipping at
   the highest-current crossing, the output's DC level, the control's settling against "a few
   hundred ps", and the other band's rejection (4.0 and 2.8 dB down at tt against 8 dB).
-- Not drawn: the coil, the tank's MOS capacitor, the output follower and the bias block are
-  schematics here, so the IP's area and their parasitics are estimates; the extraction's MIM
+- Not drawn: the coil is a lumped model, so the IP's area and the tank's wiring to it are
+  estimates; parasitics that no netlist holds (the output follower's gate resistance, about 6.6
+  ohm, and the MOS capacitor's source and drain contacts, about 0.9 ohm) are listed in
+  `signoff/pending`; the drawn output follower's intercept at its gate is 2.5 dB under its
+  schematic's (its output node's wiring), which the IIP3 row's margin holds; the extraction's MIM
   overlap is a known error of the kit's rules, answered by the silicon estimate (a 'tool:' row).
