@@ -150,7 +150,7 @@ and its drivers on transistors.
 
 All are met but the stretch rows (`signoff/pending`). Each drawn block's own configuration
 (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row on the block alone at tt,
-ss_hot and ff_cold) ends in SIGNOFF PASS on the same day: `lna_core` (core_gain 17.13 dB at
+ss_hot and ff_cold) ends in SIGNOFF PASS on the same day: `lna_core` (core_gain 17.10 dB at
 least, and its planted layout fault caught by LVS), `lna_bias` (the outputs against 11 : 2 : 2 : 1
 of PA1 within 0.34 %, and its planted layout fault caught by LVS), `lna_output` (the follower's
 gain into the mixer load -1.91 dB at worst against -3 dB) and `lna_cmos` (627.4 fF at tt, 619.3 to
