@@ -34,7 +34,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from rfmeas import BAND_CENTRES_HZ, MeasurementError, ngspice, twotone  # noqa: E402
+from rfmeas import MeasurementError, ngspice, twotone  # noqa: E402
 sys.path.insert(0, str(ROOT / "scripts"))
 from benchdeck import bench_text, deck, load_post, post_figures, run  # noqa: E402
 
@@ -42,7 +42,6 @@ CODES = (0, 1, 2, 3)
 BANDS = (0, 1)
 SMALL_SIGNAL = ("ac", "noise", "sp", "follower", "loop")
 IIP3_STOP_S = twotone.SETTLE_S + twotone.PERIODS * twotone.COMMON_PERIOD_S
-IIP3_PIN_DBM = -30.0
 
 
 def iip3_text():
@@ -60,13 +59,6 @@ def figures_of(post, name, folder, log):
     if name in post.POSTS:
         return post_figures(post, name, folder)
     return ngspice.read_figures(log)
-
-
-def iip3_of(folder, band):
-    _, vec = ngspice.read_raw(folder / "iip3.raw")
-    t = ngspice.vector(vec, "time").real
-    v = ngspice.vector(vec, "v_out").real
-    return twotone.iip3(t, v, BAND_CENTRES_HZ[band], IIP3_PIN_DBM)["iip3_dbm"]
 
 
 def main():
@@ -95,10 +87,10 @@ def main():
                 for name, body in bodies.items():
                     folder = top / tag / name
                     log = run(folder, deck(header, netlist, body, params))
+                    figures = figures_of(post, name, folder, log)
                     if name == "iip3":
-                        figures = {"iip3_dbm": iip3_of(folder, band)}
-                    else:
-                        figures = figures_of(post, name, folder, log)
+                        # the bench's own post reads it, on the same window; the record keeps IIP3
+                        figures = {"iip3_dbm": figures["iip3_dbm"]}
                     for key, value in figures.items():
                         print(f"{name}_{key}_{tag} = {value:.6g}", flush=True)
                         printed[f"{name}_{key}_{tag}"] = float(f"{value:.6g}")
