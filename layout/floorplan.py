@@ -28,13 +28,13 @@ GAP = 10.0           # um between neighbouring blocks
 FF_PER_UM = 0.1      # narrow metal1-metal3 over substrate, area and fringe (architecture: Wire
                      # loads on schematics); the tank's 5 um metal4 bus reads about the same
 
-# block: (GDS, its top cell, orientation, lower left of its placed bounding box)
+# block: (GDS, its top cell, orientation); where each goes is worked out below
 BLOCKS = {
-    "lna_core": ("build/layout/lna_core.gds", "lna_core", "r0", (0.0, 0.0)),
-    "lna_bias": ("build/layout/lna_bias/lna_bias.gds", "lna_bias", "mirror_x", None),
-    "lna_cmos": ("build/layout/lna_cmos/lna_cmos.gds", "lna_cmos", "r0", None),
-    "lna_output": ("build/layout/lna_output/lna_output.gds", "lna_output", "mirror_y", None),
-    "lna_ctrl": ("build/ctrl/results/sky130hd/lna_ctrl/base/6_final.gds", "lna_ctrl", "r0", None),
+    "lna_core": ("build/layout/lna_core.gds", "lna_core", "r0"),
+    "lna_bias": ("build/layout/lna_bias/lna_bias.gds", "lna_bias", "mirror_x"),
+    "lna_cmos": ("build/layout/lna_cmos/lna_cmos.gds", "lna_cmos", "r0"),
+    "lna_output": ("build/layout/lna_output/lna_output.gds", "lna_output", "mirror_y"),
+    "lna_ctrl": ("build/ctrl/results/sky130hd/lna_ctrl/base/6_final.gds", "lna_ctrl", "r0"),
 }
 COIL_SIDE = 305.0    # um, the planned spiral's outside (architecture: Later, the on-chip coil)
 COIL_RUN = 100.0     # um of the tank bus from the core's port to the coil's
@@ -63,28 +63,37 @@ top = top_layout.create_cell("piano_tank_floorplan")
 placed = {}   # block: {"box": (x0, y0, x1, y1), "ports": {name: (x, y)}}
 
 
+SOURCES = {}  # block: (its layout, its top cell, its port labels), each GDS read once
+
+
+def source(name):
+    if name not in SOURCES:
+        path, cellname, _ = BLOCKS[name]
+        gds = root / path
+        if not gds.is_file():
+            fail(f"{gds} is missing (make layout, make ctrl)")
+        src = pya.Layout()
+        src.read(str(gds))
+        cell = src.cell(cellname)
+        if cell is None:
+            fail(f"no cell {cellname} in {gds}")
+        SOURCES[name] = (src, cell, ports_of(src, cell))
+    return SOURCES[name]
+
+
 def place(name, lower_left, insert=True):
     """Place a block with its bounding box's lower left at lower_left; with insert False, only
     where its ports would fall."""
-    path, cellname, orient, _ = BLOCKS[name]
-    src = pya.Layout()
-    gds = root / path
-    if not gds.is_file():
-        fail(f"{gds} is missing (make layout, make ctrl)")
-    src.read(str(gds))
-    cell = src.cell(cellname)
-    if cell is None:
-        fail(f"no cell {cellname} in {gds}")
-    t = pya.DTrans(TRANS[orient], pya.DVector(0, 0))
-    box = t * cell.dbbox()
-    move = pya.DVector(lower_left[0] - box.left, lower_left[1] - box.bottom)
-    t = pya.DTrans(TRANS[orient], move)
+    src, cell, labels = source(name)
+    orient = TRANS[BLOCKS[name][2]]
+    box = pya.DTrans(orient, pya.DVector(0, 0)) * cell.dbbox()
+    t = pya.DTrans(orient, pya.DVector(lower_left[0] - box.left, lower_left[1] - box.bottom))
     if insert:
         target = top_layout.create_cell(name)
         target.copy_tree(cell)
         top.insert(pya.DCellInstArray(target.cell_index(), t))
-    ports = {k: (t * pya.DPoint(*p)) for k, p in ports_of(src, cell).items()}
     b = t * cell.dbbox()
+    ports = {k: (t * pya.DPoint(*p)) for k, p in labels.items()}
     where = {"box": (b.left, b.bottom, b.right, b.top), "ports": {k: (p.x, p.y) for k, p in ports.items()}}
     if insert:
         placed[name] = where
@@ -92,10 +101,8 @@ def place(name, lower_left, insert=True):
 
 
 def size(name):
-    path, cellname, orient, _ = BLOCKS[name]
-    src = pya.Layout()
-    src.read(str(root / path))
-    b = pya.DTrans(TRANS[orient], pya.DVector(0, 0)) * src.cell(cellname).dbbox()
+    _, cell, _ = source(name)
+    b = pya.DTrans(TRANS[BLOCKS[name][2]], pya.DVector(0, 0)) * cell.dbbox()
     return b.width(), b.height()
 
 
