@@ -11,6 +11,7 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+CONFIGURED = "extracted, every cell its bench uses"
 
 
 def main(path):
@@ -48,12 +49,9 @@ def print_rows(specs, values, drawn):
             hit = [r for r in rows if r["where"] == where or r["where"].startswith(where + " sample")]
             return f"{float(pick(hit, key=lambda r: float(r['value']))['value']):.{digits}f}" if hit else "-"
         worst = pick(rows, key=lambda r: float(r["value"]))
-        # "configured": every cell the bench uses is as configured, the drawn ones extracted (the
-        # cmos bench uses lna_cmos alone)
-        names = {"configured": "extracted, every cell its bench uses (lna_cmos)" if spec["figure"].startswith("cmos.")
-                 else "extracted, every cell its bench uses"}
-        kinds = sorted({drawn if r["netlist"] == "schematic" and drawn else names.get(r["netlist"], r["netlist"])
-                        for r in rows})
+        # signoff's "configured": every cell the bench uses is as configured, the drawn ones extracted
+        kinds = sorted({drawn if r["netlist"] == "schematic" and drawn else CONFIGURED if r["netlist"] == "configured"
+                        else r["netlist"] for r in rows})
         bench = spec["figure"].split(".")[0]
         if bench == "ctrl_rtl":
             kinds = ["the control's RTL (Icarus, Verilator)"]

@@ -117,8 +117,8 @@ and its drivers on transistors.
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
-| cmos_channel | >= 98 % | 99.78 (no band) | - | 99.44 (ss_hot) | extracted, every cell its bench uses (lna_cmos) |
-| cmos_rcg | >= 1 and <= 1.5  | 1.21 (no band) | - | 1.12 (ss_hot) | extracted, every cell its bench uses (lna_cmos) |
+| cmos_channel | >= 98 % | 99.78 (no band) | - | 99.44 (ss_hot) | extracted, every cell its bench uses |
+| cmos_rcg | >= 1 and <= 1.5  | 1.21 (no band) | - | 1.12 (ss_hot) | extracted, every cell its bench uses |
 | supply_q | <= 3  | 2.47 (no band) | - | 2.83 (x_ss_low_hv_cold) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | peak_silicon | <= 6 % | 0.19 | 0.31 | 5.24 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | s11_silicon | <= -8 dB | -16.81 | -20.65 | -9.28 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
