@@ -3,7 +3,7 @@
 
 Dual-band low-noise amplifier IP, 1.85 GHz (cellular) and 2.45 GHz (Bluetooth), on SKY130.
 
-Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at 9c188a0 (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
+Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at 409cb3f (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
 the model's sweeps where named) and its netlist: "extraction" is the whole amplifier with every
 drawn block's extraction (capacitance only: the core, the bias block, the output follower and the
 tank's MOS capacitor), the coil's lumped model, the control's typed-out routed netlist and the
@@ -274,7 +274,7 @@ Each drawn block's area is its own sign-off's (runs C and B):
 | lna_bias | the constant-gm bias: the pfet mirror's 640 fingers in one common-centroid array, the reference pair, the resistor array, start-up and pd; 168 x 127 um | 21,293 um2 |
 | lna_output | the source-follower output stage; 52 x 53 um | 2,767 um2 |
 | lna_cmos | the tank's MOS capacitor; 19 x 17 um | 316 um2 |
-| lna_ctrl | the control decode, the flow's routed block; 60 x 60 um | 3,600 um2 |
+| lna_ctrl | the control decode, the flow's routed block (`make ctrl`); 60 x 60 um | 3,600 um2 (the flow's die) |
 
 The floorplan of the whole amplifier (`make floorplan`) places them in 486 x 244 um, about 0.12
 mm2, beside the coil (4.3 nH), which is a lumped model here and, as a spiral, will take more than
