@@ -81,7 +81,8 @@ pytest: deps extract ctrl
 
 # The crossing grid (architecture: Corners and crossings), outside CI: ac, noise, sp and the
 # silicon estimate at the 16 crossings of the specification's ranges and tt, both bands, each
-# point with its process's trim code; writes doc/crossings.md. A few minutes on 8 cores.
+# point with its process's trim code, on the bench's bond wires and on a stiff supply at the IP's
+# pins; writes doc/crossings.md. A few minutes on 8 cores.
 CROSSINGS_JOBS ?= 8
 .PHONY: crossings
 crossings: deps extract

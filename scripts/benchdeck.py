@@ -18,6 +18,7 @@ from pathlib import Path
 from rfmeas import MeasurementError, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
+SUPPLY_PARAMS = ("lbond", "rbond")
 CORE_INNER = re.compile(r"\bxdut\.xcore\.(x\w+)\.(\w+)")
 
 
@@ -30,7 +31,8 @@ def bench_text(name):
 
 def signoff_run():
     """(run folder, header, netlist, the corner's and band's params) of a command bench run at one
-    corner and band, from signoff's environment; MeasurementError naming what is not set."""
+    corner and band, from signoff's environment, with the supply's leads where the row sets them;
+    MeasurementError naming what is not set."""
     need = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD",
             "SIGNOFF_PROCESS_INDEX", "SIGNOFF_BAND")
     missing = [k for k in need if not os.environ.get(k)]
@@ -39,6 +41,11 @@ def signoff_run():
     params = {"vdd": float(os.environ["SIGNOFF_VDD"]),
               "process_index": int(float(os.environ["SIGNOFF_PROCESS_INDEX"])),
               "band": int(float(os.environ["SIGNOFF_BAND"]))}
+    # the supply's leads (benches/fixture.inc: lbond, rbond), where the row sets them
+    for name in SUPPLY_PARAMS:
+        value = os.environ.get(f"SIGNOFF_{name.upper()}")
+        if value:
+            params[name] = float(value)
     return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"],
             os.environ["SIGNOFF_NETLIST"], params)
 

@@ -6,12 +6,16 @@ usage: scripts/crossings.py [--jobs N] [--from-run DIR] [--out FILE]
 The grid (architecture: Corners and crossings) is ss and ff MOS, low and high passives, the
 supply's ends and the temperature's ends: 16 points, each with its process's trim code. They are
 the corners of signoff/crossings.toml (with those of signoff/piano_tank.toml, which it includes)
-whose attributes lie on the grid; a point missing or given twice fails the script. One
-`signoff sim` runs the ac, noise, sp and silicon benches at the 16 points and tt, both bands,
-into build/crossings/ (one corner a worker, one ngspice thread a run), and this script reads each
+whose attributes lie on the grid; a point missing or given twice fails the script. Each point
+runs on two supply networks: the bench's bond wires (1 nH and 0.1 ohm in each of vdd and vss,
+benches/fixture.inc) and a stiff supply at the IP's own pins (the leads at 0 H and 0 ohm, the
+specification's "1.8 V supply"). One `signoff sim` a supply runs the ac, noise, sp and silicon
+benches at the 16 points and tt, both bands, into build/crossings/ (bond wires) and
+build/crossings/stiff/ (one corner a worker, one ngspice thread a run), and this script reads each
 run's figures from its own log and writes the table (doc/crossings.md by default): every figure
-at every point and band, each row's worst point, the misses and the aims' misses, and band 0's
-peak span over the grid on both netlists with its midpoint, on which the tank is centred.
+at every point, band and supply, each row's worst point, the misses and the aims' misses, and
+band 0's peak span over the grid on both netlists and both supplies with its midpoint, on which
+the tank is centred.
 
 --from-run DIR writes the table from a finished run folder without simulating again.
 """
@@ -30,6 +34,13 @@ from trim import load  # noqa: E402
 CONFIG = "signoff/crossings.toml"
 BENCHES = ("ac", "noise", "sp", "silicon")
 BANDS = (0, 1)
+# The supply networks: (key, words, signoff sim's --at, the run's folder under the run folder,
+# the suffix of its run folders' names, the suffix of its benches' and rows' names)
+SUPPLIES = (
+    ("bond", "bond wires, 1 nH and 0.1 ohm in each of vdd and vss", [], "", "", ""),
+    ("stiff", "a stiff supply at the IP's pins", ["--at", "lbond=0", "--at", "rbond=0"], "stiff",
+     "_lbond_0.0_rbond_0.0", "_stiff"),
+)
 GRID = {"process": ("ss", "ff"), "res": ("low", "high"), "vdd": (1.62, 1.98), "temp": (-40, 105)}
 # (column, bench, figure, row, limit, aim): the row is the specification's or the project's
 # (peak_silicon, s11_silicon); the aim is the one that the drawn core's review set (issue 9,
@@ -66,35 +77,45 @@ def grid_points(config):
     return {on_grid[k]["name"]: on_grid[k] for k in order}
 
 
+def sim_command(names, jobs, out, at):
+    return ["signoff", "sim", "-j", str(jobs), CONFIG, *BENCHES, "--corner", ",".join(names),
+            "--at", "band=0,1", *at, "--samples", "0", "--out", str(out)]
+
+
 def run_grid(names, jobs, out):
-    cmd = ["signoff", "sim", "-j", str(jobs), CONFIG, *BENCHES, "--corner", ",".join(names),
-           "--at", "band=0,1", "--samples", "0", "--out", str(out)]
-    print("$ " + " ".join(cmd), flush=True)
-    proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
-    out.mkdir(parents=True, exist_ok=True)
-    (out / "sim.log").write_text(proc.stdout + proc.stderr)
-    # signoff sim exits 1 where a row misses, which the table shows; a run without a figure fails
-    broken = [x for x in proc.stdout.splitlines() if "not measured" in x or "exited with" in x]
-    if proc.returncode not in (0, 1) or broken:
-        sys.exit("crossings.py: signoff sim failed:\n" + "\n".join(broken or [proc.stdout[-3000:], proc.stderr[-3000:]]))
+    # the bond wires' run first: signoff sim empties its own folder, which holds the stiff one's
+    for _, _, at, sub, _, _ in SUPPLIES:
+        folder = out / sub if sub else out
+        cmd = sim_command(names, jobs, folder, at)
+        print("$ " + " ".join(cmd), flush=True)
+        proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "sim.log").write_text(proc.stdout + proc.stderr)
+        # signoff sim exits 1 where a row misses, which the table shows; a run without a figure fails
+        broken = [x for x in proc.stdout.splitlines() if "not measured" in x or "exited with" in x]
+        if proc.returncode not in (0, 1) or broken:
+            sys.exit("crossings.py: signoff sim failed:\n" + "\n".join(broken or [proc.stdout[-3000:], proc.stderr[-3000:]]))
 
 
 def figures(out, names):
-    """{(corner, band): {bench: {figure: value}}}, every bench's figures from its run's log."""
+    """{(corner, band): {bench + supply suffix: {figure: value}}}, every bench's figures on every
+    supply from its run's log ('ac' on the bond wires, 'ac_stiff' on the stiff supply)."""
     got = {}
     for name in names:
         for band in BANDS:
             got[name, band] = {}
-            for bench in BENCHES:
-                folder = out / "spec" / bench / f"{name}_band_{band:.1f}"
-                log = folder / ("command.log" if bench == "silicon" else "post.log")
-                if not log.is_file():
-                    sys.exit(f"crossings.py: no log of {bench} at {name} band {band} ({log})")
-                got[name, band][bench] = ngspice.read_figures(log.read_text())
+            for _, _, _, sub, run_suffix, suffix in SUPPLIES:
+                for bench in BENCHES:
+                    folder = (out / sub if sub else out) / "spec" / bench / f"{name}_band_{band:.1f}{run_suffix}"
+                    log = folder / ("command.log" if bench == "silicon" else "post.log")
+                    if not log.is_file():
+                        sys.exit(f"crossings.py: no log of {bench} at {name} band {band} ({log})")
+                    got[name, band][bench + suffix] = ngspice.read_figures(log.read_text())
     for (name, band), benches in got.items():
-        for _, bench, fig, *_ in COLUMNS:
-            if fig not in benches[bench]:
-                sys.exit(f"crossings.py: {bench} printed no {fig} at {name} band {band}")
+        for _, _, _, _, _, suffix in SUPPLIES:
+            for _, bench, fig, *_ in COLUMNS:
+                if fig not in benches[bench + suffix]:
+                    sys.exit(f"crossings.py: {bench + suffix} printed no {fig} at {name} band {band}")
     return got
 
 
@@ -131,8 +152,10 @@ def table(points, got, run_dir):
         "# The crossing grid",
         "",
         f"Run: `make crossings` (`signoff sim {CONFIG} {' '.join(BENCHES)} --corner "
-        f"<the 16 grid points and tt> --at band=0,1 --samples 0`) on "
-        f"{datetime.date.today().isoformat()}, design at {commit}, run folder `{run_dir}`. "
+        f"<the 16 grid points and tt> --at band=0,1 --samples 0`, once on the bench's bond wires "
+        f"and once more with `--at lbond=0 --at rbond=0`, a stiff supply at the IP's pins) on "
+        f"{datetime.date.today().isoformat()}, design at {commit}, run folder `{run_dir}` "
+        f"(the stiff supply's under `stiff/`). "
         "Every figure is from the drawn core's extraction (capacitance only) with the other "
         "blocks as schematics; the silicon columns are from the silicon estimate (the "
         "extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its "
@@ -141,46 +164,59 @@ def table(points, got, run_dir):
         "",
     ]
     for band in BANDS:
-        lines += [f"## Band {band} ({'1.85' if band == 0 else '2.45'} GHz)", "",
-                  "| point | corner | " + " | ".join(c[0] for c in COLUMNS) + " |",
-                  "|---|---|" + "---|" * len(COLUMNS)]
-        for name in names:
-            cells = []
-            for _, bench, fig, _, limit, aim in COLUMNS:
-                v = got[name, band][bench][fig]
-                mark = "" if judge(v, limit) else " (miss)"
-                if not mark and aim and not judge(v, aim):
-                    mark = " (aim)"
-                cells.append(f"{v:.2f}{mark}")
-            lines.append(f"| {name} | {describe(points[name])} | " + " | ".join(cells) + " |")
-        lines.append("")
+        for _, words, _, _, _, suffix in SUPPLIES:
+            lines += [f"## Band {band} ({'1.85' if band == 0 else '2.45'} GHz), {words}", "",
+                      "| point | corner | " + " | ".join(c[0] for c in COLUMNS) + " |",
+                      "|---|---|" + "---|" * len(COLUMNS)]
+            for name in names:
+                cells = []
+                for _, bench, fig, _, limit, aim in COLUMNS:
+                    v = got[name, band][bench + suffix][fig]
+                    mark = "" if judge(v, limit) else " (miss)"
+                    if not mark and aim and not judge(v, aim):
+                        mark = " (aim)"
+                    cells.append(f"{v:.2f}{mark}")
+                lines.append(f"| {name} | {describe(points[name])} | " + " | ".join(cells) + " |")
+            lines.append("")
     lines += ["## Worst point of each row", "",
+              "The rows on the stiff supply carry the suffix _stiff.", "",
               "| row | limit | aim | worst | where | points that miss the limit | points that miss the aim |",
               "|---|---|---|---|---|---|---|"]
-    for _, bench, fig, row, limit, aim in COLUMNS:
-        runs = [(got[n, b][bench][fig], n, b) for n in names for b in BANDS]
-        v, n, b = max(runs, key=lambda r: badness(r[0], limit))
-        miss = [f"{n} b{b} ({x:.2f})" for x, n, b in runs if not judge(x, limit)]
-        miss_aim = [f"{n} b{b} ({x:.2f})" for x, n, b in runs if aim and judge(x, limit)
-                    and not judge(x, aim)]
-        lines.append(f"| {row} | {bound_text(limit)} | {bound_text(aim) if aim else '-'} | "
-                     f"{v:.2f} | {n} band {b} | {', '.join(miss) or 'none'} | "
-                     f"{', '.join(miss_aim) or 'none'} |")
+    for _, _, _, _, _, suffix in SUPPLIES:
+        for _, bench, fig, row, limit, aim in COLUMNS:
+            runs = [(got[n, b][bench + suffix][fig], n, b) for n in names for b in BANDS]
+            v, n, b = max(runs, key=lambda r: badness(r[0], limit))
+            miss = [f"{n} b{b} ({x:.2f})" for x, n, b in runs if not judge(x, limit)]
+            miss_aim = [f"{n} b{b} ({x:.2f})" for x, n, b in runs if aim and judge(x, limit)
+                        and not judge(x, aim)]
+            lines.append(f"| {row + suffix} | {bound_text(limit)} | {bound_text(aim) if aim else '-'} | "
+                         f"{v:.2f} | {n} band {b} | {', '.join(miss) or 'none'} | "
+                         f"{', '.join(miss_aim) or 'none'} |")
     lines.append("")
-    grid = [n for n in names if n != "tt"]
+    lo, hi = peak_span(got, names)
     spans = {}
-    for bench in ("ac", "silicon"):
-        vals = [got[n, 0][bench]["peak_offset_pct"] for n in grid]
-        spans[bench] = (min(vals), max(vals))
-    lo = min(s[0] for s in spans.values())
-    hi = max(s[1] for s in spans.values())
+    for _, _, _, _, _, suffix in SUPPLIES:
+        for bench in ("ac", "silicon"):
+            vals = [got[n, 0][bench + suffix]["peak_offset_pct"] for n in names if n != "tt"]
+            spans[bench + suffix] = (min(vals), max(vals))
     lines += ["## Band 0's peak span over the grid", "",
-              f"Extraction: {spans['ac'][0]:+.2f} to {spans['ac'][1]:+.2f} %; silicon estimate: "
-              f"{spans['silicon'][0]:+.2f} to {spans['silicon'][1]:+.2f} %. Over both netlists "
+              f"On the bond wires, extraction: {spans['ac'][0]:+.2f} to {spans['ac'][1]:+.2f} %; "
+              f"silicon estimate: {spans['silicon'][0]:+.2f} to {spans['silicon'][1]:+.2f} %. "
+              f"On the stiff supply, extraction: {spans['ac_stiff'][0]:+.2f} to "
+              f"{spans['ac_stiff'][1]:+.2f} %; silicon estimate: {spans['silicon_stiff'][0]:+.2f} "
+              f"to {spans['silicon_stiff'][1]:+.2f} %. Over both netlists and both supplies "
               f"{lo:+.2f} to {hi:+.2f} %: a span of {hi - lo:.2f} % about a midpoint of "
               f"{(lo + hi) / 2:+.2f} %, so that a tank centred there reads at most "
               f"{(hi - lo) / 2:.2f} % at the grid's ends.", ""]
     return "\n".join(lines)
+
+
+def peak_span(got, names):
+    """Band 0's least and greatest signed peak over the grid (tt left out), both netlists and both
+    supplies."""
+    vals = [got[n, 0][bench + suffix]["peak_offset_pct"] for n in names if n != "tt"
+            for bench in ("ac", "silicon") for _, _, _, _, _, suffix in SUPPLIES]
+    return min(vals), max(vals)
 
 
 def main():

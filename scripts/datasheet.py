@@ -9,7 +9,8 @@ Runs read, none started here (make signoff and make crossings make them):
   C  `signoff run signoff/lna_core.toml`: build/signoff/lna_core (the drawn core's area)
   B  `signoff run signoff/BLOCK.toml` for lna_bias, lna_output and lna_cmos: build/signoff/BLOCK
      (each drawn block's area)
-  G  `make crossings`: build/crossings (ac, noise, sp and silicon at the 16 crossings and tt)
+  G  `make crossings`: build/crossings (ac, noise, sp and silicon at the 16 crossings and tt, on the
+     bond wires; build/crossings/stiff on a stiff supply at the IP's pins)
 The sign-off runs must have passed (verdict PASS, or OPEN only on rows of the pending list; a
 FAIL, an ERROR or a partial run is refused) and be of the files as they stand: every input that its report.json lists
 (decks, blocks, the extraction, the faults) is hashed again, and one that differs fails. A row of
@@ -53,11 +54,21 @@ GRID_ROWS = {
     "stability": ("sp", "k_min", False),
     "peak_silicon": ("silicon", "peak_offset_pct", True),
     "s11_silicon": ("silicon", "s11_db", False),
+    # the same on a stiff supply at the IP's pins (the grid's second supply)
+    "gain_stiff": ("ac_stiff", "gain_db", False),
+    "s11_stiff": ("ac_stiff", "s11_db", False),
+    "peak_stiff": ("ac_stiff", "peak_offset_pct", True),
+    "nf_stiff": ("noise_stiff", "nf_db", False),
+    "stability_stiff": ("sp_stiff", "k_min", False),
+    "peak_silicon_stiff": ("silicon_stiff", "peak_offset_pct", True),
+    "s11_silicon_stiff": ("silicon_stiff", "s11_db", False),
 }
 # The netlist that each row's bench simulates, where it isn't the whole amplifier on the extraction
 SOURCES = {
     "peak_silicon": "silicon estimate",
     "s11_silicon": "silicon estimate",
+    "peak_silicon_stiff": "silicon estimate",
+    "s11_silicon_stiff": "silicon estimate",
     "model": "model against the extraction",
 }
 

@@ -2,9 +2,9 @@
 
 # The crossing grid
 
-Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`) on 2026-12-25, design at ceee406-dirty, run folder `build/crossings`. Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`, once on the bench's bond wires and once more with `--at lbond=0 --at rbond=0`, a stiff supply at the IP's pins) on 2026-12-25, design at a2f345d-dirty, run folder `build/crossings` (the stiff supply's under `stiff/`). Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
 
-## Band 0 (1.85 GHz)
+## Band 0 (1.85 GHz), bond wires, 1 nH and 0.1 ohm in each of vdd and vss
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
@@ -26,7 +26,29 @@ Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon -
 | x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.79 | -11.29 | -4.71 | 3.42 | 15.74 | -3.63 | -12.63 |
 | x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.03 | -11.66 | -4.75 | 4.51 | 17.49 | -3.66 | -12.99 |
 
-## Band 1 (2.45 GHz)
+## Band 0 (1.85 GHz), a stiff supply at the IP's pins
+
+| point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, typical passives, 1.8 V, 27 C | 16.37 | -20.08 | -1.87 | 3.91 | 10.29 | -0.65 | -16.83 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.62 | -11.28 | 2.17 | 3.37 | 10.22 | 3.54 | -10.12 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.00 | -13.63 | 0.99 | 4.92 | 11.13 | 2.32 | -11.96 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.84 | -10.55 | 2.68 | 3.31 | 9.81 | 4.06 | -9.53 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.72 | -12.14 | 1.72 | 4.57 | 10.34 | 3.08 | -10.77 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.76 | -9.50 | -5.98 (aim) | 3.64 | 10.04 | -4.91 | -10.58 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 15.72 | -8.90 (aim) | -6.20 (miss) | 4.96 | 10.73 | -5.14 | -9.84 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 16.14 | -10.12 | -5.63 (aim) | 3.56 | 9.58 | -4.55 | -11.33 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 16.26 | -9.78 | -5.86 (aim) | 4.77 | 10.16 | -4.79 | -10.89 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.73 | -10.51 | 2.51 | 3.19 | 11.04 | 3.88 | -9.49 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.66 | -11.45 | 1.98 | 4.36 | 11.59 | 3.35 | -10.25 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.94 | -9.89 | 2.97 | 3.14 | 10.62 | 4.35 | -8.98 (aim) |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.98 | -10.57 | 2.41 | 4.21 | 11.16 | 3.79 | -9.54 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.89 | -10.20 | -5.82 (aim) | 3.48 | 10.84 | -4.75 | -11.39 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.12 | -10.69 | -5.91 (aim) | 4.60 | 11.57 | -4.83 | -11.91 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.25 | -10.83 | -5.50 | 3.40 | 10.38 | -4.42 | -12.17 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.52 | -11.32 | -5.59 | 4.48 | 11.03 | -4.50 | -12.70 |
+
+## Band 1 (2.45 GHz), bond wires, 1 nH and 0.1 ohm in each of vdd and vss
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
@@ -48,7 +70,31 @@ Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon -
 | x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 17.14 | -16.73 | -1.18 | 3.36 | 7.83 | -1.09 | -17.13 |
 | x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.43 | -17.65 | -1.19 | 4.45 | 8.20 | -1.10 | -18.08 |
 
+## Band 1 (2.45 GHz), a stiff supply at the IP's pins
+
+| point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
+|---|---|---|---|---|---|---|---|---|
+| tt | tt, typical passives, 1.8 V, 27 C | 17.14 | -17.91 | -1.07 | 3.88 | 6.36 | -0.96 | -18.45 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 16.23 | -14.23 | 0.14 | 3.33 | 6.75 | 0.27 | -14.12 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.67 | -23.23 | -1.64 | 4.91 | 7.40 | -1.51 | -24.28 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.44 | -12.72 | 1.07 | 3.27 | 6.47 | 1.20 | -12.62 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.36 | -16.91 | -0.34 | 4.54 | 6.88 | -0.21 | -16.63 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 17.15 | -12.13 | -3.29 | 3.59 | 5.65 | -3.20 | -12.37 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 17.20 | -11.82 | -3.54 | 4.91 | 6.02 | -3.45 | -12.02 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.48 | -13.08 | -2.52 | 3.51 | 5.40 | -2.43 | -13.35 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.65 | -13.38 | -2.82 | 4.73 | 5.76 | -2.73 | -13.64 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 16.27 | -12.73 | 1.11 | 3.15 | 7.40 | 1.23 | -12.60 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 16.28 | -14.63 | 0.41 | 4.34 | 7.67 | 0.53 | -14.41 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 16.47 | -11.58 | 1.96 | 3.10 | 7.10 | 2.08 | -11.47 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.57 | -12.75 | 1.15 | 4.18 | 7.42 | 1.28 | -12.59 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 17.19 | -14.62 | -2.47 | 3.42 | 6.24 | -2.38 | -14.93 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 17.45 | -15.59 | -2.51 | 4.55 | 6.57 | -2.43 | -15.93 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 17.50 | -15.58 | -1.78 | 3.35 | 5.98 | -1.70 | -15.94 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.82 | -16.41 | -1.85 | 4.43 | 6.25 | -1.76 | -16.80 |
+
 ## Worst point of each row
+
+The rows on the stiff supply carry the suffix _stiff.
 
 | row | limit | aim | worst | where | points that miss the limit | points that miss the aim |
 |---|---|---|---|---|---|---|
@@ -59,8 +105,15 @@ Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon -
 | stability | >= 1 | - | 4.81 | ff_cold band 1 | none | none |
 | peak_silicon | within +-6 | within +-5.6 | 5.24 | ff_cold band 0 | none | none |
 | s11_silicon | <= -8 | <= -9 | -9.28 | ff_cold band 0 | none | none |
+| gain_stiff | >= 12 | - | 15.00 | x_ss_low_lv_hot band 0 | none | none |
+| s11_stiff | <= -8 | <= -9 | -8.90 | ss_hot band 0 | none | ss_hot b0 (-8.90) |
+| peak_stiff | within +-6 | within +-5.6 | -6.20 | ss_hot band 0 | ss_hot b0 (-6.20) | ss_cold b0 (-5.98), x_ss_high_hv_cold b0 (-5.63), x_ss_high_hv_hot b0 (-5.86), x_ff_high_lv_cold b0 (-5.82), x_ff_high_lv_hot b0 (-5.91) |
+| nf_stiff | <= 5.5 | <= 5.2 | 4.96 | ss_hot band 0 | none | none |
+| stability_stiff | >= 1 | - | 5.40 | x_ss_high_hv_cold band 1 | none | none |
+| peak_silicon_stiff | within +-6 | within +-5.6 | -5.14 | ss_hot band 0 | none | none |
+| s11_silicon_stiff | <= -8 | <= -9 | -8.98 | ff_cold band 0 | none | ff_cold b0 (-8.98) |
 
 ## Band 0's peak span over the grid
 
-Extraction: -5.34 to +3.85 %; silicon estimate: -4.27 to +5.24 %. Over both netlists -5.34 to +5.24 %: a span of 10.57 % about a midpoint of -0.05 %, so that a tank centred there reads at most 5.29 % at the grid's ends.
+On the bond wires, extraction: -5.34 to +3.85 %; silicon estimate: -4.27 to +5.24 %. On the stiff supply, extraction: -6.20 to +2.97 %; silicon estimate: -5.14 to +4.35 %. Over both netlists and both supplies -6.20 to +5.24 %: a span of 11.44 % about a midpoint of -0.48 %, so that a tank centred there reads at most 5.72 % at the grid's ends.
 
