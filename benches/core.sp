@@ -19,8 +19,8 @@
 * The tank's fixed capacitance is the project's lna_cmos (its schematic: lna_cmos is no cell of this
 * configuration) behind its losses, design/cmos_loss.spice, as the top level joins them. The
 * controls follow band and the trim table (design/trim.spice, by process_index). vdd and vss reach
-* the chip through a bond wire each (1 nH, 0.1 ohm); the core's own decoupling closes the tank's
-* current.
+* the chip through a bond wire each (1 nH, 0.1 ohm); the coil returns to the core's rail vdd_tank,
+* on its own decoupling, which closes the tank's current.
 * Prints core_gain_db and core_s11_db at the centre.
 .param vdd=1.8 process_index=0 band=0
 .param fc={1.85e9 + 0.6e9*band}
@@ -40,9 +40,9 @@ Lbvss vss vss_bw 1n
 Rbvss vss_bw 0 0.1
 * coil stand-in: L with Rs, shunted by Rp, Q = 8 at 1.85 and 2.45 GHz
 .param lc=4.3n w1={2*3.14159265359*1.85e9} w2={2*3.14159265359*2.45e9}
-Lcoil vdd cs {lc}
+Lcoil vdd_tank cs {lc}
 Rcs cs tank {lc*w1*w2/(8*(w1+w2))}
-Rcp vdd tank {8*lc*(w1+w2)}
+Rcp vdd_tank tank {8*lc*(w1+w2)}
 * the follower's gate and the top level's tank wires
 Cfol tank vss 50f
 Cwire tank vss 15f
@@ -59,7 +59,7 @@ Et1 en_t1 vss vdd vss {trim1_code}
 * the 50 ohm port: EMF 2 V, so v_avail = 1 V
 Vsrc src vss dc 0 ac 2
 Rsrc src rfin 50
-Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss lna_core
+Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vdd_tank vss lna_core
 Rg1 g1 g1m {rg1}
 Xcmos_loss tank cg_cmos cmos_loss
 Xcmos cg_cmos vss lna_cmos

@@ -2,8 +2,10 @@
 * package. The deck's own supply source drives vdd_pcb (DC, or a ramp in the start-up bench);
 * the chip's vdd and vss reach it and ground through a lead each, by default a bond wire (lbond
 * 1 nH, rbond 0.1 ohm); a row that sets lbond = 0 and rbond = 0 puts a stiff supply at the IP's own
-* pins (ngspice takes the 0 ohm lead as 1e-12 ohm, with a warning). Every on-chip reference, the RF
-* port, the control levels and the mixer load, is the chip's vss. Each deck sets band
+* pins. A lead's resistance is at least 1 uohm: ngspice takes 0 ohm as 1e-12 ohm, whose
+* conductance drowns a transient's supply current in rounding (the pd bench read -72 to +114 uA).
+* Every on-chip reference, the RF port, the control levels and the mixer load, is the chip's vss.
+* Each deck sets band
 * (0 = 1.85 GHz, 1 = 2.45 GHz) from the row's `at`; the trim code comes from the trim table by
 * process_index. pd is low (operating) unless a deck sets pd=1 (power-down: pd follows the
 * chip's vdd, falling to 0 in 1 ns at pd_release, never by default). Defaults for running a deck
@@ -12,9 +14,9 @@
 .param lbond=1n rbond=0.1
 .include design/trim.spice
 Lbvdd vdd_pcb vdd_bw {lbond}
-Rbvdd vdd_bw vdd {rbond}
+Rbvdd vdd_bw vdd {max(rbond, 1u)}
 Lbvss vss vss_bw {lbond}
-Rbvss vss_bw 0 {rbond}
+Rbvss vss_bw 0 {max(rbond, 1u)}
 Eband band vss vdd vss {band}
 Etrim0 trim0 vss vdd vss {trim0_code}
 Etrim1 trim1 vss vdd vss {trim1_code}

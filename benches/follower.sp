@@ -11,7 +11,8 @@
 * The extracted core renumbers its devices, so the deck reads no device of the amplifier: it reads
 * replicas, a copy of Mfb and a copy of one sink unit (the sizes of lna_feedback, which
 * tests/test_follower_replicas.py holds equal), whose terminals voltage sources put at the
-* amplifier's own node voltages. They draw from those sources, not from the amplifier.
+* amplifier's own node voltages. They draw from those sources, not from the amplifier. Mfb's
+* drain is the core's rail vdd_tank, behind Rdec from vdd.
 .param band=0
 .param fc={1.85e9 + 0.6e9*band}
 .csparam fc={fc}
@@ -28,7 +29,7 @@ Rsrc src rfin 50
 * the base sinks and of the 1x trim sink. The 2x trim sink's two units have sources that the
 * extracted netlist can't name (two equivalent nets); each is the same unit behind the same enable
 * at the same current as a base-sink unit, so its headroom is theirs.
-Erd rd 0 vdd 0 1
+Erd rd 0 xdut.vdd_tank 0 1
 Erg rg 0 xdut.tank 0 1
 Ers rs 0 xdut.xcore.xfb.sfb 0 1
 Erb rb 0 vss 0 1
@@ -73,7 +74,7 @@ echo "v_sfb_v = $&v_sfb"
 ac lin 1 $&fc $&fc
 let vgs = v(xdut.tank) - v(xdut.xcore.xfb.sfb)
 let vbs = v(vss) - v(xdut.xcore.xfb.sfb)
-let vds = v(vdd) - v(xdut.xcore.xfb.sfb)
+let vds = v(xdut.vdd_tank) - v(xdut.xcore.xfb.sfb)
 let i_sig = $gm * vgs + $gmbs * vbs + $gds * vds
 let i_pk = mag(i_sig) * v_ref
 let floor = $i_dc / i_pk

@@ -10,14 +10,15 @@
 .csparam fc={fc}
 .param vdd=1.8
 Vvdd vdd_pcb 0 {vdd}
-* the package's bond wires, as in the fixture: the tank's current closes through the decoupling
+* the package's bond wires, as in the fixture: the tank's current closes through the decoupling,
+* whose rail vdd_tank the coil returns to
 Lbvdd vdd_pcb vdd_bw 1n
 Rbvdd vdd_bw vdd 0.1
 Lbvss vss vss_bw 1n
 Rbvss vss_bw 0 0.1
 Esw sw vss vdd vss {1-band}
-Xcoil vdd tank coil
-Xtank tank sw vdd vss lna_tank
+Xcoil vdd_tank tank coil
+Xtank tank sw vdd vdd_tank vss lna_tank
 .include design/cmos_loss.spice
 Xcmos_loss tank cg_cmos cmos_loss
 Xcmos cg_cmos vss lna_cmos

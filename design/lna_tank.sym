@@ -8,9 +8,9 @@ V {}
 S {}
 E {}
 L 4 -80 -20 80 -20 {}
-L 4 80 -20 80 80 {}
-L 4 80 80 -80 80 {}
-L 4 -80 80 -80 -20 {}
+L 4 80 -20 80 100 {}
+L 4 80 100 -80 100 {}
+L 4 -80 100 -80 -20 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=tank dir=inout}
 T {@#0:pinname} -75 -6 0 0 0.2 0.2 {}
@@ -21,8 +21,11 @@ L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=vdd dir=inout}
 T {@#2:pinname} -75 34 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
-B 5 -102.5 57.5 -97.5 62.5 {name=vss dir=inout}
+B 5 -102.5 57.5 -97.5 62.5 {name=vdd_tank dir=inout}
 T {@#3:pinname} -75 54 0 0 0.2 0.2 {}
-T {@symname} -75 85 0 0 0.25 0.25 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=vss dir=inout}
+T {@#4:pinname} -75 74 0 0 0.2 0.2 {}
+T {@symname} -75 105 0 0 0.25 0.25 {}
 T {@name} -80 -35 0 0 0.25 0.25 {}
-T {switched bank, Rq, supply decoupling} -75 100 0 0 0.15 0.15 {}
+T {switched bank, Rq, supply decoupling} -75 120 0 0 0.15 0.15 {}

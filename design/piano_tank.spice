@@ -12,8 +12,9 @@ Xctrl band trim0 trim1 pd sw en_b0 en_b1 en_t0 en_t1 pd_b vdd vss lna_ctrl
 Xbias i_g1 i_fb i_out vcas ibias pd pd_b vdd vss lna_bias
 * the drawn core: the cascoded input stage, its replica and Cin; the active shunt feedback (follower,
 * Rf + Cc to g1, band and trim sinks); the switched bank, Rq and the supply decoupling. g1 is the
-* node of Cin, Rb and Cc, g1m M1's gate.
-Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss lna_core
+* node of Cin, Rb and Cc, g1m M1's gate. vdd_tank is the core's rail on its decoupling, behind
+* Rdec from vdd: the coil returns there, so the tank's current closes on chip.
+Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vdd_tank vss lna_core
 * Rg1: M1's distributed gate resistance, which neither the kit's model (no gate resistance) nor a
 * capacitance-only extraction holds, from the drawn geometry (make layout solves the network and
 * logs it): 64 fingers of 2.5/0.15 um poly contacted at both ends, 48.2 ohm/sq x 16.7 sq / 12 =
@@ -28,8 +29,8 @@ Vg1m g1p g1m dc 0
 * and Rpo, the drawn gate's; ideal resistors, beside the cell as Rg1 is; design review F26)
 Xcmos_loss tank cg_cmos cmos_loss
 Xcmos cg_cmos vss lna_cmos
-* lumped coil, outside the core, beside it
-Xcoil vdd tank coil
+* lumped coil, outside the core, beside it, from the core's rail vdd_tank to tank
+Xcoil vdd_tank tank coil
 * output follower into the mixer
 Xout tank out i_out vdd vss lna_output
 * Wire loads between the blocks, from the floorplan of the whole amplifier (layout/floorplan.py,
@@ -48,13 +49,13 @@ Cw_tank_out tank vss 3f
 Cw_tank_cmos tank vss 5f
 * lna_bias to the core's replica: 11 um
 Cw_i_g1 i_g1 vss 1f
-* lna_bias to the core's cascode gate: 86 um
-Cw_vcas vcas vss 9f
-* lna_bias over the core's top edge to its right edge (the feedback's reference): 426 um
-Cw_i_fb i_fb vss 43f
-* lna_bias to lna_output's sink diode: 233 um
+* lna_bias to the core's cascode gate: 84 um
+Cw_vcas vcas vss 8f
+* lna_bias over the core's top edge to its right edge (the feedback's reference): 422 um
+Cw_i_fb i_fb vss 42f
+* lna_bias to lna_output's sink diode: 231 um
 Cw_i_out i_out vss 23f
-* lna_ctrl round the core's right side to the band switch's gate at its bottom edge: 582 um
+* lna_ctrl round the core's right side to the band switch's gate at its bottom edge: 580 um
 Cw_sw sw vss 58f
 * lna_ctrl to the core: 68 um
 Cw_en_b0 en_b0 vss 7f
@@ -64,9 +65,9 @@ Cw_en_b1 en_b1 vss 4f
 Cw_en_t0 en_t0 vss 8f
 * lna_ctrl to the core: 75 um
 Cw_en_t1 en_t1 vss 8f
-* lna_ctrl along the core's top edge to lna_bias's pd gates: 250 um
+* lna_ctrl along the core's top edge to lna_bias's pd gates: 249 um
 Cw_pd_b pd_b vss 25f
-* the pd pin at lna_ctrl to lna_bias's pd gates: 252 um
+* the pd pin at lna_ctrl to lna_bias's pd gates: 250 um
 Cw_pd pd vss 25f
 * the output to the mixer's input, outside the IP: 200 um, planned
 Cw_out out vss 20f

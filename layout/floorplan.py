@@ -9,7 +9,7 @@
 # table. design/piano_tank.spice carries the same capacitors (tests/test_floorplan.py).
 #
 # Placement (um, the core's lower left at 0 0, y up): the coil's port 100 um above the core's tank
-# and vdd ports at its top edge (the lumped coil, not drawn; its outline is the spiral's planned
+# and vdd_tank ports at its top edge (the lumped coil, not drawn; its outline is the spiral's planned
 # 305 um square); lna_cmos and lna_output on the tank bus above the core, either side of that port,
 # lna_output mirrored top to bottom so its tank port faces the core; lna_bias left of the core,
 # mirrored left to right so that its ports (on its left edge as drawn) face the core's i_g1 and

@@ -4,22 +4,29 @@
 # sky130::*); this script places them and draws every wire, via, tap ring and label itself.
 #
 # Floorplan (x to the right, y up; um as drawn from the current table; make layout logs them):
-#   the core, 310 x 174 um. Bottom band (y 0 - 136): Cin | Cc, a column of four 30 um units and
+#   the core, 308 x 172 um. Bottom band (y 0 - 136): Cin | Cc, a column of four 30 um units and
 #   one of a 28 um unit at its foot (x 0 - 64: rfin on Cin's bottom plates at the left edge, g1 the
 #   top plates joined by metal4 bars, rfc on Cc's bottom-plate strip at its right, up to Rf's
-#   end); the gap column with Rf; Csw (x 77 - 101, its
+#   end); the gap column with Rf; Csw (x 75 - 99, its
 #   top at the band's top) over Msw's ring (two rows of 32 fingers, 23 x 19 um); the supply
-#   decoupling (x 102 - 310, 208 x 135 um): Mdec's 4 rows, a tap strip either side of each, under
-#   a 6 x 4 array of Cdec and Cg, whose bottom plates are one vss sheet. Top band (y 138 - 174):
+#   decoupling (x 100 - 308, 208 x 135 um): Mdec's 4 rows, a tap strip either side of each, under
+#   a 6 x 4 array of Cdec and Cg, whose bottom plates are one vss sheet. Top band (y 138 - 172):
 #   the vss foot bus (metal3); the input stage (x 47 - 92, 46 x 16 um in its tap ring, as wide
 #   as its wider row) ending left of the right part of Csw's plate, so the tank bus (metal4 over the
 #   stage) drops straight onto it; Csw's column sits as far right as the stage needs to clear
 #   Cvcas, so any Csw unit from 19 to 24 um draws from its row alone. Over the stage Rq and the
-#   tank port, Mfb beside (a tap strip under it); Rsd; the sink array (65 x 18 um in its ring);
-#   Cvcas at the top left; Rdec at the right end; the vdd bus (metal3) along the top edge.
-# Ports: tank and vdd side by side at the top edge (the coil's port); g1 and g1m side by side left
-# of the stage (the top level's Rg1 joins them); rfin, i_g1 on the left edge; vcas, the enables
-# on the top edge; sw on the bottom edge; i_fb on the right edge; vss on the stage's foot bus.
+#   tank port, Mfb beside (a tap strip under it); Rsd; the sink array (67 x 18 um in its ring);
+#   Cvcas at the top left; the vdd_tank bus (metal3 + metal4) along the top edge, widened down to
+#   the sinks' ring right of Rq. Right of the sinks (x 194 - 306) a vdd_tank plate (metal3 +
+#   metal4) from the foot bus up into that bus, over Rdec at the right end (12 x 23 um), whose
+#   outer ends join the vdd bar on the right edge; under the foot bus a metal2 sheet (115 x 10 um)
+#   joins the plate to the decoupling's top bar. vdd_tank is the coil's supply on its own
+#   decoupling: the core's whole DC comes in at vdd, through Rdec, and the coil's RF current
+#   closes through the decoupling, not through the chip's vdd.
+# Ports: tank and vdd_tank side by side at the top edge (the coil's port); g1 and g1m side by side
+# left of the stage (the top level's Rg1 joins them); rfin, i_g1 on the left edge; vcas, the
+# enables on the top edge; sw on the bottom edge; i_fb and vdd on the right edge; vss on the
+# stage's foot bus.
 
 # ----------------------------------------------------------------------------------------------
 # Sizes: one table. Each row is the schematic device it draws (block, instance, kit model, W, L,
@@ -49,10 +56,10 @@ set SIZES {
   lna_feedback XMst1a nfet_01v8        12    0.15    2  1
   lna_feedback XMt1b  nfet_01v8        3     0.25    2  1
   lna_feedback XMst1b nfet_01v8        12    0.15    2  1
-  lna_tank     XCsw   cap_mim_m3_1     22.2  22.2    1  1
+  lna_tank     XCsw   cap_mim_m3_1     22.1  22.1    1  1
   lna_tank     XMsw   nfet_01v8        320   0.15   64  1
   lna_tank     XRsd   res_high_po      0.35  89      1  1
-  lna_tank     XRq    res_high_po      5.73  7.2     1  1
+  lna_tank     XRq    res_high_po      5.73  5.5     1  1
   lna_tank     XRdec  res_generic_po   12    1       1  4
   lna_tank     XMdec  nfet_01v8        950   5      38  4
   lna_tank     XCdec  cap_mim_m3_1     30    30      1 22
@@ -64,7 +71,10 @@ set DEC_COLS   6     ;# columns of the MIM array over Mdec (Cdec, and Cg at the 
 set RSD_SEGS   9     ;# Rsd in 9 straight pieces in series
 set VSS_BUS    4.0   ;# um of metal3 for the stage's vss (24 mA at 6.8 mA/um, 3 x the typical 8 mA)
 set TANK_BUS   4.0   ;# um of metal2 + metal3 + metal4 for tank (M2's 24 mA)
-set VDD_BUS    4.0   ;# um of metal3 + metal4 for vdd along the top edge
+set VDD_BUS    4.0   ;# um of metal3 + metal4 for vdd_tank on the top edge: the core's DC from Rdec
+                     ;# to the coil's port (54 mA at 2 x 6.8 mA/um; 3 x the typical 10.5 mA is 31.5)
+set VDD_IN     2.4   ;# um of metal1 to metal4 for vdd, its port to Rdec's outer ends (the same DC:
+                     ;# 46 mA at 2 x 2.8 + 2 x 6.8 mA/um)
 set D1_BUS     2.4   ;# um of metal2 between M1's drains and M2's sources (lateral share only)
 set SINK_BUS   1.7   ;# um of metal3 for sfb and the sinks' vss (4.5 mA at 2.8 mA/um)
 set BASE_BUS   1.0   ;# um of metal2 for a base sink's bus (half its 4.5 mA from either side)
@@ -350,7 +360,7 @@ proc draw_caps {X0 Y0} {
     set CP(box) [list $X0 [expr {$ybot - 0.8}] [lindex [bbox cc] 2] [expr {$ytop + 0.8}]]
 }
 # ----------------------------------------------------------------------------------------------
-# Bottom band, right: the supply decoupling. Mdec's rows (gates vdc on metal2 straps over every
+# Bottom band, right: the supply decoupling. Mdec's rows (gates vdd_tank on metal2 straps over every
 # row of gate pads, sources, drains and body vss on metal1 down every strip) under a MIM array
 # whose bottom plates are one vss sheet of metal3: Cdec, with Cg (top plates i_fb) at the top of
 # column 0.
@@ -461,7 +471,7 @@ proc draw_decap {X0 Y0} {
             via v2 [expr {$x - 0.5}] [expr {$yy - 0.14}] [expr {$x + 0.5}] [expr {$yy + 0.14}] 0.06 0.06
         }
     }
-    # top plates: vdc bars of metal4 above and below the array; Cg's stub rises alone
+    # top plates: vdd_tank bars of metal4 above and below the array; Cg's stub rises alone
     set ybar0 [expr {$ry0 - 2.4}]; set ybar1 [expr {$ry1 + 1.6}]
     set xs {}
     foreach c $cols {
@@ -471,7 +481,7 @@ proc draw_decap {X0 Y0} {
     }
     m4 [expr {$rx0 - 2.0}] $ybar0 [expr {$rx1 + 2.0}] [expr {$ybar0 + 0.8}]
     m4 [expr {[lindex $xs 1] - 0.26}] $ybar1 [expr {$rx1 + 2.0}] [expr {$ybar1 + 0.8}]
-    # vdc: metal2 end bars down and up to the metal4 bars at the corners, outside the sheet
+    # vdd_tank: metal2 end bars down and up to the metal4 bars at the corners, outside the sheet
     foreach xe [list [expr {$rx0 - 1.2}] [expr {$rx1 + 1.2}]] xi [list [expr {$x0 - 0.7}] [expr {$x1 + 0.7}]] {
         m2 [expr {min($xe, $xi) - 0.3}] [expr {$yb - 0.25}] [expr {max($xe, $xi) + 0.3}] [expr {$yb + 0.25}]
         m2 [expr {$xe - 0.3}] [expr {$ybar0 + 0.4}] [expr {$xe + 0.3}] [expr {$yb + 0.25}]
@@ -482,7 +492,7 @@ proc draw_decap {X0 Y0} {
     m2 [expr {$xe - 0.3}] [expr {$yt - 0.25}] [expr {$xe + 0.3}] [expr {$ybar1 + 0.4}]
     stack $xe [expr {$ybar1 + 0.4}] m2 m4
     set DC(box) [list [expr {$rx0 - 2.0}] $ybar0 [expr {$rx1 + 2.0}] [expr {$ybar1 + 0.8}]]
-    set DC(vdc) [list [expr {$rx1 + 2.0}] $ybar1]
+    set DC(bar) [list [expr {[lindex $xs 1] - 0.26}] $ybar1 [expr {$rx1 + 2.0}] [expr {$ybar1 + 0.8}]]
     set DC(ifb) [list [top_stub cg [expr {$ybar1 + 0.8}]] [expr {$ybar1 + 0.8}]]
     set DC(sheet) [list $mx0 $ry0 $mx1 $ry1]
     set DC(ring) [list $rx0 $ry0 $rx1 $ry1]
@@ -732,10 +742,10 @@ proc draw_sinks {X0 Y0} {
 # ----------------------------------------------------------------------------------------------
 # The core: the blocks placed and joined, and the ports.
 # ----------------------------------------------------------------------------------------------
-proc port_order {} {return {rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss}}
+proc port_order {} {return {rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vdd_tank vss}}
 proc pn {name} {expr {[lsearch [port_order] $name] + 1}}
 proc draw_core {} {
-    global S G GEO IN CP DC SW SK VSS_BUS TANK_BUS VDD_BUS SINK_BUS RSD_SEGS CORE VCAS_GAP
+    global S G GEO IN CP DC SW SK VSS_BUS TANK_BUS VDD_BUS VDD_IN SINK_BUS RSD_SEGS CORE VCAS_GAP
     # ---- bottom band: Cin | Cc, the gap column (Rf), the third column (Csw, Msw, Cvcas), decap
     set YB 4.5
     draw_caps 0 [expr {$YB + 2.0}]
@@ -807,9 +817,12 @@ proc draw_core {} {
     # the tank port: metal4 from the bus up to the top edge, left of Rq
     set xtp [expr {[lindex [bbox rq] 0] - 1.5 - $TANK_BUS}]
     m4 $xtp $tb0 [expr {$xtp + $TANK_BUS}] $yvdd1
-    # the vdd bus along the top edge (metal3), from the tank port to the right end
+    # the vdd_tank bus along the top edge (metal3 + metal4), from the tank port to the right end:
+    # the core's DC from Rdec to the coil's port, and the coil's RF return to the decoupling
     m3 [expr {$xtp + $TANK_BUS + 0.5}] $yvdd0 $xR $yvdd1
-    # Mfb: gate (both straps, on the tank bus below), drains up to vdd, sources down to sfb
+    m4 [expr {$xtp + $TANK_BUS + 0.5}] $yvdd0 $xR $yvdd1
+    via v3 [expr {$xtp + $TANK_BUS + 0.8}] [expr {$yvdd0 + 0.3}] [expr {$xR - 0.3}] [expr {$yvdd1 - 0.3}]
+    # Mfb: gate (both straps, on the tank bus below), drains up to vdd_tank, sources down to sfb
     set xa [lindex $G(mfb,top) 0 2]; set xb [lindex $G(mfb,top) end 3]
     strap mfb top 0.45 [expr {$xa - 1.6}]; strap mfb bot 0.45 [expr {$xa - 1.6}]
     m1 [expr {$xa - 1.6}] [expr {$tb1 - 0.2}] [expr {$xa - 1.0}] [expr {[lindex $G(mfb,top) 0 1] + 0.115}]
@@ -833,7 +846,7 @@ proc draw_core {} {
     set xt1 [lindex [bbox mfb] 2]
     foreach layer {psubdiff locali metal1} {rect $layer [expr {$ix1 - 0.6}] [expr {$iy1 - 0.6}] $xt1 $iy1}
     foreach layer {psubdiffcont mcon} {rect $layer [expr {$ix1 - 0.3}] [expr {$iy1 - 0.385}] [expr {$xt1 - 0.3}] [expr {$iy1 - 0.215}]}
-    # Rq: tank below, vdd above
+    # Rq: tank below, vdd_tank above
     lassign [res_end rq 0] x y
     stack $x [expr {$y}] m1 m4 0.26 0.26
     m4 [expr {$x - 0.4}] [expr {$tb1 - 0.3}] [expr {$x + 0.4}] $y
@@ -844,7 +857,7 @@ proc draw_core {} {
     lassign $SW(box) mx0 my0 mx1 my1
     lassign $DC(ring) rx0 ry0 rx1 ry1
     m1 [expr {$mx1 - 0.6}] [expr {$my0}] [expr {$rx0 + 0.6}] [expr {$my0 + 0.6}]
-    # ---- Csw's bottom plate (sd) down to Msw's sd pad; Rsd from sd (up in metal2) to vdd
+    # ---- Csw's bottom plate (sd) down to Msw's sd pad; Rsd from sd (up in metal2) to vdd_tank
     lassign $G(csw,bx) bxa bxb
     set xsd [expr {($bxa + $bxb) / 2.0}]
     m3 [expr {$SW(sdx) - 0.4}] [expr {$SW(sdy) - 1.4}] [expr {$SW(sdx) + 0.4}] [expr {$my1 + 0.3}]
@@ -888,7 +901,7 @@ proc draw_core {} {
     lassign $SK(vss) vx0 vy0 vx1 vy1
     m3 [expr {$vx1 + 0.5}] [expr {$F + 1.0}] [expr {$vx1 + 1.7}] $vy1
     m3 [expr {$vx1 - 0.2}] $vy0 [expr {$vx1 + 1.7}] $vy1
-    # enables and vdd (Msref) up to the top edge in metal2
+    # enables and Msref's gate (lna_feedback's vdd, the core's vdd_tank) up to the top edge in metal2
     foreach t $SK(sws) {
         lassign $t nm sw en
         # the gate line rises from the strap's end, left of the switch
@@ -902,7 +915,7 @@ proc draw_core {} {
             lappend EN($en) $xe
         }
     }
-    # en_t1 drives two switches: one port on the first, the second joined under the vdd bus
+    # en_t1 drives two switches: one port on the first, the second joined under the vdd_tank bus
     set CORE(en) [array get EN]
     # ---- i_fb: the reference's drain down to a metal4 line in the gap between the bands, which
     # Cg's top plates reach and which ends at the right edge as the port
@@ -985,25 +998,68 @@ proc draw_core {} {
     lassign $IN(g1m) gmx gmb gmt
     m3 [expr {$ix0 - 1.5}] [expr {$gmb - 0.3}] [expr {$gmx + 1.2}] [expr {$gmt + 0.3}]
     set CORE(g1m) [list [expr {$ix0 - 1.5}] [expr {$gmb - 0.3}] [expr {$gmb + 0.9}]]
-    # ---- Rdec: vdd above, vdc down to the decap's corner (metal2 under the foot bus)
+    # ---- Rdec at the right end, between the foot bus and the top bus: its inner ends (each
+    # unit's bottom) are vdd_tank, its outer ends (each unit's top) the core's vdd. The whole DC
+    # of the core (M1 and the follower) comes in at the vdd port and goes through Rdec to the bus.
     set gRd [make sky130_fd_pr__res_generic_po [list w [dict get $S(Rdec) w] l [dict get $S(Rdec) l] m [dict get $S(Rdec) m] guard 0]]
     lassign [size_of $gRd] rdw rdh
-    res rdec sky130_fd_pr__res_generic_po [list w [dict get $S(Rdec) w] l [dict get $S(Rdec) l] m [dict get $S(Rdec) m] guard 0] [expr {$xR - $rdw - 3.0}] [expr {$F + $VSS_BUS + 1.0}]
+    res rdec sky130_fd_pr__res_generic_po [list w [dict get $S(Rdec) w] l [dict get $S(Rdec) l] m [dict get $S(Rdec) m] guard 0] \
+        [expr {$xR - $VDD_IN - 0.6 - $rdw}] [expr {$F + $VSS_BUS + 1.0}]
     set ends $G(rdec,ends)
     set n [llength $ends]
     lassign [bbox rdec] ra rb rc rd
+    # the vdd bar: metal1 to metal4 along the right edge, VDD_IN wide, over the outer ends' height
+    set xb0 [expr {$xR - $VDD_IN}]
+    set yb0 [lindex $ends 1 1]; set yb1 [lindex $ends end 3]
+    if {$yb1 > $yvdd0 - 0.4} {error "draw_core: Rdec's top end reaches the top bus"}
+    # the vdd_tank plate: metal3 + metal4 from the sinks' vss riser to over Rdec (0.3 short of the
+    # vdd bar), from 0.4 over the foot bus up into the top bus
+    set xp0 [expr {[lindex $SK(vss) 2] + 1.7 + 1.0}]
+    set xp1 [expr {$xb0 - 0.3}]
+    set yp0 [expr {$F + $VSS_BUS + 0.4}]
+    m3 $xp0 $yp0 $xp1 $yvdd1
+    m4 $xp0 $yp0 $xp1 $yvdd1
+    via v3 [expr {$xp0 + 0.3}] [expr {$yp0 + 0.3}] [expr {$xp1 - 0.3}] [expr {$yvdd1 - 0.3}]
+    # the top bus widened down to the sinks' ring (metal3 + metal4) from Rq to the plate: the
+    # coil's RF return runs along it, some 100 um from its port to the plate; Rq's body and Mfb's
+    # gate (tank) stay 2 um or more below it
+    set yw0 [expr {max([lindex $SK(vss) 3], [lindex [bbox rsd] 3], [lindex [bbox mfb] 3] + 2.0) + 0.5}]
+    set xw0 [expr {[lindex [bbox rq] 2] + 1.0}]
+    m3 $xw0 $yw0 $xp0 $yvdd1
+    m4 $xw0 $yw0 $xp0 $yvdd1
+    via v3 [expr {$xw0 + 0.3}] [expr {$yw0 + 0.3}] [expr {$xp0 - 0.3}] [expr {$yvdd1 - 0.3}]
+    # every end's contact row gets via1 and metal2 (2 um of metal1 + metal2: 11 mA at 2.8 mA/um,
+    # a unit's end 7.9 mA at 3 x); the inner ends go straight up to the plate (via2), the outer
+    # ends right to the bar in metal1 + metal2, under the plate's edge
     for {set i 0} {$i < $n} {incr i} {
         lassign [res_end rdec $i] x y a b c d
-        if {$i % 2 == 0} {m1 [expr {$ra - 1.2}] $b $c $d} else {m1 $a $b [expr {$rc + 1.2}] $d}
+        via v1 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        if {$i % 2 == 0} {
+            via v2 [expr {$a + 0.1}] [expr {$b + 0.1}] [expr {$c - 0.1}] [expr {$d - 0.1}]
+        } else {
+            m1 [expr {$c - 0.2}] $b $xR $d
+            m2 [expr {$c - 0.2}] [expr {$b + 0.04}] $xR [expr {$d - 0.04}]
+        }
     }
-    m1 [expr {$ra - 1.8}] [lindex $ends 0 1] [expr {$ra - 1.0}] [lindex $ends end-1 3]
-    m1 [expr {$rc + 1.0}] [lindex $ends 1 1] [expr {$rc + 1.8}] [expr {$yvdd0 + 0.6}]
-    stack [expr {$rc + 1.4}] [expr {$yvdd0 + 0.4}] m1 m3
-    lassign $DC(vdc) vdx vdy
-    set xv [expr {$ra - 1.4}]
-    stack $xv [lindex $ends 0 1] m1 m2
-    m2 [expr {$xv - 0.15}] [expr {$vdy + 0.1}] [expr {$xv + 0.15}] [lindex $ends 0 1]
-    m2 [expr {min($xv, $vdx - 0.8) - 0.15}] [expr {$vdy + 0.1}] [expr {max($xv, $vdx - 0.8) + 0.15}] [expr {$vdy + 0.7}]
+    m1 $xb0 $yb0 $xR $yb1
+    m2 $xb0 $yb0 $xR $yb1
+    foreach k {v1 v2 v3} {via $k [expr {$xb0 + 0.2}] [expr {$yb0 + 0.2}] [expr {$xR - 0.2}] [expr {$yb1 - 0.2}] 0.1 0.1}
+    set CORE(vdd) [list $xR [expr {($yb0 + $yb1) / 2.0}]]
+    # the link to the decoupling (the coil's RF return): a metal2 sheet from under the plate's
+    # foot, under the foot bus and the i_fb line, down to the top plates' metal4 bar, joined to
+    # the plate by a via2 row and to the bar by via2 + via3 along the bar (clear of the vss riser
+    # from the sheet of bottom plates), and at the right end to the gates' metal2 riser
+    lassign $DC(bar) bx0 by0 bx1 by1
+    lassign $DC(sheet) - - sx1
+    set ysh1 [expr {$yp0 + 1.6}]
+    if {$ysh1 > $yb0 - 0.5} {error "draw_core: the decoupling's link reaches Rdec's outer end"}
+    m2 $xp0 $by0 $xR $ysh1
+    via v2 [expr {$xp0 + 0.3}] [expr {$yp0 + 0.3}] [expr {$xp1 - 0.3}] [expr {$ysh1 - 0.3}]
+    foreach {la lb} [list [expr {max($xp0, $bx0) + 0.3}] [expr {$sx1 - 6.0 - 0.6}] [expr {$sx1 + 0.6}] [expr {$bx1 - 0.3}]] {
+        if {$lb - $la < 1.0} continue
+        via v2 $la [expr {$by0 + 0.2}] $lb [expr {$by1 - 0.2}]
+        via v3 $la [expr {$by0 + 0.2}] $lb [expr {$by1 - 0.2}]
+    }
     set CORE(right) $xR
     set CORE(yif) $yif
     # the floorplan, in the log
@@ -1014,7 +1070,7 @@ proc draw_core {} {
         puts [format "lna_core.tcl: %-12s x %7.2f .. %7.2f  y %7.2f .. %7.2f  (%.1f x %.1f um)" $what $a $d $c $e [expr {$d - $a}] [expr {$e - $c}]]
     }
     puts [format "lna_core.tcl: the core      x 0 .. %.2f  y 0 .. %.2f" $xR $yvdd1]
-    set CORE(vdd) [list $yvdd0 $yvdd1 $xtp]
+    set CORE(bus) [list $yvdd0 $yvdd1 $xtp]
 }
 proc draw_ports {} {
     global CORE G CP IN TANK_BUS
@@ -1024,7 +1080,7 @@ proc draw_ports {} {
     label_port g1 metal4 {*}$CORE(g1) [pn g1]
     lassign $CORE(g1m) gmx gmb gmt
     label_port g1m metal3 $gmx $gmb [expr {$gmx + 0.5}] $gmt [pn g1m]
-    lassign $CORE(vdd) yv0 yv1 xtp
+    lassign $CORE(bus) yv0 yv1 xtp
     label_port tank metal4 $xtp [expr {$top - 0.5}] [expr {$xtp + $TANK_BUS}] $top [pn tank]
     lassign $CORE(vcas) a b
     label_port vcas metal2 $a [expr {$top - 0.5}] $b $top [pn vcas]
@@ -1036,7 +1092,7 @@ proc draw_ports {} {
         set x [lindex $xs 0]
         label_port $en metal2 [expr {$x - 0.15}] [expr {$top - 0.5}] [expr {$x + 0.15}] $top [pn $en]
         if {[llength $xs] > 1} {
-            # the second switch of the same enable: joined under the vdd bus in metal1
+            # the second switch of the same enable: joined under the vdd_tank bus in metal1
             set x2 [lindex $xs end]
             set yj [expr {$yv0 - 0.8}]
             foreach xx $xs {stack $xx $yj m1 m2 0.26 0.26}
@@ -1045,7 +1101,9 @@ proc draw_ports {} {
     }
     lassign $CORE(sw) a b
     label_port sw metal2 $a 0 $b 0.5 [pn sw]
-    label_port vdd metal3 [expr {$xtp + $TANK_BUS + 1.0}] [expr {$top - 0.5}] [expr {$xtp + $TANK_BUS + 3.0}] $top [pn vdd]
+    label_port vdd_tank metal3 [expr {$xtp + $TANK_BUS + 1.0}] [expr {$top - 0.5}] [expr {$xtp + $TANK_BUS + 3.0}] $top [pn vdd_tank]
+    lassign $CORE(vdd) xv yv
+    label_port vdd metal3 [expr {$xv - 0.5}] [expr {$yv - 1.0}] $xv [expr {$yv + 1.0}] [pn vdd]
     label_port vss metal3 [lindex $IN(box) 0] $CORE(F) [expr {[lindex $IN(box) 0] + 0.5}] [expr {$CORE(F) + 2.0}] [pn vss]
 }
 # ----------------------------------------------------------------------------------------------
@@ -1061,7 +1119,7 @@ if {$PART eq "input"} {draw_input 0 0}
 if {$PART in {decap}} {
     draw_decap 0 0
     lassign $DC(box) x0 y0
-    box_um $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.8}]; label vdc c metal4
+    box_um $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.8}]; label vdd_tank c metal4
     lassign $DC(ring) x0 y0
     box_um $x0 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 0.5}]; label vss c metal1
     lassign $DC(ifb) x y

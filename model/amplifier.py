@@ -11,7 +11,10 @@ Nodes (all measured from the chip's vss):
     tank  the LC tank: cascode drain, coil, Csw, Cmos, Rq, both followers' gates
     sfb   the feedback follower's source: Rf + Cc back to g1, the sinks
     sd    the band switch's drain, under Csw
-    vdd   the chip's supply: the coil, Rq, both followers' drains, the decoupling, the bond wires
+    vdd   the chip's supply pin: Rdec into the core's rail, the output follower's drain, the bias
+          and the control, the bond wires
+    vdd_tank  the core's rail behind Rdec, on its decoupling: the coil, Rq, Rsd, the feedback
+          follower's drain
     out   the output follower's source, the pin
     mix   the mixer's input behind the 100 pF DC block
 
@@ -24,16 +27,17 @@ Elements, per block, each from its block's short-circuit admittance at the band 
                    input gm2 + gmbs2 in d1's shunt; the cascode's gm2 + gmbs2 into tank
                    (Y[tank, d1] - Y[d1, tank]) and its gds2 (d1-tank)
   feedback         Rf + Cc in series (g1-sfb), Mfb's gm_fb (sfb from tank) and Cgs (sfb-tank),
-                   its drain current from vdd, sfb's shunt (gm_fb + gmbs + gds + the sinks)
-  tank             the coil (L, Rs, Rp, fitted over the grid), Csw (tank-sd), the switch in sd's
-                   shunt (band 0: Ron = 1/G; band 1: Coff), sd-vdd (Rsd, and in band 0
-                   the switch's gate overlap through the control's pull-up), Rq (tank-vdd), lna_cmos
-                   (Rcg in series with Cmos), the core's own junctions and wires (tank's shunt),
-                   the floorplan's two wire loads
+                   its drain current from vdd_tank, sfb's shunt (gm_fb + gmbs + gds + the sinks)
+  tank             the coil (L, Rs, Rp, fitted over the grid; vdd_tank-tank), Csw (tank-sd), the
+                   switch in sd's shunt (band 0: Ron = 1/G; band 1: Coff), sd-vdd_tank (Rsd),
+                   sd-vdd (in band 0 the switch's gate overlap through the control's pull-up), Rq
+                   (tank-vdd_tank), lna_cmos (Rcg in series with Cmos), the core's own junctions and
+                   wires (tank's shunt), the floorplan's two wire loads
   output follower  gm_o (out from tank), Cgs_o, the output conductance (out's shunt: gm_o +
                    gmbs_o + gds_o + the sink), into the mixer load (bench)
-  rails            the core's decoupling as vdd's shunt (series R and C), the bond wires of vdd
-                   and vss in series between vdd and vss through the ideal source (bench)
+  rails            Rdec (vdd-vdd_tank), the core's decoupling as vdd_tank's shunt (series R and
+                   C), the bond wires of vdd and vss in series between vdd and vss through the
+                   ideal source (bench)
 
 A pair of a block's ports is either a two-terminal element (G + jwC, or the series forms above)
 taken from the side that no device drives, plus a transconductance where a device drives one
@@ -53,7 +57,7 @@ from rfmeas import MeasurementError
 from . import blocks
 from .elements import (T0, Coil, Gm, Noise, Parallel, Series, SeriesRL, stamp, thermal)
 
-NODES = ("rfin", "g1", "g1m", "d1", "tank", "sfb", "sd", "vdd", "out", "mix")
+NODES = ("rfin", "g1", "g1m", "d1", "tank", "sfb", "sd", "vdd", "vdd_tank", "out", "mix")
 
 # The plan's and the bench's values, not measured (named as such, architecture: Model)
 RS_OHM = 50.0                 # the RF port
@@ -74,8 +78,8 @@ BLOCK_PORTS = {"core": blocks.CORE_PORTS, "output": blocks.OUT_PORTS,
 DRIVEN = {("d1", "g1m"): "gm1",            # M1
           ("tank", "d1"): "gm2",           # the cascode: its current follows its source
           ("sfb", "tank"): "gm_fb",        # the feedback follower
-          ("vdd", "tank"): "gm_fb_drain",  # and its drain current, from vdd
-          ("vdd", "sfb"): "g_fb_drain_s",
+          ("vdd_tank", "tank"): "gm_fb_drain",  # and its drain current, from vdd_tank
+          ("vdd_tank", "sfb"): "g_fb_drain_s",
           ("out", "tank_o"): "gm_o",       # the output follower
           ("vdd_o", "tank_o"): "gm_o_drain",
           ("vdd_o", "out"): "g_o_drain_s",
@@ -83,18 +87,16 @@ DRIVEN = {("d1", "g1m"): "gm1",            # M1
           ("tank", "vdd"): "gm2_vcas_tank",
           ("g1", "vdd"): "ig1_vdd",        # M1's replica current (i_g1) follows vdd
           ("sd", "vdd"): "sw_gate_vdd"}    # band 0: the switch's gate is the control's vdd
-# A drive known from another pair's: the cascode's current that vcas moves leaves the tank as
-# it enters d1, so the tank-vdd pair, driven both ways (the followers' drains from vdd), splits
-# into Rq's branch and the two drives.
-MIRRORED = {("tank", "vdd"): ("d1", "vdd")}
 # two-terminal elements in series form (the others are G + jwC)
-SERIES = {("g1", "sfb"): "rf_cc", ("vdd", None): "dec", ("tank_m", None): "cmos"}
+SERIES = {("g1", "sfb"): "rf_cc", ("vdd_tank", None): "dec", ("tank_m", None): "cmos"}
 NAMES = {("rfin", "g1"): "cin", ("rfin", None): "rfin_plate", ("g1", None): "g1_shunt",
          ("g1", "g1m"): "g1_g1m", ("g1m", None): "cgs1", ("g1m", "d1"): "cgd1",
          ("d1", None): "d1_shunt", ("d1", "tank"): "cascode_out", ("g1", "sfb"): "rf_cc",
          ("tank", "sfb"): "cgs_fb", ("sfb", None): "sfb_shunt", ("tank", "sd"): "csw",
-         ("sd", None): "switch", ("sd", "vdd"): "sd_vdd", ("tank", "vdd"): "rq", ("tank", None):
-         "tank_core", ("vdd", None): "dec", ("sfb", "vdd"): "fb_drain", ("tank_o", "out"):
+         ("sd", None): "switch", ("sd", "vdd_tank"): "sd_vdd", ("sd", "vdd"): "sd_gate",
+         ("tank", "vdd_tank"): "rq", ("tank", "vdd"): "tank_vdd", ("tank", None): "tank_core",
+         ("vdd", "vdd_tank"): "rdec", ("vdd_tank", None): "dec", ("vdd", None): "vdd_shunt",
+         ("sfb", "vdd_tank"): "fb_drain", ("tank_o", "out"):
          "cgs_o", ("out", None): "out_shunt", ("tank_o", "vdd_o"): "cgd_o", ("tank_o", None):
          "tank_o_shunt", ("tank_m", None): "cmos", ("vdd_l", "tank_l"): "coil"}
 
@@ -207,19 +209,11 @@ def from_block_runs(runs, band, temp_c):
     def pair(a, b):
         """A pair of ports as a two-terminal branch and the drives between them:
         (branch admittance, {(out, ctrl): drive}). Driven one way, the branch is what the
-        undriven side sees; driven both ways, one drive is known from its mirror; not driven,
-        the branch is the pair's symmetric part (the rest is left over)."""
+        undriven side sees; not driven, the branch is the pair's symmetric part (the rest is left
+        over). No pair is driven both ways: the feedback follower's drain sits on vdd_tank, the
+        cascode's vcas drive on vdd."""
         def y(p, q):
             return yc[pidx[p], pidx[q]]
-        for out, ctrl in ((a, b), (b, a)):
-            if (out, ctrl) in MIRRORED:
-                m_out, m_ctrl = MIRRORED[(out, ctrl)]
-                known = -(y(m_out, m_ctrl) - y(m_ctrl, m_out))
-                br = known - y(out, ctrl)
-                drives = {(out, ctrl): known}
-                if (ctrl, out) in DRIVEN:
-                    drives[(ctrl, out)] = y(ctrl, out) + br
-                return br, drives
         for out, ctrl in ((a, b), (b, a)):
             if (out, ctrl) in DRIVEN:
                 br = -y(ctrl, out)
@@ -265,10 +259,10 @@ def from_block_runs(runs, band, temp_c):
 # The devices taken as nonlinear, by the model's nodes: the drain current is drawn from node d
 # into node s, and is a function of the voltages u of the two terminals that the signal moves
 # (model/blocks.Probes.nonlinear: M1's gate and drain, the cascode's source and drain, each follower's
-# gate and source); the other two stay where they are (vss, vcas, vdd).
+# gate and source); the other two stay where they are (vss, vcas, vdd_tank, vdd).
 NONLINEAR = {"m1": {"d": "d1", "s": "vss", "u": ("g1m", "d1")},
              "m2": {"d": "tank", "s": "d1", "u": ("d1", "tank")},
-             "mfb": {"d": "vdd", "s": "sfb", "u": ("tank", "sfb")},
+             "mfb": {"d": "vdd_tank", "s": "sfb", "u": ("tank", "sfb")},
              "mo": {"d": "vdd", "s": "out", "u": ("tank", "out")}}
 TAYLOR_ORDER = 5
 

@@ -9,11 +9,12 @@ is a port of its own, held by an ideal ac source through 1 F, and a 1 H inductor
 neighbours for DC only (at 50 MHz it is 0.3 Gohm). The ports:
 
     core (lna_core with lna_bias and lna_ctrl on its vdd):
-        rfin g1 g1m tank vdd, and three inner nets found by their devices (model/netlist.py):
-        d1 (M1's drain), sfb (the feedback follower's source), sd (the band switch's drain)
+        rfin g1 g1m tank vdd vdd_tank, and three inner nets found by their devices
+        (model/netlist.py): d1 (M1's drain), sfb (the feedback follower's source), sd (the band
+        switch's drain)
     lna_output:   tank_o (Mo's gate), out, vdd_o
     lna_cmos:     tank_m (its gate port behind Rcg and Rpo, design/cmos_loss.spice)
-    coil:         vdd_l, tank_l
+    coil:         vdd_l (on the core's rail vdd_tank), tank_l
 
 One .ac sweep per port, that port at 1 V and the rest at 0 V, gives each block's short-circuit
 admittance matrix Y[p, q] = current into port p for 1 V on port q (the blocks' own pins, so the
@@ -47,13 +48,13 @@ F_STEP_HZ = 5e6              # offsets and sum frequencies, and a point near DC
 DC_SWEEP_V = 0.06            # each nonlinear device's two moving terminals swept +-60 mV around
 DC_STEP_V = 0.01             # its operating point, 13 x 13 points
 
-CORE_PORTS = ("rfin", "g1", "g1m", "d1", "tank", "sfb", "sd", "vdd")
+CORE_PORTS = ("rfin", "g1", "g1m", "d1", "tank", "sfb", "sd", "vdd", "vdd_tank")
 OUT_PORTS = ("tank_o", "out", "vdd_o")
 CMOS_PORTS = ("tank_m",)
 COIL_PORTS = ("vdd_l", "tank_l")
 PORTS = CORE_PORTS + OUT_PORTS + CMOS_PORTS + COIL_PORTS
 # where each port joins the amplifier's model node
-MODEL_NODE = {"tank_o": "tank", "vdd_o": "vdd", "tank_m": "tank", "vdd_l": "vdd", "tank_l": "tank"}
+MODEL_NODE = {"tank_o": "tank", "vdd_o": "vdd", "tank_m": "tank", "vdd_l": "vdd_tank", "tank_l": "tank"}
 OP_PARAMS = ("id", "gm", "gds", "gmbs", "vgs", "vds", "vdsat", "cgg", "cgs", "cgd")
 
 
@@ -92,7 +93,8 @@ class Probes:
     @property
     def nodes(self):
         return {"rfin": "rfin", "g1": "g1", "g1m": "g1m", "d1": self.core.d1, "tank": "tank",
-                "sfb": self.core.sfb, "sd": self.core.sd, "vdd": "vdd", "tank_o": "tank_o",
+                "sfb": self.core.sfb, "sd": self.core.sd, "vdd": "vdd", "vdd_tank": "vdd_tank",
+                "tank_o": "tank_o",
                 "out": "out", "vdd_o": "vdd_o", "tank_m": "tank_m", "vdd_l": "vdd_l",
                 "tank_l": "tank_l"}
 
@@ -107,11 +109,11 @@ class Probes:
     def nonlinear(self):
         """The devices whose drain current the model takes as a polynomial in the voltages of the
         two terminals that the signal moves (the other two sit on vss or on nodes that the model
-        takes as still: M2's gate on vcas, the followers' drains on vdd):
+        takes as still: M2's gate on vcas, the followers' drains on vdd_tank and vdd):
         {name: (Device, (moving net, moving net), the net the current is drawn from)}."""
         c = self.core
         return {"m1": (c.m1, ("g1m", c.d1), c.d1), "m2": (c.m2, (c.d1, "tank"), "tank"),
-                "mfb": (c.mfb, ("tank", c.sfb), "vdd"), "mo": (self.mo, ("tank_o", "out"), "vdd_o")}
+                "mfb": (c.mfb, ("tank", c.sfb), "vdd_tank"), "mo": (self.mo, ("tank_o", "out"), "vdd_o")}
 
     @property
     def noisy(self):
@@ -139,12 +141,13 @@ def deck_body(p, fc):
         f".include {Path(__file__).resolve().parent.parent / 'design' / 'trim.spice'}",
         f".include {Path(__file__).resolve().parent.parent / 'design' / 'cmos_loss.spice'}",
         ".param " + " ".join(f"a_{q}=0" for q in PORTS),
-        "* supply: the ideal source, the two bond wires' DC drop (0.2 ohm in all), 1 H to each block",
+        "* supply: the ideal source, the two bond wires' DC drop (0.2 ohm in all), 1 H to each block;",
+        "* the coil's from the core's rail vdd_tank, as the top level joins them",
         "Vvdd vdd_src 0 {vdd}",
         "Rbw vdd_src vdd_dc 0.2",
         "Lf_vdd vdd_dc vdd 1",
         "Lf_vdd_o vdd_dc vdd_o 1",
-        "Lf_vdd_l vdd_dc vdd_l 1",
+        "Lf_vdd_l vdd_tank vdd_l 1",
         "* control levels as the bench fixture makes them, from the chip's vdd",
         "Eband band 0 vdd 0 {band}",
         "Etrim0 trim0 0 vdd 0 {trim0_code}",
@@ -153,7 +156,7 @@ def deck_body(p, fc):
         "Eibias ibias 0 vdd 0 0.5",
         "Xctrl band trim0 trim1 pd sw en_b0 en_b1 en_t0 en_t1 pd_b vdd 0 lna_ctrl",
         "Xbias i_g1 i_fb i_out vcas ibias pd pd_b vdd 0 lna_bias",
-        "Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd 0 lna_core",
+        "Xcore rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vdd_tank 0 lna_core",
         "* DC joints: rfin to vss (the source's DC path), g1 to g1m (Rg1 carries no DC), the",
         "* tank's four blocks to one DC node",
         "Lf_rfin rfin 0 1",

@@ -30,8 +30,8 @@ def hand_figures(amp):
     """The architecture's hand equations at the centre, from the model's own elements:
     the tank's ZL, f0 and loaded Q; the loop gain T = gm1 ZL A_fb; Rf' = Rf + 1/gm_fb;
     Zin = Rf' / (1 + T) in parallel with M1's input; Av = (v_g1 / v_avail) gm1 ZL A_out.
-    Left out, as the hand equations leave them out: the supply's own impedance (vdd is ground
-    here), the couplings of the extraction, the loop's reach back through Cgd."""
+    Left out, as the hand equations leave them out: the supply's own impedance (vdd and vdd_tank
+    are ground here), the couplings of the extraction, the loop's reach back through Cgd."""
     from .amplifier import C_DC_BLOCK_F, C_MIX_F, R_MIX_OHM, RG1_OHM, RS_OHM
     e = {x.name: x for x in amp.elements}
     w = 2 * np.pi * amp.fc
@@ -50,7 +50,7 @@ def hand_figures(amp):
 
     def y_tank(w):
             # the switched branch: Csw in series with the switch (Ron in band 0, Coff in band 1)
-        ysw = 1.0 / (1.0 / e["csw"].y(w) + 1.0 / (e["switch"].y(w) + e["sd_vdd"].y(w)))
+        ysw = 1.0 / (1.0 / e["csw"].y(w) + 1.0 / (e["switch"].y(w) + e["sd_vdd"].y(w) + e["sd_gate"].y(w)))
         return (e["coil"].y(w) + e["rq"].y(w) + e["cmos"].y(w) + e["tank_core"].y(w) + ysw
                 + e["cgs_fb"].y(w) * (1 - a_fb) + e["cgs_o"].y(w) * (1 - a_out)
                 + e["cgd_o"].y(w) + e["tank_o_shunt"].y(w) + e["wire_tank_coil"].y(w)

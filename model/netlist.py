@@ -175,31 +175,31 @@ class CoreNets:
     sd: str          # the band switch's drain, under Csw
     m1: Device       # input device: the nfet whose gate is g1m, its source on vss
     m2: Device       # cascode: the nfet whose gate is vcas and whose diffusion is on tank
-    mfb: Device      # feedback follower: the nfet whose gate is tank, its drain on vdd
+    mfb: Device      # feedback follower: the nfet whose gate is tank, its drain on vdd_tank
     msw: Device      # band switch: the nfet whose gate is sw
     rf: Device       # feedback resistor: the resistor with a terminal on sfb
-    rq: Device       # the tank's loss resistor: the resistor from tank to vdd
+    rq: Device       # the tank's loss resistor: the resistor from tank to vdd_tank
 
 
 def core_nets(netlist, instance="xcore"):
     """Find the core's inner nets in the netlist a run simulates (extracted or schematic core)."""
     text = Path(netlist).read_text()
     pins = ["rfin", "g1", "g1m", "tank", "vcas", "i_g1", "i_fb", "en_b0", "en_b1", "en_t0",
-            "en_t1", "sw", "vdd", "0"]
+            "en_t1", "sw", "vdd", "vdd_tank", "0"]
     devs = flatten(text, "lna_core", instance, pins)
     mos = [d for d in devs if d.kind == "nfet"]
     m1 = one(mos, "M1 (gate on g1m, source on vss)", lambda d: d.g == "g1m" and "0" in (d.d, d.s))
     d1 = other(m1, "0")
     m2 = one(mos, "the cascode (gate on vcas, diffusions on tank and M1's drain)",
              lambda d: d.g == "vcas" and {d.d, d.s} == {"tank", d1})
-    mfb = one(mos, "the feedback follower (gate on tank, drain on vdd)",
-              lambda d: d.g == "tank" and "vdd" in (d.d, d.s) and d.nets[3] == "0")
-    sfb = other(mfb, "vdd")
+    mfb = one(mos, "the feedback follower (gate on tank, drain on vdd_tank)",
+              lambda d: d.g == "tank" and "vdd_tank" in (d.d, d.s) and d.nets[3] == "0")
+    sfb = other(mfb, "vdd_tank")
     msw = one(mos, "the band switch (gate on sw)", lambda d: d.g == "sw")
     sd = other(msw, "0")
     res = [d for d in devs if d.kind == "res"]
     rf = one(res, "Rf (a resistor on the follower's source)", lambda d: sfb in d.nets[:2])
-    rq = one(res, "Rq (a resistor from tank to vdd)", lambda d: set(d.nets[:2]) == {"tank", "vdd"})
+    rq = one(res, "Rq (a resistor from tank to vdd_tank)", lambda d: set(d.nets[:2]) == {"tank", "vdd_tank"})
     return CoreNets(d1, sfb, sd, m1, m2, mfb, msw, rf, rq)
 
 

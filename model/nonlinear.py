@@ -29,7 +29,7 @@ interaction through the loop. The output is the sum over k of v_out per ampere o
 times I3_k. H(-f) = conj H(f); DC is taken at the grid's lowest point, 5 MHz
 (a follower's sink holds its DC current, so its terminals take the shift). Left out: the sinks'
 and the switch's own distortion, the terminals that the model holds still (M2's gate on vcas,
-the followers' drains on vdd), and everything above third order.
+the followers' drains on vdd_tank and vdd), and everything above third order.
 """
 import numpy as np
 

@@ -26,8 +26,10 @@ def named(amp, runs=None):
         "gm_fb_ms": -e["gm_fb"].gm * 1e3,             # the feedback follower
         "g_sfb_ms": e["sfb_shunt"].g * 1e3,           # its source: gm + gmbs + gds + the sinks
         "csw_ff": e["csw"].c * 1e15,                  # the switched MIM
-        "g_sd_vdd_ms": e["sd_vdd"].g * 1e3,           # Rsd; band 0: the switch's gate overlap
-                                                      # through the control's pull-up        "c_tank_core_ff": e["tank_core"].c * 1e15,    # the core's junctions, overlaps, wires on tank
+        "g_sd_vdd_ms": e["sd_vdd"].g * 1e3,           # Rsd, sd to the core's rail vdd_tank
+        "g_sd_gate_ms": e["sd_gate"].g * 1e3,         # band 0: the switch's gate overlap through
+                                                      # the control's pull-up, sd to vdd
+        "c_tank_core_ff": e["tank_core"].c * 1e15,    # the core's junctions, overlaps, wires on tank
         "cmos_pf": e["cmos"].c * 1e12,                # lna_cmos: Cmos in series with
         "rcg_ohm": e["cmos"].r,                       # Rcg
         "l_nh": e["coil"].l * 1e9,                    # the coil
@@ -42,9 +44,10 @@ def named(amp, runs=None):
         p["ron_ohm"] = 1.0 / sw.g if sw.g > 0 else float("inf")    # the band switch, on
     else:
         p["coff_ff"] = sw.c * 1e15                                 # the band switch, off
+    p["rdec_ohm"] = 1.0 / e["rdec"].g                             # Rdec, vdd to vdd_tank
     dec = e["dec"]
     if hasattr(dec, "r"):
-        p["rdec_ohm"], p["cdec_pf"] = dec.r, dec.c * 1e12          # the core's decoupling
+        p["r_dec_ohm"], p["cdec_pf"] = dec.r, dec.c * 1e12         # the core's decoupling
     c = amp.taylor.get("m1", {})                      # M1's DC sweep: i = gm1 v + gm2 v^2 + gm3 v^3
     if c:                                              # in its gate voltage, drain held
         p["m1_gm1_ms"] = c[(1, 0)] * 1e3

@@ -181,16 +181,17 @@ def test_friis_and_cascaded_intercept():
 
 
 FLAT_CORE = """* a flat core as an extraction writes it: devices and nets renumbered
-.subckt lna_core rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vss
+.subckt lna_core rfin g1 g1m tank vcas i_g1 i_fb en_b0 en_b1 en_t0 en_t1 sw vdd vdd_tank vss
 X7 a_10_20# g1m vss vss sky130_fd_pr__nfet_01v8 ad=0.5 pd=2.9 as=0.5 ps=2.9 w=2.5 l=0.15 m=60
 X3 a_10_20# vcas tank vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=84
-X12 vdd tank n_5# vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=32
+X12 vdd_tank tank n_5# vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 m=32
 X40 n_5# i_fb a_77_1# vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 m=40
 X41 vss en_b0 a_77_1# vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 m=40
 X2 a_30_30# sw vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 m=64
 X9 n_5# a_1_1# vss sky130_fd_pr__res_high_po_5p73 l=3.25
 X8 g1 a_1_1# sky130_fd_pr__cap_mim_m3_1 l=30 w=30
-X17 vdd tank vss sky130_fd_pr__res_high_po_5p73 l=7.2
+X17 vdd_tank tank vss sky130_fd_pr__res_high_po_5p73 l=5.5
+X18 vdd vdd_tank sky130_fd_pr__res_generic_po w=12 l=1
 X50 tank a_30_30# sky130_fd_pr__cap_mim_m3_1 l=22.15 w=22.15
 C1 g1m tank 1.4f
 .ends

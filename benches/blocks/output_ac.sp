@@ -30,8 +30,8 @@ Vlb1 ig1b 0 1
 Vlb2 ifbb 0 1
 Vlb3 ibiasb 0 1
 Cvb vcasb 0 2p
-Xcoil vdd tank coil
-Xtk tank sw vdd 0 lna_tank
+Xcoil vdd_tank tank coil
+Xtk tank sw vdd vdd_tank 0 lna_tank
 Cx tank 0 0.15p
 XoutB tank outb ioutb vdd 0 lna_output
 CdcB outb ldb 100p

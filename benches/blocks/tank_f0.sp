@@ -16,8 +16,8 @@ Rbvdd vdd_bw vdd 0.1
 Lbvss vss vss_bw 1n
 Rbvss vss_bw 0 0.1
 Esw sw vss vdd vss {1-band}
-Xcoil vdd tank coil
-Xtank tank sw vdd vss lna_tank
+Xcoil vdd_tank tank coil
+Xtank tank sw vdd vdd_tank vss lna_tank
 .include design/cmos_loss.spice
 Xcmos_loss tank cg_cmos cmos_loss
 * Vcmos: 0 V into lna_cmos's gate port, whose current is the Cmos branch's

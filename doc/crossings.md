@@ -2,95 +2,95 @@
 
 # The crossing grid
 
-Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`, once on the bench's bond wires and once more with `--at lbond=0 --at rbond=0`, a stiff supply at the IP's pins) on 2026-12-25, design at a2f345d-dirty, run folder `build/crossings` (the stiff supply's under `stiff/`). Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
+Run: `make crossings` (`signoff sim signoff/crossings.toml ac noise sp silicon --corner <the 16 grid points and tt> --at band=0,1 --samples 0`, once on the bench's bond wires and once more with `--at lbond=0 --at rbond=0`, a stiff supply at the IP's pins) on 2026-12-25, design at 4ffcd1e-dirty, run folder `build/crossings` (the stiff supply's under `stiff/`). Every figure is from the drawn core's extraction (capacitance only) with the other blocks as schematics; the silicon columns are from the silicon estimate (the extraction less the signal MIMs' plate-to-plate overlap). Each point runs with its process's trim code. Peak figures are signed (the gain peak above the centre is positive); the rows judge their magnitude.
 
 ## Band 0 (1.85 GHz), bond wires, 1 nH and 0.1 ohm in each of vdd and vss
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 15.95 | -19.92 | -1.02 | 3.94 | 10.71 | 0.19 | -16.81 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.27 | -11.53 | 3.06 | 3.38 | 6.38 | 4.42 | -10.35 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.57 | -13.11 | 1.99 | 4.96 | 9.14 | 3.32 | -11.64 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.50 | -10.89 | 3.55 | 3.33 | 5.79 | 4.93 | -9.83 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.32 | -12.24 | 2.66 | 4.59 | 7.06 | 4.01 | -10.90 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 15.29 | -9.87 | -5.19 | 3.67 | 17.23 | -4.13 | -10.92 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 15.19 | -9.14 | -5.34 | 5.00 | 20.04 | -4.27 | -10.01 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.67 | -10.58 | -4.84 | 3.59 | 16.47 | -3.76 | -11.79 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.72 | -10.06 | -5.04 | 4.80 | 19.03 | -3.96 | -11.11 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.41 | -10.79 | 3.38 | 3.21 | 5.31 | 4.75 | -9.75 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.30 | -11.61 | 2.98 | 4.39 | 6.75 | 4.35 | -10.42 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.62 | -10.22 | 3.85 | 3.16 | 4.81 | 5.24 | -9.28 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.62 | -10.91 | 3.34 | 4.23 | 5.73 | 4.72 | -9.84 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.44 | -10.55 | -5.04 | 3.50 | 17.18 | -3.96 | -11.71 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.62 | -10.93 | -5.06 | 4.63 | 19.30 | -3.99 | -12.08 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.79 | -11.29 | -4.71 | 3.42 | 15.74 | -3.63 | -12.63 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.03 | -11.66 | -4.75 | 4.51 | 17.49 | -3.66 | -12.99 |
+| tt | tt, typical passives, 1.8 V, 27 C | 15.93 | -18.59 | -1.00 | 3.94 | 11.25 | 0.21 | -15.88 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.11 | -11.33 | 3.08 | 3.39 | 9.43 | 4.43 | -10.19 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.47 | -12.71 | 1.86 | 4.97 | 11.66 | 3.17 | -11.33 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.33 | -10.74 | 3.58 | 3.34 | 8.69 | 4.96 | -9.71 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.22 | -11.88 | 2.60 | 4.60 | 10.48 | 3.95 | -10.61 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.41 | -10.27 | -5.12 | 3.67 | 10.95 | -4.05 | -11.40 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 15.41 | -9.44 | -5.33 | 4.99 | 11.37 | -4.27 | -10.38 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.78 | -11.04 | -4.76 | 3.59 | 10.45 | -3.69 | -12.35 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.92 | -10.48 | -5.01 | 4.80 | 10.93 | -3.94 | -11.63 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.24 | -10.64 | 3.40 | 3.22 | 7.97 | 4.76 | -9.63 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.21 | -11.38 | 2.87 | 4.40 | 10.30 | 4.23 | -10.23 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.45 | -10.12 | 3.87 | 3.17 | 7.34 | 5.25 | -9.20 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.52 | -10.66 | 3.28 | 4.24 | 8.98 | 4.65 | -9.64 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.54 | -11.00 | -4.96 | 3.50 | 11.80 | -3.90 | -12.26 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.80 | -11.39 | -5.07 | 4.62 | 12.40 | -3.99 | -12.64 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.89 | -11.81 | -4.64 | 3.42 | 11.30 | -3.57 | -13.26 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.20 | -12.19 | -4.75 | 4.50 | 11.85 | -3.67 | -13.66 |
 
 ## Band 0 (1.85 GHz), a stiff supply at the IP's pins
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 16.37 | -20.08 | -1.87 | 3.91 | 10.29 | -0.65 | -16.83 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.62 | -11.28 | 2.17 | 3.37 | 10.22 | 3.54 | -10.12 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.00 | -13.63 | 0.99 | 4.92 | 11.13 | 2.32 | -11.96 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.84 | -10.55 | 2.68 | 3.31 | 9.81 | 4.06 | -9.53 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.72 | -12.14 | 1.72 | 4.57 | 10.34 | 3.08 | -10.77 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 15.76 | -9.50 | -5.98 (aim) | 3.64 | 10.04 | -4.91 | -10.58 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 15.72 | -8.90 (aim) | -6.20 (miss) | 4.96 | 10.73 | -5.14 | -9.84 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 16.14 | -10.12 | -5.63 (aim) | 3.56 | 9.58 | -4.55 | -11.33 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 16.26 | -9.78 | -5.86 (aim) | 4.77 | 10.16 | -4.79 | -10.89 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.73 | -10.51 | 2.51 | 3.19 | 11.04 | 3.88 | -9.49 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.66 | -11.45 | 1.98 | 4.36 | 11.59 | 3.35 | -10.25 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 15.94 | -9.89 | 2.97 | 3.14 | 10.62 | 4.35 | -8.98 (aim) |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.98 | -10.57 | 2.41 | 4.21 | 11.16 | 3.79 | -9.54 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.89 | -10.20 | -5.82 (aim) | 3.48 | 10.84 | -4.75 | -11.39 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.12 | -10.69 | -5.91 (aim) | 4.60 | 11.57 | -4.83 | -11.91 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.25 | -10.83 | -5.50 | 3.40 | 10.38 | -4.42 | -12.17 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.52 | -11.32 | -5.59 | 4.48 | 11.03 | -4.50 | -12.70 |
+| tt | tt, typical passives, 1.8 V, 27 C | 15.86 | -19.03 | -1.07 | 3.95 | 11.46 | 0.14 | -16.23 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.05 | -11.61 | 2.99 | 3.40 | 11.51 | 4.35 | -10.44 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 14.40 | -12.92 | 1.78 | 4.97 | 12.49 | 3.10 | -11.53 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.28 | -11.00 | 3.51 | 3.34 | 11.04 | 4.88 | -9.94 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.16 | -12.13 | 2.53 | 4.61 | 11.59 | 3.87 | -10.83 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 15.33 | -10.17 | -5.20 | 3.67 | 11.17 | -4.13 | -11.27 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 15.32 | -9.36 | -5.41 | 5.00 | 11.83 | -4.35 | -10.27 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 15.71 | -10.94 | -4.84 | 3.59 | 10.65 | -3.76 | -12.20 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 15.85 | -10.39 | -5.08 | 4.80 | 11.22 | -4.00 | -11.51 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.19 | -10.89 | 3.33 | 3.22 | 12.41 | 4.70 | -9.84 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.15 | -11.61 | 2.82 | 4.40 | 12.91 | 4.18 | -10.43 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.41 | -10.35 | 3.81 | 3.17 | 11.95 | 5.19 | -9.40 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 15.48 | -10.88 | 3.23 | 4.24 | 12.44 | 4.61 | -9.83 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 15.47 | -10.90 | -5.03 | 3.51 | 12.05 | -3.96 | -12.11 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 15.73 | -11.29 | -5.12 | 4.63 | 12.72 | -4.04 | -12.51 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 15.82 | -11.69 | -4.71 | 3.43 | 11.55 | -3.63 | -13.10 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 16.13 | -12.09 | -4.80 | 4.51 | 12.13 | -3.71 | -13.51 |
 
 ## Band 1 (2.45 GHz), bond wires, 1 nH and 0.1 ohm in each of vdd and vss
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 16.84 | -19.93 | -0.42 | 3.90 | 8.10 | -0.31 | -20.65 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 16.00 | -15.00 | 0.82 | 3.34 | 6.39 | 0.95 | -14.82 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.38 | -24.75 | -0.82 | 4.93 | 9.31 | -0.69 | -23.31 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.21 | -13.39 | 1.74 | 3.28 | 5.79 | 1.87 | -13.25 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.09 | -17.77 | 0.39 | 4.56 | 7.15 | 0.52 | -17.37 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 16.77 | -12.82 | -2.69 | 3.60 | 7.18 | -2.60 | -13.05 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 16.76 | -12.26 | -2.82 | 4.93 | 7.92 | -2.73 | -12.44 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.11 | -14.01 | -1.91 | 3.52 | 6.85 | -1.82 | -14.30 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.22 | -14.00 | -2.17 | 4.74 | 7.69 | -2.08 | -14.26 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 16.06 | -13.28 | 1.77 | 3.16 | 5.31 | 1.89 | -13.10 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 16.03 | -15.19 | 1.22 | 4.36 | 6.81 | 1.34 | -14.92 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 16.26 | -12.09 | 2.63 | 3.10 | 4.81 | 2.75 | -11.95 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.33 | -13.35 | 1.87 | 4.19 | 5.77 | 1.99 | -13.15 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.83 | -15.38 | -1.87 | 3.43 | 8.18 | -1.79 | -15.69 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 17.07 | -16.34 | -1.85 | 4.56 | 8.58 | -1.76 | -16.67 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 17.14 | -16.73 | -1.18 | 3.36 | 7.83 | -1.09 | -17.13 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.43 | -17.65 | -1.19 | 4.45 | 8.20 | -1.10 | -18.08 |
+| tt | tt, typical passives, 1.8 V, 27 C | 16.64 | -21.83 | -0.68 | 3.91 | 7.01 | -0.57 | -21.86 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.70 | -15.95 | 0.58 | 3.36 | 7.52 | 0.71 | -15.68 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.12 | -23.70 | -1.26 | 4.96 | 7.94 | -1.14 | -22.45 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.92 | -14.20 | 1.51 | 3.30 | 7.23 | 1.64 | -14.00 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.84 | -18.47 | 0.07 | 4.58 | 7.52 | 0.20 | -17.94 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 16.63 | -13.18 | -2.90 | 3.61 | 6.24 | -2.81 | -13.43 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 16.71 | -12.34 | -3.14 | 4.95 | 6.49 | -3.05 | -12.52 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 16.96 | -14.53 | -2.12 | 3.54 | 5.96 | -2.03 | -14.84 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.15 | -14.29 | -2.44 | 4.76 | 6.28 | -2.35 | -14.55 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.77 | -13.97 | 1.53 | 3.18 | 7.95 | 1.65 | -13.73 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.80 | -15.86 | 0.82 | 4.37 | 8.25 | 0.95 | -15.50 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.98 | -12.73 | 2.39 | 3.12 | 7.32 | 2.51 | -12.54 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.10 | -13.86 | 1.53 | 4.21 | 8.16 | 1.66 | -13.62 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.67 | -15.86 | -2.08 | 3.45 | 6.87 | -1.99 | -16.17 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.99 | -16.70 | -2.16 | 4.58 | 7.12 | -2.07 | -17.03 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.99 | -17.49 | -1.39 | 3.37 | 6.58 | -1.30 | -17.91 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.35 | -18.28 | -1.48 | 4.46 | 6.80 | -1.40 | -18.73 |
 
 ## Band 1 (2.45 GHz), a stiff supply at the IP's pins
 
 | point | corner | gain dB | S11 dB | peak % | NF dB | K | peak % (silicon) | S11 dB (silicon) |
 |---|---|---|---|---|---|---|---|---|
-| tt | tt, typical passives, 1.8 V, 27 C | 17.14 | -17.91 | -1.07 | 3.88 | 6.36 | -0.96 | -18.45 |
-| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 16.23 | -14.23 | 0.14 | 3.33 | 6.75 | 0.27 | -14.12 |
-| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.67 | -23.23 | -1.64 | 4.91 | 7.40 | -1.51 | -24.28 |
-| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 16.44 | -12.72 | 1.07 | 3.27 | 6.47 | 1.20 | -12.62 |
-| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 16.36 | -16.91 | -0.34 | 4.54 | 6.88 | -0.21 | -16.63 |
-| ss_cold | ss, high passives, 1.62 V, -40 C | 17.15 | -12.13 | -3.29 | 3.59 | 5.65 | -3.20 | -12.37 |
-| ss_hot | ss, high passives, 1.62 V, 105 C | 17.20 | -11.82 | -3.54 | 4.91 | 6.02 | -3.45 | -12.02 |
-| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 17.48 | -13.08 | -2.52 | 3.51 | 5.40 | -2.43 | -13.35 |
-| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.65 | -13.38 | -2.82 | 4.73 | 5.76 | -2.73 | -13.64 |
-| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 16.27 | -12.73 | 1.11 | 3.15 | 7.40 | 1.23 | -12.60 |
-| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 16.28 | -14.63 | 0.41 | 4.34 | 7.67 | 0.53 | -14.41 |
-| ff_cold | ff, low passives, 1.98 V, -40 C | 16.47 | -11.58 | 1.96 | 3.10 | 7.10 | 2.08 | -11.47 |
-| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.57 | -12.75 | 1.15 | 4.18 | 7.42 | 1.28 | -12.59 |
-| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 17.19 | -14.62 | -2.47 | 3.42 | 6.24 | -2.38 | -14.93 |
-| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 17.45 | -15.59 | -2.51 | 4.55 | 6.57 | -2.43 | -15.93 |
-| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 17.50 | -15.58 | -1.78 | 3.35 | 5.98 | -1.70 | -15.94 |
-| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.82 | -16.41 | -1.85 | 4.43 | 6.25 | -1.76 | -16.80 |
+| tt | tt, typical passives, 1.8 V, 27 C | 16.61 | -21.84 | -0.72 | 3.92 | 7.13 | -0.61 | -22.32 |
+| x_ss_low_lv_cold | ss, low passives, 1.62 V, -40 C | 15.67 | -16.20 | 0.52 | 3.36 | 7.63 | 0.65 | -15.92 |
+| x_ss_low_lv_hot | ss, low passives, 1.62 V, 105 C | 15.08 | -23.32 | -1.32 | 4.95 | 8.34 | -1.19 | -22.57 |
+| x_ss_low_hv_cold | ss, low passives, 1.98 V, -40 C | 15.89 | -14.40 | 1.46 | 3.30 | 7.31 | 1.59 | -14.19 |
+| x_ss_low_hv_hot | ss, low passives, 1.98 V, 105 C | 15.81 | -18.77 | 0.01 | 4.58 | 7.74 | 0.14 | -18.21 |
+| ss_cold | ss, high passives, 1.62 V, -40 C | 16.58 | -13.12 | -2.95 | 3.62 | 6.35 | -2.86 | -13.35 |
+| ss_hot | ss, high passives, 1.62 V, 105 C | 16.66 | -12.27 | -3.21 | 4.95 | 6.71 | -3.12 | -12.45 |
+| x_ss_high_hv_cold | ss, high passives, 1.98 V, -40 C | 16.92 | -14.47 | -2.17 | 3.54 | 6.06 | -2.08 | -14.77 |
+| x_ss_high_hv_hot | ss, high passives, 1.98 V, 105 C | 17.11 | -14.21 | -2.49 | 4.76 | 6.42 | -2.40 | -14.46 |
+| x_ff_low_lv_cold | ff, low passives, 1.62 V, -40 C | 15.74 | -14.15 | 1.49 | 3.18 | 8.33 | 1.61 | -13.90 |
+| x_ff_low_lv_hot | ff, low passives, 1.62 V, 105 C | 15.77 | -16.07 | 0.78 | 4.37 | 8.57 | 0.90 | -15.70 |
+| ff_cold | ff, low passives, 1.98 V, -40 C | 15.95 | -12.88 | 2.36 | 3.12 | 7.99 | 2.48 | -12.69 |
+| x_ff_low_hv_hot | ff, low passives, 1.98 V, 105 C | 16.08 | -14.02 | 1.50 | 4.21 | 8.29 | 1.63 | -13.77 |
+| x_ff_high_lv_cold | ff, high passives, 1.62 V, -40 C | 16.64 | -15.76 | -2.12 | 3.45 | 7.00 | -2.04 | -16.07 |
+| x_ff_high_lv_hot | ff, high passives, 1.62 V, 105 C | 16.95 | -16.60 | -2.20 | 4.58 | 7.28 | -2.11 | -16.93 |
+| x_ff_high_hv_cold | ff, high passives, 1.98 V, -40 C | 16.95 | -17.40 | -1.43 | 3.37 | 6.70 | -1.34 | -17.81 |
+| x_ff_high_hv_hot | ff, high passives, 1.98 V, 105 C | 17.33 | -18.20 | -1.52 | 4.46 | 6.94 | -1.43 | -18.65 |
 
 ## Worst point of each row
 
@@ -98,22 +98,22 @@ The rows on the stiff supply carry the suffix _stiff.
 
 | row | limit | aim | worst | where | points that miss the limit | points that miss the aim |
 |---|---|---|---|---|---|---|
-| gain | >= 12 | - | 14.57 | x_ss_low_lv_hot band 0 | none | none |
-| s11 | <= -8 | <= -9 | -9.14 | ss_hot band 0 | none | none |
-| peak | within +-6 | within +-5.6 | -5.34 | ss_hot band 0 | none | none |
-| nf | <= 5.5 | <= 5.2 | 5.00 | ss_hot band 0 | none | none |
-| stability | >= 1 | - | 4.81 | ff_cold band 1 | none | none |
-| peak_silicon | within +-6 | within +-5.6 | 5.24 | ff_cold band 0 | none | none |
-| s11_silicon | <= -8 | <= -9 | -9.28 | ff_cold band 0 | none | none |
-| gain_stiff | >= 12 | - | 15.00 | x_ss_low_lv_hot band 0 | none | none |
-| s11_stiff | <= -8 | <= -9 | -8.90 | ss_hot band 0 | none | ss_hot b0 (-8.90) |
-| peak_stiff | within +-6 | within +-5.6 | -6.20 | ss_hot band 0 | ss_hot b0 (-6.20) | ss_cold b0 (-5.98), x_ss_high_hv_cold b0 (-5.63), x_ss_high_hv_hot b0 (-5.86), x_ff_high_lv_cold b0 (-5.82), x_ff_high_lv_hot b0 (-5.91) |
-| nf_stiff | <= 5.5 | <= 5.2 | 4.96 | ss_hot band 0 | none | none |
-| stability_stiff | >= 1 | - | 5.40 | x_ss_high_hv_cold band 1 | none | none |
-| peak_silicon_stiff | within +-6 | within +-5.6 | -5.14 | ss_hot band 0 | none | none |
-| s11_silicon_stiff | <= -8 | <= -9 | -8.98 | ff_cold band 0 | none | ff_cold b0 (-8.98) |
+| gain | >= 12 | - | 14.47 | x_ss_low_lv_hot band 0 | none | none |
+| s11 | <= -8 | <= -9 | -9.44 | ss_hot band 0 | none | none |
+| peak | within +-6 | within +-5.6 | -5.33 | ss_hot band 0 | none | none |
+| nf | <= 5.5 | <= 5.2 | 4.99 | ss_hot band 0 | none | none |
+| stability | >= 1 | - | 5.96 | x_ss_high_hv_cold band 1 | none | none |
+| peak_silicon | within +-6 | within +-5.6 | 5.25 | ff_cold band 0 | none | none |
+| s11_silicon | <= -8 | <= -9 | -9.20 | ff_cold band 0 | none | none |
+| gain_stiff | >= 12 | - | 14.40 | x_ss_low_lv_hot band 0 | none | none |
+| s11_stiff | <= -8 | <= -9 | -9.36 | ss_hot band 0 | none | none |
+| peak_stiff | within +-6 | within +-5.6 | -5.41 | ss_hot band 0 | none | none |
+| nf_stiff | <= 5.5 | <= 5.2 | 5.00 | ss_hot band 0 | none | none |
+| stability_stiff | >= 1 | - | 6.06 | x_ss_high_hv_cold band 1 | none | none |
+| peak_silicon_stiff | within +-6 | within +-5.6 | 5.19 | ff_cold band 0 | none | none |
+| s11_silicon_stiff | <= -8 | <= -9 | -9.40 | ff_cold band 0 | none | none |
 
 ## Band 0's peak span over the grid
 
-On the bond wires, extraction: -5.34 to +3.85 %; silicon estimate: -4.27 to +5.24 %. On the stiff supply, extraction: -6.20 to +2.97 %; silicon estimate: -5.14 to +4.35 %. Over both netlists and both supplies -6.20 to +5.24 %: a span of 11.44 % about a midpoint of -0.48 %, so that a tank centred there reads at most 5.72 % at the grid's ends.
+On the bond wires, extraction: -5.33 to +3.87 %; silicon estimate: -4.27 to +5.25 %. On the stiff supply, extraction: -5.41 to +3.81 %; silicon estimate: -4.35 to +5.19 %. Over both netlists and both supplies -5.41 to +5.25 %: a span of 10.66 % about a midpoint of -0.08 %, so that a tank centred there reads at most 5.33 % at the grid's ends.
 
