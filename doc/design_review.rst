@@ -3,9 +3,10 @@ piano-tank design review table
 
 Each finding of the design review of the architecture (R1-R6), the case of the second review of
 the plan, each finding of the review of the first cut (F1-F10) and of the review of the drawn
-core (F11-F20) and of the review of the built design (F21-F26): its failing case, severity, the
-fix or the reason for none, the test or run that guards it, and the figure that run printed. The severities of F1-F26 are the reviews'; those of
-R1-R6 and the case are this table's.
+core (F11-F20) and of the review of the built design (F21-F26), and a fault found in the built
+design since (F27): its failing case, severity, the fix or the reason for none, the test or run
+that guards it, and the figure that run printed. The severities of F1-F27 are the reviews' and
+the finding's; those of R1-R6 and the case are this table's.
 
 Runs named below, all on the design as committed with this table (2026-12-25); every run but
 pytest, blocks and shares simulates the drawn blocks extracted (capacitance only: the core, the
@@ -18,7 +19,11 @@ typed-out netlist:
   lna_bias, lna_output and lna_cmos (DRC, LVS, extraction, the block's own row at tt, ss_hot and
   ff_cold, and the core's and the bias's layout faults; SIGNOFF PASS each).
 - **grid**: ``make crossings`` (ac, noise, sp and the silicon estimate at the 16 crossings of
-  the specification's ranges and tt, both bands; ``doc/crossings.md``).
+  the specification's ranges and tt, both bands, on the bench's bond wires and on a stiff supply
+  at the IP's pins; ``doc/crossings.md``).
+- **grid loops**: ``signoff sim signoff/crossings.toml follower loop iip3 --corner <the 16 grid
+  points and tt> --at band=0,1 --samples 0``, and again with ``--at lbond=0 --at rbond=0`` (the
+  stiff supply).
 - **trim**: ``make trim TRIM_CONFIG=signoff/crossings.toml`` (every code at the 18 corners of the
   crossings configuration; the records in the trim table).
 - **blocks**: ``signoff sim signoff/piano_tank.toml BENCH --corner x_ss_low_lv_hot --samples 0``
@@ -33,10 +38,10 @@ typed-out netlist:
   measurement code, the model and the Rg1 solver, the netlist, floorplan, trim-table and
   silicon-estimate checks.
 
-Not run again on this design, and quoted from the runs of 2026-12-24 where named: the noise
-shares at ss_hot and at the grid's worst NF point, the second mismatch seed (seed 7), the grid's
-follower, loop and iip3 runs, the block benches other than those named above, and the model's
-sweeps (``make sweeps``).
+Every figure is on the bond wires unless a stiff supply is named. Not run again on this design,
+and quoted from the runs of 2026-12-24 where named: the noise shares at ss_hot and at the grid's
+worst NF point, the second mismatch seed (seed 7), the block benches other than those named above,
+and the model's sweeps (``make sweeps``).
 
 .. list-table::
    :header-rows: 1
@@ -54,10 +59,10 @@ sweeps (``make sweeps``).
      - high
      - equation corrected; gm1 about 50 mS (M1 64 fingers at 8.1 mA); ZL held by Rq
      - noise bench, each block's share of F-1 (shares; the nf row at every corner, run)
-     - tt band 0: input stage 1.03, feedback 0.18, output 0.11, tank 0.038, coil 0.034, Cmos
-       0.004, bias 0.002, Rg1 and bond wires 0.073; F-1 1.47 against the restated 1.35 budget.
-       ss_hot band 0 (2026-12-24): input stage 1.47, feedback 0.20, output 0.19. Worst NF 5.00 dB
-       (ss_hot band 0) against 5.5
+     - tt band 0: input stage 1.03, feedback 0.18, output 0.11, tank 0.040, coil 0.034, Cmos
+       0.004, bias 0.001, Rg1 and bond wires 0.073; F-1 1.47 against the restated 1.35 budget.
+       ss_hot band 0 (2026-12-24): input stage 1.47, feedback 0.20, output 0.19. Worst NF 4.99 dB
+       (ss_hot band 0; 5.00 dB on the stiff supply) against 5.5
      - row met; budget line missed (pending)
    * - R2
      - one gain budget for both bands: band 0 9-10 dB at ss_hot, or IIP3 under -12 dBm at
@@ -65,9 +70,9 @@ sweeps (``make sweeps``).
      - high
      - Rq dominates ZL; gain and IIP3 budgeted per band
      - gain at ss_hot and IIP3 at ff_cold, both bands (run)
-     - gain at ss_hot 15.19 / 16.76 dB; IIP3 at ff_cold 3.46 / -0.58 dBm. Least gain 14.57 dB
-       (x_ss_low_lv_hot band 0), least IIP3 -8.47 dBm (ss_cold band 1; the drawn follower's
-       intercept, notes/lna_output-iip3-drawn.md)
+     - gain at ss_hot 15.41 / 16.71 dB; IIP3 at ff_cold 3.62 / -0.36 dBm. Least gain 14.47 dB
+       (x_ss_low_lv_hot band 0; 14.40 dB on the stiff supply), least IIP3 -8.38 dBm (ss_cold band
+       1; the drawn follower's intercept, notes/lna_output-iip3-drawn.md)
      - fixed
    * - R3
      - ff_cold band 0 with the tank 6 % high: S11 -7.2 dB at 1.80 GHz; the trim can't remove
@@ -76,20 +81,20 @@ sweeps (``make sweeps``).
      - loaded Q 3.3-4.5 by Rq; the tank centred on the grid's span; Rf 294 ohm
      - the trim search's S11 for every code and process (trim); the s11 row's worst frequency
        (run)
-     - worst S11 by code 00 / 01 / 10 / 11: tt -19.92 / -19.79 / -19.68 / -19.57 dB; ss, high
-       passives -9.00 / -9.05 / -9.09 / -9.14; ff, low -10.22 ... -10.12; ss, typical -17.54 ...
-       -17.83; ss, low -10.89 ... -10.77; ff, high -10.32 ... -10.55. Row's worst -9.14 dB
-       (ss_hot band 0)
+     - worst S11 by code 00 / 01 / 10 / 11: tt -18.59 / -18.49 / -18.39 / -18.31 dB; ss, high
+       passives -9.29 / -9.34 / -9.39 / -9.44; ff, low -10.12 ... -10.02; ss, typical -18.83 ...
+       -19.18; ss, low -10.74 ... -10.63; ff, high -10.77 ... -11.00. Row's worst -9.44 dB
+       (ss_hot band 0; -9.36 dB on the stiff supply)
      - row met; trim out of range (pending)
    * - R4
      - band 0 at ss_hot (and ff_cold): peak -6.6 to -6.8 %
      - medium
-     - Csw of one 22.2 um unit; fixed capacitance from a MOS gate; the tank centred on the
-       grid's span over both netlists (F16)
+     - Csw of one 22.1 um unit; fixed capacitance from a MOS gate; the tank centred on the
+       grid's span over both netlists and both supplies (F16, F27)
      - tank bench, f0 of the loaded tank at every corner (blocks); peak row (run)
-     - bare tank, band 0: tt -2.83 %, ss_hot -5.82, ss_cold -5.91, ff_cold +0.32,
-       x_ss_low_lv_hot +0.63, x_ff_high_hv_cold -6.10 % (the loop moves the gain peak up). Peak
-       row's worst 5.34 % (ss_hot band 0)
+     - bare tank, band 0: tt -2.38 %, ss_hot -5.37, ss_cold -5.46, ff_cold +0.78,
+       x_ss_low_lv_hot +1.07, x_ff_high_hv_cold -5.63 % (the loop moves the gain peak up). Peak
+       row's worst 5.33 % (ss_hot band 0; 5.41 % on the stiff supply)
      - row met
    * - R5
      - every corner: tones between FFT bins, IM3 swamped
@@ -125,8 +130,8 @@ sweeps (``make sweeps``).
        clips vcas; the crossing kept as corner x_ss_low_lv_hot
      - every row at x_ss_low_lv_hot and fb_headroom at every corner (run);
        ``blk_input_fb_vcas``, ``blk_bias_op`` (blocks)
-     - x_ss_low_lv_hot: gain 14.57 / 15.38 dB, NF 4.96 / 4.93 dB, fb_headroom 0.19 V (the row's
-       least). M1's Vds - Vdsat 0.15 V, M2's 0.90 V, the output sink's 0.17 V, supply current
+     - x_ss_low_lv_hot: gain 14.47 / 15.12 dB, NF 4.97 / 4.96 dB, fb_headroom 0.17 V (the row's
+       least). M1's Vds - Vdsat 0.15 V, M2's 0.88 V, the output sink's 0.15 V, supply current
        23.2 mA (``blk_input_fb_vcas``, every block a schematic); vcas clipped at 1.52 V (pending)
      - fixed
    * - F2
@@ -135,9 +140,9 @@ sweeps (``make sweeps``).
      - the search judges every row and prints IIP3 for each code; the follower's floor held at
        every corner's own code
      - the trim search (trim); row fb_floor at every corner at its own code (run, grid)
-     - at x_ff_high_hv_cold band 1 IIP3 -7.39 dBm at code 00 and -7.36 dBm at 11 (the search's
-       10 ps steps); the iip3 row -7.34 dBm there. fb_floor least 1.52 (x_ff_high_lv_cold band 1,
-       code 11, with band 1's base sink at 50 units); 1.37 at code 00 there, which the search
+     - at x_ff_high_hv_cold band 1 IIP3 -7.27 dBm at code 00 and -7.24 dBm at 11 (the search's
+       10 ps steps); the iip3 row -7.22 dBm there. fb_floor least 1.53 (x_ff_high_lv_cold band 1,
+       code 11, with band 1's base sink at 50 units); 1.39 at code 00 there, which the search
        refuses
      - row fixed; the rule at the input's own 1 dB point and code 00 still open (pending)
    * - F3
@@ -147,8 +152,8 @@ sweeps (``make sweeps``).
      - M1's fingers contacted at both ends; Rg1 2.63 ohm from the drawn geometry (64 fingers)
        between g1 and g1m; Rcg at each corner's value
      - noise at ss_hot with Rg1; iip3 at ff_cold (run)
-     - NF at ss_hot 5.00 / 4.93 dB; Rg1 and the bond wires 0.07 of F-1 at tt (shares); IIP3 at
-       ff_cold 3.46 / -0.58 dBm
+     - NF at ss_hot 4.99 / 4.95 dB; Rg1 and the bond wires 0.07 of F-1 at tt (shares); IIP3 at
+       ff_cold 3.62 / -0.36 dBm
      - fixed
    * - F4
      - the loop row can't break the loop inside a drawn core; 21.6 pF Cin's bottom plate on
@@ -156,18 +161,19 @@ sweeps (``make sweeps``).
      - medium
      - g1m a port of the core, the loop broken between g1 and g1m; Cin 7.3 pF
      - row loop_pm (Tian, 50 ohm port) and stretch row loop_pm_open, every corner (run, grid)
-     - loop_pm least 113.9 degrees (ff_cold band 1); no crossover (180) at tt and other
-       corners. Port open: 31.48 degrees at least (ss_cold band 1, run) to 46.2
+     - loop_pm least 120.4 degrees (ff_cold band 1); no crossover (180) at tt and other
+       corners. Port open: 32.87 degrees at least (ss_cold band 1, run) to 47.5; 31.42 over the
+       grid (x_ss_high_hv_cold band 1, grid loops)
      - fixed; port-open margin under 45 (stretch, pending)
    * - F5
      - ff_cold band 0: the tank's current returns through an ideal supply; peak about 8.5 %
        with 20 pF of decoupling
      - high
-     - 0.15 nF of MOS gates and 40 pF of MIM behind 1 ohm in the core; 1 nH, 0.1 ohm bond
-       wires in every bench
+     - 0.15 nF of MOS gates and 40 pF of MIM in the core, behind 1 ohm from vdd on the core's rail
+       vdd_tank, where the coil returns (F27); 1 nH, 0.1 ohm bond wires in every bench
      - every row with the bond wires; row supply_q (run)
-     - peak's worst 5.34 % (ss_hot band 0); supply_q 2.07 (x_ff_high_lv_hot) to 2.83
-       (x_ss_low_hv_cold)
+     - peak's worst 5.33 % (ss_hot band 0); supply_q 2.03 (ss_hot) to 2.79
+       (x_ss_low_lv_cold)
      - fixed
    * - F6
      - every row: no wire loads on the schematics
@@ -199,7 +205,7 @@ sweeps (``make sweeps``).
      - low
      - the locked row gain_typical
      - the row (run)
-     - 15.95 / 16.84 dB at tt
+     - 15.93 / 16.64 dB at tt
      - fixed
    * - F10
      - every process's best code at an end of the range; S11 -8.37 dB over mismatch at ss_hot
@@ -208,7 +214,7 @@ sweeps (``make sweeps``).
        resistor corner and the trim moves only 1/gm_fb, about 13 % of Rf'
      - the trim search (trim); row s11_mismatch_worst, 60 samples at ss_hot (run)
      - best codes tt 00, ss high 11, ff low 00, ss typical 11, ss low 00, ff high 11: all six at
-       an end. s11_mismatch_worst -8.87 dB (ss_hot band 0, sample 60)
+       an end. s11_mismatch_worst -9.22 dB (ss_hot band 0, sample 6)
      - S11 row fixed; trim range open (pending)
    * - F11
      - ss MOS, low passives, 1.98 V, -40 C, band 0: peak 6.23 % on the extraction; 30 of 32
@@ -218,9 +224,9 @@ sweeps (``make sweeps``).
        kept as corners (x_ss_low_hv_cold, x_ff_high_lv_hot, x_ff_high_lv_cold, and four more);
        the peak's spread narrowed (F16)
      - the grid's table (grid); every row at the kept corners (run)
-     - every row met at all 17 points, both bands, on both netlists; worst: gain 14.57 dB,
-       S11 -9.14 dB, peak 5.34 %, NF 5.00 dB, K 4.81, peak on the silicon estimate 5.24 %, S11
-       there -9.28 dB
+     - every row met at all 17 points, both bands, on both netlists and both supplies; worst: gain
+       14.40 dB, S11 -9.36 dB, peak 5.41 % (each on the stiff supply), NF 5.00 dB, K 5.96, peak on
+       the silicon estimate 5.25 %, S11 there -9.20 dB
      - fixed
    * - F12
      - ff_cold band 0: the tank centred on the extraction's MIM plate overlap; 7.18 % with it
@@ -230,7 +236,7 @@ sweeps (``make sweeps``).
        plate-to-plate capacitance (``scripts/silicon.py``); rows peak_silicon and s11_silicon
        at every corner; the tank centred on both netlists' span
      - rows peak_silicon and s11_silicon (run, grid); ``tests/test_silicon.py`` (pytest)
-     - peak_silicon worst 5.24 % and s11_silicon -9.28 dB (ff_cold band 0); removed: 44 fF
+     - peak_silicon worst 5.25 % and s11_silicon -9.20 dB (ff_cold band 0); removed: 44 fF
        beside Csw, 69 fF beside Cc, 318 fF beside Cin
      - fixed; the 'tool:' row stays open with this check standing in
    * - F13
@@ -240,7 +246,8 @@ sweeps (``make sweeps``).
        at 8.1 mA; Rf 294 ohm (Rs/Rf' lower)
      - noise at the grid's worst point with shares (grid, shares)
      - 4.60 dB there on 2026-12-24 (shares: input stage 1.32, feedback 0.20, output 0.17,
-       against 1.64, 0.24, 0.44); the grid's worst 5.00 dB (ss_hot band 0)
+       against 1.64, 0.24, 0.44); the grid's worst 4.99 dB (ss_hot band 0; 5.00 dB on the stiff
+       supply)
      - fixed; output share 0.11 at tt against 0.08 (pending)
    * - F14
      - ss_hot band 0, 60 samples on seed 7: S11 -7.64 dB
@@ -253,15 +260,15 @@ sweeps (``make sweeps``).
        extraction's lines
      - row s11_mismatch_worst over 60 samples (run); seed 7; ``tests/test_merge_fingers.py``
        (pytest)
-     - -8.87 dB (default seed, ss_hot band 0; seed 7 read -9.12 dB on 2026-12-24); the locked
-       s11_mismatch row -19.00 dB at tt
+     - -9.22 dB (default seed, ss_hot band 0; seed 7 read -9.12 dB on 2026-12-24); the locked
+       s11_mismatch row -18.09 dB at tt
      - fixed
    * - F15
      - tt band 1: power 27.88 mW against 28
      - medium
      - the bias block's own current 0.47 -> 0.24 mA at tt; the output follower 2.4 mA
      - row power (run)
-     - 24.53 / 25.41 mW at tt (the replicas' 0.5 mA included)
+     - 24.52 / 25.40 mW at tt (the replicas' 0.5 mA included)
      - fixed
    * - F16
      - the peak budget can't close as written: 6.7-7 % at the crossings
@@ -269,8 +276,9 @@ sweeps (``make sweeps``).
      - Cc one 28 um unit as the loop's lead; Rf 294 ohm; the bias's gm1 drift at low resistors
        cut (F14's pair); the tank centred on the midpoint of the grid's span over both netlists
      - the grid on both netlists (grid)
-     - band 0 -5.34 to +5.24 % (10.57 %, midpoint -0.05 %); band 1 -2.82 to +2.75 %; the temperature
-       and supply spans were split on 2026-12-24 (0.80 / 0.82 % and 0.46 / 0.47 %)
+     - band 0 -5.41 to +5.25 % over both netlists and both supplies (10.66 %, midpoint -0.08 %);
+       band 1 -3.21 to +2.51 %; the temperature and supply spans were split on 2026-12-24 (0.80 /
+       0.82 % and 0.46 / 0.47 %)
      - fixed; junctions and overlaps on tank 0.12 of C0 against 0.05 (pending)
    * - F17
      - the model had no rails: its 1 dB row starts 0.3 dB down
@@ -295,7 +303,7 @@ sweeps (``make sweeps``).
      - medium
      - M1 at 8.1 mA, the follower at its floor, the bias 0.24 mA
      - fb_floor (run, grid); the noise shares (shares); the power row (run)
-     - fb_floor least 1.52 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 25.41 mW
+     - fb_floor least 1.53 (x_ff_high_lv_cold band 1); feedback share 0.18 at tt; power 25.40 mW
      - fixed
    * - F20
      - the flow's rows judged a decode that the amplifier does not simulate
@@ -329,9 +337,10 @@ sweeps (``make sweeps``).
        fell under 1.5 (notes/lna_feedback-band1-floor-drawn.md); trim and centring renewed
      - every row (run); the grid on both netlists (grid); blk_bias_op and blk_input_fb_vcas at
        x_ss_low_lv_hot (blocks)
-     - NF 5.00 dB at worst (ss_hot band 0; 4.94 with lvt); M1 0.15 V over Vdsat at
-       x_ss_low_lv_hot (0.23 with lvt), vcas 1.52 V; IIP3 -8.47 dBm at worst (ss_cold band 1,
-       with the drawn follower); S11 -9.14 dB, peak 5.34 %, gain 14.57 dB at worst (grid)
+     - NF 4.99 dB at worst (ss_hot band 0; 4.94 with lvt); M1 0.15 V over Vdsat at
+       x_ss_low_lv_hot (0.23 with lvt), vcas 1.52 V; IIP3 -8.38 dBm at worst (ss_cold band 1,
+       with the drawn follower); S11 -9.44 dB, peak 5.33 %, gain 14.47 dB at worst (grid, bond
+       wires)
      - fixed
    * - F22
      - CI 26 min with the two-tone transient 88 of its 208 CPU-minutes; band 2 adds half of
@@ -384,6 +393,13 @@ sweeps (``make sweeps``).
        (cmos)
      - cmos_channel 99.44 % at least (ss_hot), cmos_rcg 1.12-1.31 (1.21 at tt); cmos_cap 627.4 fF
        at tt, 619.3-634.2 fF over the block's corners
+     - fixed
+   * - F27
+     - stiff supply at the pins, ss_hot band 0: peak -6.20 %
+     - low
+     - coil, Rq, Rsd, Mfb on the core's rail vdd_tank behind Rdec; Rq 385 ohm, Csw 22.1 um
+     - rows \*_stiff (run, grid)
+     - peak 5.41 % stiff, 5.33 % bond wires
      - fixed
 
 The planted layout faults ``mrep_finger_width`` (the replica drawn at another finger width) and

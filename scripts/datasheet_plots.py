@@ -42,17 +42,19 @@ from post import IIP3_PIN_DBM  # noqa: E402  (the iip3 bench's tone power)
 
 BANDS = (0, 1)
 # Gain and S11: tt, the locked extremes and the configuration's crossings where the figures are
-# worst (doc/crossings.md and the trim table's records, 2026-12-24):
-#   ss_hot            locked; the worst S11 (-9.62 dB), peak (-5.16 %) and NF (4.93 dB) of all,
+# worst (the sign-off run on the bond wires, `signoff run signoff/piano_tank.toml`, 2026-12-25):
+#   ss_hot            locked; the worst S11 (-9.44 dB), peak (-5.33 %) and NF (4.99 dB) of all,
 #                     band 0
-#   ff_cold           locked; the peak furthest above the centre (+3.73 %, band 0), the least K
-#   x_ss_low_lv_hot   the least gain of the grid, 14.86 dB (band 0) and 15.64 dB (band 1)
-#   x_ss_low_hv_cold  the worst S11 among the configuration's crossings in both bands (-10.65 and
-#                     -13.23 dB) and band 0's peak at +3.71 %, next to ff_cold's
-#   x_ff_high_lv_cold band 0's peak at -5.14 %, next to ss_hot's, the lowest of the crossings
+#   ff_cold           locked; the peak furthest above the centre (+3.87 %, band 0), the least K
+#                     in band 0
+#   x_ss_low_lv_hot   the least gain, 14.47 dB (band 0) and 15.12 dB (band 1)
+#   x_ss_low_hv_cold  the worst S11 among the configuration's crossings in both bands (-10.74 and
+#                     -14.20 dB) and band 0's peak at +3.58 %, next to ff_cold's
+#   x_ff_high_lv_cold band 0's peak at -4.96 %, the next crossing to x_ff_high_lv_hot's -5.07 %
+#                     at the bottom of the crossings' span, at the cold end
 CURVE_CORNERS = ("tt", "ss_hot", "ff_cold", "x_ss_low_lv_hot", "x_ss_low_hv_cold", "x_ff_high_lv_cold")
 # NF: tt, the locked extremes (ss_hot the most noise, ff_cold the least) and the configuration's
-# crossing with the most, x_ss_low_lv_hot (4.78 and 4.75 dB).
+# crossing with the most, x_ss_low_lv_hot (4.97 and 4.96 dB).
 NF_CORNERS = ("tt", "ss_hot", "ff_cold", "x_ss_low_lv_hot")
 TWOTONE_CORNER = "tt"
 STYLE = {"tt": ("k", "-"), "ss_hot": ("tab:red", "-"), "ff_cold": ("tab:blue", "-"),

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """The README's plot (make plots): gain and S11 against frequency at tt, both bands, from a fresh
 `signoff sim signoff/piano_tank.toml ac --corner tt --at band=0,1 --samples 0` run with the drawn
-core extracted (make layout first). Writes doc/ac_tt.png; the PNG's text fields say that it is generated, by what
+core extracted (make layout first), on the bench's bond wires. Writes doc/ac_tt.png; the PNG's text fields say that it is generated, by what
 and from which run.
 """
 import subprocess
@@ -26,10 +26,11 @@ def main():
         sys.exit(f"plots.py: {' '.join(RUN)} failed:\n{proc.stdout}{proc.stderr}")
     fig, (ax_g, ax_s) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
     for band, colour in ((0, "tab:blue"), (1, "tab:red")):
-        found = sorted((ROOT / "build/signoff/piano_tank.sim.ac/spec/ac").glob(f"tt_band_{band}*/ac.raw"))
-        if len(found) != 1:
-            sys.exit(f"plots.py: {len(found)} ac runs at tt band {band}, not one")
-        raw = found[0]
+        # the run on the bench's bond wires; the stiff supply's rows run the same bench in folders
+        # named with their leads (tt_band_0.0_lbond_0.0_rbond_0.0)
+        raw = ROOT / "build/signoff/piano_tank.sim.ac/spec/ac" / f"tt_band_{band:.1f}" / "ac.raw"
+        if not raw.is_file():
+            sys.exit(f"plots.py: no ac run at tt band {band} ({raw})")
         _, vec = ngspice.read_raw(raw)
         f = np.real(ngspice.vector(vec, "frequency")) / 1e9
         gain = sparams.db20(ngspice.vector(vec, "v_out"))

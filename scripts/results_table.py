@@ -63,7 +63,9 @@ def print_rows(specs, values, drawn):
         elif "at" not in spec:
             cells = (f"{at('tt')} (no band)", "-")
         else:
-            cells = (at("tt band=0"), at("tt band=1"))
+            # the row's other conditions (the stiff supply's leads) follow the band in its places
+            rest = "".join(f" {k}={v}" for k, v in sorted(spec["at"].items()) if k != "band")
+            cells = (at(f"tt band=0{rest}"), at(f"tt band=1{rest}"))
         print(f"| {name} | {limit} {unit} | {cells[0]} | {cells[1]} | "
               f"{float(worst['value']):.{digits}f} ({worst['where']}) | {', '.join(kinds)} |")
 

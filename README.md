@@ -23,14 +23,14 @@ met). `make touchstone` writes the two-port as Touchstone files per corner and b
 ## Block diagram
 
 ```
-                vdd (bond wire) ───┬──────────────────┬─────────────────┐
-                          coil (L 4.3 nH, Q 8, ideal, beside the core)  │
-                                   │ tank             │                 │
-        ┌───────────────── lna_core (drawn) ──────────┴─────┐     ┌─────┴──────┐
+                vdd (bond wire) ──────────────────────┬─────────────────┐
+          ┌── coil (L 4.3 nH, Q 8, ideal) ───┐        │                 │
+  vdd_tank│                              tank│     vdd│                 │
+        ┌─┴─────────────── lna_core (drawn) ─┴────────┴─────┐     ┌─────┴──────┐
  rfin ─┤Cin├─ g1 ──Rg1── g1m ─ M1 + M2 (lna_input)          │     │ lna_output │── out ── 1k || 200f
         │     │  └ Rb ─ replica Mrep ◄─ i_g1    │ tank       │     │ Mo + sink  │
         │     └──── Cc ── Rf ── Mfb + sinks (lna_feedback) ◄─ i_fb, en_*       │
-        │           Csw + switch Msw, Rsd, Rq, decoupling (lna_tank) ◄─ sw     │
+        │           Csw + switch Msw, Rsd, Rq, Rdec, decoupling (lna_tank) ◄─ sw │
         └───────────────────────────────────────────────────┘     └─────┬──────┘
               tank ─ cmos_loss (Rcg, Rpo) ─ lna_cmos (Cmos, drawn)      │ i_out
                   ┌──────────────────────────────────────────────────────┴──┐
@@ -56,7 +56,7 @@ extraction, one row on the block at tt, ss_hot and ff_cold), with its area from 
 
 | block | script | what it holds, and the matching it is drawn for | area |
 |---|---|---|---|
-| `lna_core` | `layout/lna_core.tcl` | M1 and its cascode with the replica inside M1's row, Cin, the feedback follower, Rf, Cc and the sink array interdigitated about its reference, Csw over the band switch, Rq, the supply decoupling | 53,659 um2 (308 x 174 um) |
+| `lna_core` | `layout/lna_core.tcl` | M1 and its cascode with the replica inside M1's row, Cin, the feedback follower, Rf, Cc and the sink array interdigitated about its reference, Csw over the band switch, Rq, the supply decoupling on the core's rail vdd_tank (the top edge's bus, its port beside the tank's), Rdec from vdd's port on the right edge | 53,117 um2 (308 x 172 um) |
 | `lna_bias` | `layout/lna_bias.tcl` | the pfet mirror's 640 equal fingers as one common-centroid array (every output's centroid at the array's centre, dummies at the row ends), the reference pair with MN1 at the centre of its row, the source resistors and the vx string as one array of equal strips | 21,293 um2 (168 x 127 um) |
 | `lna_output` | `layout/lna_output.tcl` | Mo in one row; the sink Ms and its diode Md in one row with Md at the centre; Rso, Rdo and Cfo | 2,767 um2 (52 x 53 um) |
 | `lna_cmos` | `layout/lna_cmos.tcl` | Cmos as one array of 40 equal gates contacted at both ends, its port at the gate | 316 um2 (19 x 17 um) |
@@ -70,14 +70,16 @@ drawn, which the cmos bench uses too); and it carries the wires between the bloc
 the floorplan of the whole amplifier (`make floorplan`, `layout/floorplan.py`: every drawn block
 placed, none routed, the wires measured along their planned paths; `doc/piano_tank_floorplan.png`;
 its blocks and the control take 486 x 244 um beside the coil). `design/trim.spice` is the
-generated trim table (`make trim`). Every bench feeds vdd and vss through a bond wire (1 nH,
-0.1 ohm), and the core holds its own decoupling (0.15 nF of MOS gates under 40 pF of MIM, behind
-1 ohm).
+generated trim table (`make trim`). The core holds its own decoupling (0.15 nF of MOS gates under
+40 pF of MIM) on its rail `vdd_tank`, which `vdd` reaches through Rdec (1 ohm); the coil, Rq, Rsd
+and the feedback follower return to `vdd_tank`, so the tank's current closes on chip whatever the
+supply at the pins. Every bench feeds vdd and vss through a bond wire (1 nH, 0.1 ohm); the rows
+ending in `_stiff` run again on a stiff supply at the IP's pins.
 
 ## Results
 
 Every row of the specification, from `signoff run signoff/piano_tank.toml` on 2026-12-25 at
-commit ca6b9c3 (run S of the datasheet; its verdict SIGNOFF PASS, its five planted faults
+commit 066592a (run S of the datasheet; its verdict SIGNOFF PASS, its five planted faults
 caught), after trim (codes tt 00, ss with high passives 11, ff with low 00, ss with typical 11, ss
 with low 00, ff with high 11). "Extracted" means that the run simulated the drawn blocks'
 extractions (capacitance only; `make extract`, each matched by signoff against its schematic):
@@ -85,30 +87,34 @@ the core, the bias block, the output follower and the tank's MOS capacitor, with
 lumped model, the control as the flow's typed-out netlist and the floorplan's wires between the
 blocks. The twelve corners are the four of the locked limits and eight crossings of the
 specification's ranges kept as corners: the worst point of each row over the crossing grid and the
-points where a row missed on an earlier design (`signoff/piano_tank.toml`). Every row of the
-specification is met at every corner. The tables are printed by `scripts/results_table.py` from
+points where a row missed on an earlier design (`signoff/piano_tank.toml`). Every row runs on the
+bench's bond wires (1 nH and 0.1 ohm in each of vdd and vss); the project's rows ending in `_stiff`
+take the small-signal rows and the silicon estimate's again on a stiff supply at the IP's pins,
+the specification's "1.8 V supply". Every row of the specification is met at every corner, on
+both supplies. The tables are printed by `scripts/results_table.py` from
 that run's `build/signoff/piano_tank/spec/values.csv`; the verdict of the commit as it stands is
 CI's (`.ci/run`).
 
 | row | limit | tt, band 0 | tt, band 1 | worst over the corners (where) | from |
 |---|---|---|---|---|---|
-| gain | >= 12 dB | 15.95 | 16.84 | 14.57 (x_ss_low_lv_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| gain_typical | >= 12 dB | 15.95 | 16.84 | 15.95 (tt band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| s11 | <= -8 dB | -19.92 | -19.93 | -9.14 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| peak | <= 6 % | 1.02 | 0.42 | 5.34 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| nf | <= 5.5 dB | 3.94 | 3.90 | 5.00 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| iip3 | >= -12 dBm | 1.19 | -2.79 | -8.47 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| stability | >= 1  | 10.71 | 8.10 | 4.81 (ff_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| gain | >= 12 dB | 15.93 | 16.64 | 14.47 (x_ss_low_lv_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| gain_typical | >= 12 dB | 15.93 | 16.64 | 15.93 (tt band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11 | <= -8 dB | -18.59 | -21.83 | -9.44 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| peak | <= 6 % | 1.00 | 0.68 | 5.33 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| nf | <= 5.5 dB | 3.94 | 3.91 | 4.99 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| iip3 | >= -12 dBm | 1.18 | -2.64 | -8.38 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| stability | >= 1  | 11.25 | 7.01 | 6.24 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | startup | >= 0.95 and <= 1.05  | 1.0000 (10 ns ramp) | 1.0000 (100 us ramp) | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| power | <= 28 mW | 24.53 | 25.41 | 25.41 (tt band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| power | <= 28 mW | 24.52 | 25.40 | 25.40 (tt band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | model | <= 1 dB | 0.01 | 0.01 | 0.02 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| gain_mismatch | >= 12 dB | 15.83 | 16.73 | 15.83 (tt band=0 sample 9) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| s11_mismatch | <= -8 dB | -19.00 | -19.20 | -19.00 (tt band=0 sample 22) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| nf_stretch | <= 3.5 dB | 3.94 | 3.90 | 3.94 (tt band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| s11_stretch | <= -12 dB | -19.92 | -19.93 | -9.14 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| gain_mismatch | >= 12 dB | 15.80 | 16.51 | 15.80 (tt band=0 sample 14) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_mismatch | <= -8 dB | -18.09 | -20.82 | -18.09 (tt band=0 sample 22) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| nf_stretch | <= 3.5 dB | 3.94 | 3.91 | 3.94 (tt band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_stretch | <= -12 dB | -18.59 | -21.83 | -9.44 (ss_hot band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 
 The project's own rows, from the same run: the tank MOS capacitor's channel, the supply
-resonance's Q, the peak and S11 on the silicon estimate (below), power-down leakage and wake-up,
+resonance's Q, the small-signal rows on a stiff supply, the peak and S11 on the silicon estimate
+(below), power-down leakage and wake-up,
 the trim table's freshness (at the seven corners where the codes are decided), the feedback
 follower's floor and headroom, the shunt-feedback loop's phase margin by Tian's method (with the
 50 ohm port, and with the port open as a stretch), S11 over 60 mismatch samples at ss_hot, the
@@ -119,17 +125,24 @@ and its drivers on transistors.
 |---|---|---|---|---|---|
 | cmos_channel | >= 98 % | 99.78 (no band) | - | 99.44 (ss_hot) | extracted, every cell its bench uses |
 | cmos_rcg | >= 1 and <= 1.5  | 1.21 (no band) | - | 1.12 (ss_hot) | extracted, every cell its bench uses |
-| supply_q | <= 3  | 2.47 (no band) | - | 2.83 (x_ss_low_hv_cold) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| peak_silicon | <= 6 % | 0.19 | 0.31 | 5.24 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| s11_silicon | <= -8 dB | -16.81 | -20.65 | -9.28 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| supply_q | <= 3  | 2.43 (no band) | - | 2.79 (x_ss_low_lv_cold) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| gain_stiff | >= 12 dB | 15.86 | 16.61 | 14.40 (x_ss_low_lv_hot band=0 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_stiff | <= -8 dB | -19.03 | -21.84 | -9.36 (ss_hot band=0 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| peak_stiff | <= 6 % | 1.07 | 0.72 | 5.41 (ss_hot band=0 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| nf_stiff | <= 5.5 dB | 3.95 | 3.92 | 5.00 (ss_hot band=0 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| stability_stiff | >= 1  | 11.46 | 7.13 | 6.35 (ss_cold band=1 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| peak_silicon_stiff | <= 6 % | 0.14 | 0.61 | 5.19 (ff_cold band=0 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_silicon_stiff | <= -8 dB | -16.23 | -22.32 | -9.40 (ff_cold band=0 lbond=0 rbond=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| peak_silicon | <= 6 % | 0.21 | 0.57 | 5.25 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_silicon | <= -8 dB | -15.88 | -21.86 | -9.20 (ff_cold band=0) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | pd_leak | <= 10 uA | 0.01 (no band) | - | 0.08 (x_ff_high_lv_hot) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | pd_wake | >= 0.95 and <= 1.05  | 1.0000 (no band) | - | 0.9998 (x_ss_low_lv_hot) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | trim_table | <= 0  | 0.00 (no band) | - | 0.00 (tt) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| fb_floor | >= 1.5  | 2.14 | 2.14 | 1.52 (x_ff_high_lv_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| fb_headroom | >= 0.05 V | 0.61 | 0.59 | 0.19 (x_ss_low_lv_hot band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| loop_pm | >= 45 deg | 180.00 | 180.00 | 113.87 (ff_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| loop_pm_open | >= 45 deg | 39.90 | 32.44 | 31.48 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
-| s11_mismatch_worst | <= -8 dB | - | - | -8.87 (ss_hot band=0 sample 60) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| fb_floor | >= 1.5  | 2.14 | 2.18 | 1.53 (x_ff_high_lv_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| fb_headroom | >= 0.05 V | 0.60 | 0.58 | 0.17 (x_ss_low_lv_hot band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| loop_pm | >= 45 deg | 180.00 | 180.00 | 120.38 (ff_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| loop_pm_open | >= 45 deg | 40.74 | 34.08 | 32.87 (ss_cold band=1) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
+| s11_mismatch_worst | <= -8 dB | - | - | -9.22 (ss_hot band=0 sample 6) | extracted lna_core, lna_bias, lna_output, lna_cmos, other blocks schematic |
 | ctrl_rtl_failures | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
 | ctrl_rtl_vectors | >= 16  | 16.00 (no band) | - | 16.00 (tt) | the control's RTL (Icarus, Verilator) |
 | ctrl_rtl_unknown | <= 0  | 0.00 (no band) | - | 0.00 (tt) | the control's RTL (Icarus, Verilator) |
@@ -150,7 +163,7 @@ and its drivers on transistors.
 
 All are met but the stretch rows (`signoff/pending`). Each drawn block's own configuration
 (`signoff run signoff/BLOCK.toml`: DRC, LVS, extraction and one row on the block alone at tt,
-ss_hot and ff_cold) ends in SIGNOFF PASS on the same day: `lna_core` (core_gain 17.10 dB at
+ss_hot and ff_cold) ends in SIGNOFF PASS on the same day: `lna_core` (core_gain 16.89 dB at
 least, and its planted layout fault caught by LVS), `lna_bias` (the outputs against 11 : 2 : 2 : 1
 of PA1 within 0.34 %, and its planted layout fault caught by LVS), `lna_output` (the follower's
 gain into the mixer load -1.91 dB at worst against -3 dB) and `lna_cmos` (627.4 fF at tt, 619.3 to
@@ -158,20 +171,23 @@ gain into the mixer load -1.91 dB at worst against -3 dB) and `lna_cmos` (627.4 
 
 **The crossing grid.** Resistors and capacitors vary apart from the MOS devices, so every row is
 also run at the 16 crossings of ss and ff MOS, low and high passives, 1.62 and 1.98 V, -40 and
-105 C (`make crossings`, a minute on 8 cores, writes `doc/crossings.md`). On this design every
-point meets every row in both bands on both netlists: worst gain 14.57 dB, S11 -9.14 dB, peak
-5.34 %, NF 5.00 dB, K 4.81, and on the silicon estimate peak 5.24 % and S11 -9.28 dB. The
-follower, loop and IIP3 rows were run at the same points on the same design (`signoff sim
+105 C, on the bond wires and on a stiff supply at the pins (`make crossings`, a few minutes on 8
+cores, writes `doc/crossings.md`). On this design every point meets every row in both bands on
+both netlists and both supplies: worst gain 14.40 dB (stiff; 14.47 on the bond wires), S11
+-9.36 dB (stiff; -9.44), peak 5.41 % (stiff; 5.33), NF 5.00 dB, K 5.96, and on the silicon
+estimate peak 5.25 % and S11 -9.20 dB (both on the bond wires). The follower, loop and IIP3 rows
+were run at the same points on the same design, on both supplies (`signoff sim
 signoff/crossings.toml follower loop iip3 --corner <the 16 points and tt> --at band=0,1 --samples
-0`): worst fb_floor 1.52, fb_headroom 0.19 V, loop_pm 113.9 degrees, IIP3 -8.47 dBm (ss_cold band
-1), and the stretch loop_pm_open 30.05 degrees (x_ss_high_hv_cold band 1).
+0`, and again with `--at lbond=0 --at rbond=0`): worst fb_floor 1.535, fb_headroom 0.17 V,
+loop_pm 120.4 degrees, IIP3 -8.38 dBm (ss_cold band 1; -8.26 dBm stiff), and the stretch
+loop_pm_open 31.42 degrees (x_ss_high_hv_cold band 1).
 
 **The silicon estimate.** The kit's Magic rules count the metal4 over metal3 overlap under each
 MIM's top plate, which the plate shields on silicon. `make extract` also writes the extraction
 without the capacitance between each signal MIM's own two plates (`scripts/silicon.py`), and the
-`silicon` bench runs the ac deck on it at every corner (rows `peak_silicon`, `s11_silicon`). The
-tank is centred on the midpoint of band 0's span over both netlists: -5.34 to +5.24 % over the
-grid, about -0.05 %.
+`silicon` bench runs the ac deck on it at every corner (rows `peak_silicon`, `s11_silicon`, and
+their `_stiff` twins). The tank is centred on the midpoint of band 0's span over both netlists
+and both supplies: -5.41 to +5.25 % over the grid, about -0.08 %.
 
 **The model.** `model/` writes the amplifier as its nodal equations (M1's gm and Cgs, the cascode,
 the feedback's Rf, Cc and follower, the tank's L, Csw with the switch's Ron or Coff, Cmos, Rq, the
@@ -179,8 +195,8 @@ output follower, the mixer load and the rails), every element taken from block r
 corner (`scripts/model_bench.py`). The locked `model` row compares its gain with the transistors'
 at every corner: 0.02 dB apart at most. `make sweeps` (outside CI) uses it for an out-of-band
 blocker, the cascade with a mixer and the band-0 peak's spread split into its causes
-(`doc/sweeps.md`, `doc/sweeps.png`, on the design before this issue's changes, not run again);
-every figure there is the model's.
+(`doc/sweeps.md`, `doc/sweeps.png`, on an earlier design, before the blocks were drawn and the
+core's rail `vdd_tank`; not run again); every figure there is the model's.
 
 ![gain and S11 at tt](doc/ac_tt.png)
 
@@ -189,9 +205,10 @@ Gain and S11 against frequency at tt, both bands, on the extracted core (`make p
 
 ![the drawn core](doc/lna_core_layout.png)
 
-The drawn core, 308 x 174 um (`make layout-png`): the input capacitor's four units and the
-feedback capacitor's one at the left, the switched capacitor over its switch, the decoupling array at the right, and along the
-top the input stage, the feedback follower and its sinks.
+The drawn core, 308 x 172 um (`make layout-png`): the input capacitor's four units and the
+feedback capacitor's one at the left, the switched capacitor over its switch, the decoupling array
+at the right, and along the top the input stage, the feedback follower and its sinks, under the
+`vdd_tank` bus, which widens into a plate over Rdec at the top right.
 
 ![the floorplan](doc/piano_tank_floorplan.png)
 
