@@ -73,8 +73,10 @@ its blocks and the control take 486 x 244 um beside the coil). `design/trim.spic
 generated trim table (`make trim`). The core holds its own decoupling (0.15 nF of MOS gates under
 40 pF of MIM) on its rail `vdd_tank`, which `vdd` reaches through Rdec (1 ohm); the coil, Rq, Rsd
 and the feedback follower return to `vdd_tank`, so the tank's current closes on chip whatever the
-supply at the pins. Every bench feeds vdd and vss through a bond wire (1 nH, 0.1 ohm); the rows
-ending in `_stiff` run again on a stiff supply at the IP's pins.
+supply at the pins. The supply network is a condition of use: the rows hold on a stiff supply at
+the IP's pins (the rows ending in `_stiff`) and on a lead of 1 nH and 0.1 ohm in each of vdd and
+vss (every bench's bond wires); with 4 nH leads Rollett K falls to 0.86 at ff_cold near 107 MHz
+(the datasheet's operating conditions give the runs).
 
 ## Results
 
