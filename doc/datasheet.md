@@ -3,7 +3,7 @@
 
 Dual-band low-noise amplifier IP, 1.85 GHz (cellular) and 2.45 GHz (Bluetooth), on SKY130.
 
-Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at 409cb3f (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
+Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at a598e44 (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
 the model's sweeps where named) and its netlist: "extraction" is the whole amplifier with every
 drawn block's extraction (capacitance only: the core, the bias block, the output follower and the
 tank's MOS capacitor), the coil's lumped model, the control's typed-out routed netlist and the
@@ -25,14 +25,14 @@ temperature; a source follower drives the mixer. One supply, 1.62 to 1.98 V.
 ## Block diagram
 
 ```
-                vdd (bond wire) ───┬──────────────────┬─────────────────┐
-                          coil (L 4.3 nH, Q 8, beside the core)         │
-                                   │ tank             │                 │
-        ┌───────────────── lna_core (drawn) ──────────┴─────┐     ┌─────┴──────┐
+                vdd (bond wire) ──────────────────────┬─────────────────┐
+          ┌── coil (L 4.3 nH, Q 8, ideal) ───┐        │                 │
+  vdd_tank│                              tank│     vdd│                 │
+        ┌─┴─────────────── lna_core (drawn) ─┴────────┴─────┐     ┌─────┴──────┐
  rfin ─┤Cin├─ g1 ──Rg1── g1m ─ M1 + M2 (lna_input)          │     │ lna_output │── out
         │     │  └ Rb ─ replica Mrep ◄─ i_g1    │ tank       │     │ Mo + sink  │
         │     └──── Cc ── Rf ── Mfb + sinks (lna_feedback) ◄─ i_fb, en_*       │
-        │           Csw + switch Msw, Rsd, Rq, decoupling (lna_tank) ◄─ sw     │
+        │           Csw + switch Msw, Rsd, Rq, Rdec, decoupling (lna_tank) ◄─ sw │
         └───────────────────────────────────────────────────┘     └─────┬──────┘
               tank ─ cmos_loss (Rcg, Rpo) ─ lna_cmos (Cmos, drawn)      │ i_out
                   ┌──────────────────────────────────────────────────────┴──┐
@@ -64,7 +64,7 @@ Digital inputs are full-swing CMOS levels of the same supply; they are static (n
 | process | tt; ss and ff MOS, each against low, typical and high resistors and capacitors (the specification's ranges, crossed) |
 | source | 50 ohm at `rfin` |
 | load | 1 kohm in parallel with 200 fF at `out`, returned to the chip's `vss` through a DC block (100 pF in the benches) |
-| package | 1 nH and 0.1 ohm in each of `vdd` and `vss` (every bench); the IP holds its own decoupling |
+| supply network | a condition of use. The rows were run on two: a stiff supply at the IP's own `vdd` and `vss` (the rows ending in `_stiff`), and a lead of 1 nH and 0.1 ohm in each of `vdd` and `vss` (every bench); the IP holds its own decoupling. Seen failing beyond them: leads of 4 nH (and 0.1 ohm) lose unconditional stability, Rollett K 0.86 at ff_cold near 107 MHz, and 0.59 there with 5 nH near 100 MHz; with 3 nH K holds 1.47 at every corner of run S (`signoff sim signoff/piano_tank.toml sp --at band=0,1 --at lbond=3e-9,4e-9 --at rbond=0.1 --samples 0`, and `--corner tt,ff_cold,ss_hot --at lbond=5e-9` for 5 nH). Short leads of 0.02 to 0.25 nH held the band-0 peak where they were run (ss_hot, ss_cold and ff_cold, and the silicon estimate at ff_cold and x_ss_low_hv_cold): 5.53 % at worst, the silicon estimate at ff_cold with 0.05 nH; no other row was run on them |
 | band centres | 1.85 and 2.45 GHz; figures are taken within 50 MHz of them |
 
 The corners of run S are the specification's four (tt; ss_hot: ss, high passives, 1.62 V, 105 C;
@@ -83,38 +83,39 @@ from the band centre, in percent of the centre.
 
 | row | band | least | typical | greatest | limit | from |
 |---|---|---|---|---|---|---|
-| gain | 0 | 14.57 (x_ss_low_lv_hot band=0) | 15.95 | 16.03 (x_ff_high_hv_hot band=0, grid) | >= 12 dB | extraction; S, G |
-| gain | 1 | 15.38 (x_ss_low_lv_hot band=1) | 16.84 | 17.43 (x_ff_high_hv_hot band=1, grid) | >= 12 dB | extraction; S, G |
-| gain_typical | 0 | 15.95 (tt band=0) | 15.95 | 15.95 (tt band=0) | >= 12 dB | extraction; S |
-| gain_typical | 1 | 16.84 (tt band=1) | 16.84 | 16.84 (tt band=1) | >= 12 dB | extraction; S |
-| s11 | 0 | -19.92 (tt band=0) | -19.92 | -9.14 (ss_hot band=0) | <= -8 dB | extraction; S, G |
-| s11 | 1 | -24.75 (x_ss_low_lv_hot band=1) | -19.93 | -12.09 (ff_cold band=1) | <= -8 dB | extraction; S, G |
-| peak | 0 | 1.02 (tt band=0) | 1.02 | 5.34 (ss_hot band=0) | <= 6 % | extraction; S, G |
-| peak | 1 | 0.394 (x_ss_low_hv_hot band=1, grid) | 0.423 | 2.82 (ss_hot band=1) | <= 6 % | extraction; S, G |
-| nf | 0 | 3.16 (ff_cold band=0) | 3.94 | 5.00 (ss_hot band=0) | <= 5.5 dB | extraction; S, G |
-| nf | 1 | 3.10 (ff_cold band=1) | 3.90 | 4.93 (ss_hot band=1) | <= 5.5 dB | extraction; S, G |
-| iip3 | 0 | -3.83 (ss_cold band=0) | 1.19 | 4.26 (x_ff_low_lv_hot band=0) | >= -12 dBm | extraction; S |
-| iip3 | 1 | -8.47 (ss_cold band=1) | -2.79 | 1.17 (x_ff_low_lv_hot band=1) | >= -12 dBm | extraction; S |
-| stability | 0 | 4.81 (ff_cold band=0) | 10.71 | 20.04 (ss_hot band=0) | >= 1 | extraction; S, G |
-| stability | 1 | 4.81 (ff_cold band=1) | 8.10 | 9.31 (x_ss_low_lv_hot band=1) | >= 1 | extraction; S, G |
+| gain | 0 | 14.47 (x_ss_low_lv_hot band=0) | 15.93 | 16.20 (x_ff_high_hv_hot band=0, grid) | >= 12 dB | extraction; S, G |
+| gain | 1 | 15.12 (x_ss_low_lv_hot band=1) | 16.64 | 17.35 (x_ff_high_hv_hot band=1, grid) | >= 12 dB | extraction; S, G |
+| gain_typical | 0 | 15.93 (tt band=0) | 15.93 | 15.93 (tt band=0) | >= 12 dB | extraction; S |
+| gain_typical | 1 | 16.64 (tt band=1) | 16.64 | 16.64 (tt band=1) | >= 12 dB | extraction; S |
+| s11 | 0 | -19.55 (x_ss_typ_lv_cold band=0) | -18.59 | -9.44 (ss_hot band=0) | <= -8 dB | extraction; S, G |
+| s11 | 1 | -23.70 (x_ss_low_lv_hot band=1) | -21.83 | -12.34 (ss_hot band=1) | <= -8 dB | extraction; S, G |
+| peak | 0 | 1.00 (tt band=0) | 1.00 | 5.33 (ss_hot band=0) | <= 6 % | extraction; S, G |
+| peak | 1 | 0.065 (x_ss_low_hv_hot band=1, grid) | 0.677 | 3.14 (ss_hot band=1) | <= 6 % | extraction; S, G |
+| nf | 0 | 3.17 (ff_cold band=0) | 3.94 | 4.99 (ss_hot band=0) | <= 5.5 dB | extraction; S, G |
+| nf | 1 | 3.12 (ff_cold band=1) | 3.91 | 4.96 (x_ss_low_lv_hot band=1) | <= 5.5 dB | extraction; S, G |
+| iip3 | 0 | -3.97 (ss_cold band=0) | 1.18 | 4.08 (x_ff_low_lv_hot band=0) | >= -12 dBm | extraction; S |
+| iip3 | 1 | -8.38 (ss_cold band=1) | -2.64 | 0.888 (x_ff_low_lv_hot band=1) | >= -12 dBm | extraction; S |
+| stability | 0 | 7.34 (ff_cold band=0) | 11.25 | 12.40 (x_ff_high_lv_hot band=0) | >= 1 | extraction; S, G |
+| stability | 1 | 5.96 (x_ss_high_hv_cold band=1, grid) | 7.01 | 8.25 (x_ff_low_lv_hot band=1) | >= 1 | extraction; S, G |
 | startup | - | 0.9998 (x_ss_low_lv_hot tramp=1e-08) | 1.0000 | 1.0000 (x_ss_typ_lv_cold tramp=1e-08) | >= 0.95 and <= 1.05 | extraction; S |
-| power | 0 | 24.53 (tt band=0) | 24.53 | 24.53 (tt band=0) | <= 28 mW | extraction; S |
-| power | 1 | 25.41 (tt band=1) | 25.41 | 25.41 (tt band=1) | <= 28 mW | extraction; S |
-| model | 0 | 0.001 (x_ss_low_lv_hot band=0) | 0.012 | 0.020 (ff_cold band=0) | <= 1 dB | model against the extraction; S |
-| model | 1 | 0.000 (x_ff_low_lv_hot band=1) | 0.008 | 0.014 (ff_cold band=1) | <= 1 dB | model against the extraction; S |
-| gain_mismatch | 0 | 15.83 (tt band=0 sample 9) | 15.94 | 16.09 (tt band=0 sample 22) | >= 12 dB | extraction; S |
-| gain_mismatch | 1 | 16.73 (tt band=1 sample 13) | 16.84 | 16.97 (tt band=1 sample 22) | >= 12 dB | extraction; S |
-| s11_mismatch | 0 | -20.44 (tt band=0 sample 19) | -19.93 | -19.00 (tt band=0 sample 22) | <= -8 dB | extraction; S |
-| s11_mismatch | 1 | -20.08 (tt band=1 sample 21) | -19.84 | -19.20 (tt band=1 sample 22) | <= -8 dB | extraction; S |
+| power | 0 | 24.52 (tt band=0) | 24.52 | 24.52 (tt band=0) | <= 28 mW | extraction; S |
+| power | 1 | 25.40 (tt band=1) | 25.40 | 25.40 (tt band=1) | <= 28 mW | extraction; S |
+| model | 0 | 0.004 (x_ss_low_lv_hot band=0) | 0.014 | 0.023 (ff_cold band=0) | <= 1 dB | model against the extraction; S |
+| model | 1 | 0.003 (x_ff_low_lv_hot band=1) | 0.010 | 0.016 (ff_cold band=1) | <= 1 dB | model against the extraction; S |
+| gain_mismatch | 0 | 15.80 (tt band=0 sample 14) | 15.94 | 16.02 (tt band=0 sample 1) | >= 12 dB | extraction; S |
+| gain_mismatch | 1 | 16.51 (tt band=1 sample 14) | 16.65 | 16.74 (tt band=1 sample 1) | >= 12 dB | extraction; S |
+| s11_mismatch | 0 | -18.99 (tt band=0 sample 6) | -18.55 | -18.09 (tt band=0 sample 22) | <= -8 dB | extraction; S |
+| s11_mismatch | 1 | -22.04 (tt band=1 sample 13) | -21.64 | -20.82 (tt band=1 sample 22) | <= -8 dB | extraction; S |
 | nf_stretch (stretch) | 0 | 3.94 (tt band=0) | 3.94 | 3.94 (tt band=0) | <= 3.5 dB | extraction; S |
-| nf_stretch (stretch) | 1 | 3.90 (tt band=1) | 3.90 | 3.90 (tt band=1) | <= 3.5 dB | extraction; S |
-| s11_stretch (stretch) | 0 | -19.92 (tt band=0) | -19.92 | -9.14 (ss_hot band=0) | <= -12 dB | extraction; S, G |
-| s11_stretch (stretch) | 1 | -24.75 (x_ss_low_lv_hot band=1) | -19.93 | -12.09 (ff_cold band=1) | <= -12 dB | extraction; S, G |
+| nf_stretch (stretch) | 1 | 3.91 (tt band=1) | 3.91 | 3.91 (tt band=1) | <= 3.5 dB | extraction; S |
+| s11_stretch (stretch) | 0 | -19.55 (x_ss_typ_lv_cold band=0) | -18.59 | -9.44 (ss_hot band=0) | <= -12 dB | extraction; S, G |
+| s11_stretch (stretch) | 1 | -23.70 (x_ss_low_lv_hot band=1) | -21.83 | -12.34 (ss_hot band=1) | <= -12 dB | extraction; S, G |
 
 ## Performance: the project's own rows
 
-The tank MOS capacitor's channel loss, the supply resonance, the peak and S11 on the silicon
-estimate, power-down, the trim table's freshness, the feedback follower's floor and headroom, the
+The tank MOS capacitor's channel loss, the supply resonance, the small-signal rows again on a
+stiff supply at the IP's pins (the rows ending in `_stiff`; every other row runs on the bench's
+bond wires), the peak and S11 on the silicon estimate, power-down, the trim table's freshness, the feedback follower's floor and headroom, the
 shunt-feedback loop's phase margin (with the 50 ohm port, and with the port open as a stretch),
 S11 over 60 mismatch samples at ss_hot, and the control logic.
 
@@ -122,24 +123,38 @@ S11 over 60 mismatch samples at ss_hot, and the control logic.
 |---|---|---|---|---|---|---|
 | cmos_channel | - | 99.44 (ss_hot) | 99.78 | 99.91 (x_ff_high_hv_cold) | >= 98 % | extraction; S |
 | cmos_rcg | - | 1.12 (ss_hot) | 1.21 | 1.31 (x_ff_high_hv_cold) | >= 1 and <= 1.5 | extraction; S |
-| supply_q | - | 2.07 (x_ff_high_lv_hot) | 2.47 | 2.83 (x_ss_low_hv_cold) | <= 3 | extraction; S |
-| peak_silicon | 0 | 0.114 (x_ss_typ_lv_cold band=0) | 0.189 | 5.24 (ff_cold band=0) | <= 6 % | silicon estimate; S, G |
-| peak_silicon | 1 | 0.314 (tt band=1) | 0.314 | 2.75 (ff_cold band=1) | <= 6 % | silicon estimate; S, G |
-| s11_silicon | 0 | -17.57 (x_ss_typ_lv_cold band=0) | -16.81 | -9.28 (ff_cold band=0) | <= -8 dB | silicon estimate; S, G |
-| s11_silicon | 1 | -23.31 (x_ss_low_lv_hot band=1) | -20.65 | -11.95 (ff_cold band=1) | <= -8 dB | silicon estimate; S, G |
+| supply_q | - | 2.03 (ss_hot) | 2.43 | 2.79 (x_ss_low_lv_cold) | <= 3 | extraction; S |
+| gain_stiff | 0 | 14.40 (x_ss_low_lv_hot band=0 lbond=0 rbond=0) | 15.86 | 16.13 (x_ff_high_hv_hot band=0, grid) | >= 12 dB | extraction; S, G |
+| gain_stiff | 1 | 15.08 (x_ss_low_lv_hot band=1 lbond=0 rbond=0) | 16.61 | 17.33 (x_ff_high_hv_hot band=1, grid) | >= 12 dB | extraction; S, G |
+| s11_stiff | 0 | -20.00 (x_ss_typ_lv_cold band=0 lbond=0 rbond=0) | -19.03 | -9.36 (ss_hot band=0 lbond=0 rbond=0) | <= -8 dB | extraction; S, G |
+| s11_stiff | 1 | -23.32 (x_ss_low_lv_hot band=1 lbond=0 rbond=0) | -21.84 | -12.27 (ss_hot band=1 lbond=0 rbond=0) | <= -8 dB | extraction; S, G |
+| peak_stiff | 0 | 1.07 (tt band=0 lbond=0 rbond=0) | 1.07 | 5.41 (ss_hot band=0 lbond=0 rbond=0) | <= 6 % | extraction; S, G |
+| peak_stiff | 1 | 0.006 (x_ss_low_hv_hot band=1, grid) | 0.722 | 3.21 (ss_hot band=1 lbond=0 rbond=0) | <= 6 % | extraction; S, G |
+| nf_stiff | 0 | 3.17 (ff_cold band=0 lbond=0 rbond=0) | 3.95 | 5.00 (ss_hot band=0 lbond=0 rbond=0) | <= 5.5 dB | extraction; S, G |
+| nf_stiff | 1 | 3.12 (ff_cold band=1 lbond=0 rbond=0) | 3.92 | 4.95 (x_ss_low_lv_hot band=1 lbond=0 rbond=0) | <= 5.5 dB | extraction; S, G |
+| stability_stiff | 0 | 10.65 (x_ss_high_hv_cold band=0, grid) | 11.46 | 12.91 (x_ff_low_lv_hot band=0 lbond=0 rbond=0) | >= 1 | extraction; S, G |
+| stability_stiff | 1 | 6.06 (x_ss_high_hv_cold band=1, grid) | 7.13 | 8.57 (x_ff_low_lv_hot band=1 lbond=0 rbond=0) | >= 1 | extraction; S, G |
+| peak_silicon_stiff | 0 | 0.142 (tt band=0 lbond=0 rbond=0) | 0.142 | 5.19 (ff_cold band=0 lbond=0 rbond=0) | <= 6 % | silicon estimate; S, G |
+| peak_silicon_stiff | 1 | 0.137 (x_ss_low_hv_hot band=1, grid) | 0.611 | 3.12 (ss_hot band=1 lbond=0 rbond=0) | <= 6 % | silicon estimate; S, G |
+| s11_silicon_stiff | 0 | -16.94 (x_ss_typ_lv_cold band=0 lbond=0 rbond=0) | -16.23 | -9.40 (ff_cold band=0 lbond=0 rbond=0) | <= -8 dB | silicon estimate; S, G |
+| s11_silicon_stiff | 1 | -22.57 (x_ss_low_lv_hot band=1 lbond=0 rbond=0) | -22.32 | -12.45 (ss_hot band=1 lbond=0 rbond=0) | <= -8 dB | silicon estimate; S, G |
+| peak_silicon | 0 | 0.065 (x_ss_typ_lv_cold band=0) | 0.208 | 5.25 (ff_cold band=0) | <= 6 % | silicon estimate; S, G |
+| peak_silicon | 1 | 0.197 (x_ss_low_hv_hot band=1, grid) | 0.567 | 3.05 (ss_hot band=1) | <= 6 % | silicon estimate; S, G |
+| s11_silicon | 0 | -16.57 (x_ss_typ_lv_cold band=0) | -15.88 | -9.20 (ff_cold band=0) | <= -8 dB | silicon estimate; S, G |
+| s11_silicon | 1 | -22.45 (x_ss_low_lv_hot band=1) | -21.86 | -12.52 (ss_hot band=1) | <= -8 dB | silicon estimate; S, G |
 | pd_leak | - | 0.011 (x_ss_low_lv_cold) | 0.015 | 0.082 (x_ff_high_lv_hot) | <= 10 uA | extraction; S |
 | pd_wake | - | 0.9998 (x_ss_low_lv_hot) | 1.0000 | 1.0000 (x_ss_typ_lv_cold) | >= 0.95 and <= 1.05 | extraction; S |
 | trim_table | - | 0 (ff_cold) | 0 | 0 (x_ss_typ_lv_cold) | <= 0 | extraction; S |
-| fb_floor | 0 | 1.63 (x_ff_high_lv_cold band=0) | 2.14 | 3.25 (x_ss_low_lv_hot band=0) | >= 1.5 | extraction; S |
-| fb_floor | 1 | 1.52 (x_ff_high_lv_cold band=1) | 2.14 | 3.21 (x_ss_low_lv_hot band=1) | >= 1.5 | extraction; S |
-| fb_headroom | 0 | 0.219 (x_ss_low_lv_hot band=0) | 0.609 | 0.853 (ff_cold band=0) | >= 0.05 V | extraction; S |
-| fb_headroom | 1 | 0.189 (x_ss_low_lv_hot band=1) | 0.588 | 0.852 (x_ff_high_hv_cold band=1) | >= 0.05 V | extraction; S |
-| loop_pm | 0 | 130.31 (ff_cold band=0) | 180 | 180 (x_ss_typ_lv_cold band=0) | >= 45 deg | extraction; S |
-| loop_pm | 1 | 113.87 (ff_cold band=1) | 180 | 180 (x_ss_typ_lv_cold band=1) | >= 45 deg | extraction; S |
-| loop_pm_open (stretch) | 0 | 39.21 (x_ss_low_hv_cold band=0) | 39.90 | 46.21 (x_ss_low_lv_hot band=0) | >= 45 deg | extraction; S |
-| loop_pm_open (stretch) | 1 | 31.48 (ss_cold band=1) | 32.44 | 39.46 (x_ss_low_lv_hot band=1) | >= 45 deg | extraction; S |
-| s11_mismatch_worst | 0 | -9.46 (ss_hot band=0 sample 45) | -9.12 | -8.87 (ss_hot band=0 sample 60) | <= -8 dB | extraction; S |
-| s11_mismatch_worst | 1 | -12.76 (ss_hot band=1 sample 45) | -12.24 | -11.85 (ss_hot band=1 sample 60) | <= -8 dB | extraction; S |
+| fb_floor | 0 | 1.60 (x_ff_high_lv_cold band=0) | 2.14 | 3.24 (x_ss_low_lv_hot band=0) | >= 1.5 | extraction; S |
+| fb_floor | 1 | 1.53 (x_ff_high_lv_cold band=1) | 2.18 | 3.24 (x_ss_low_lv_hot band=1) | >= 1.5 | extraction; S |
+| fb_headroom | 0 | 0.205 (x_ss_low_lv_hot band=0) | 0.599 | 0.845 (ff_cold band=0) | >= 0.05 V | extraction; S |
+| fb_headroom | 1 | 0.174 (x_ss_low_lv_hot band=1) | 0.578 | 0.852 (x_ff_high_hv_cold band=1) | >= 0.05 V | extraction; S |
+| loop_pm | 0 | 135.82 (ff_cold band=0) | 180 | 180 (x_ss_typ_lv_cold band=0) | >= 45 deg | extraction; S |
+| loop_pm | 1 | 120.38 (ff_cold band=1) | 180 | 180 (x_ss_typ_lv_cold band=1) | >= 45 deg | extraction; S |
+| loop_pm_open (stretch) | 0 | 40.53 (x_ss_low_hv_cold band=0) | 40.74 | 47.50 (x_ss_low_lv_hot band=0) | >= 45 deg | extraction; S |
+| loop_pm_open (stretch) | 1 | 32.87 (ss_cold band=1) | 34.08 | 41.66 (x_ss_low_lv_hot band=1) | >= 45 deg | extraction; S |
+| s11_mismatch_worst | 0 | -9.68 (ss_hot band=0 sample 22) | -9.45 | -9.22 (ss_hot band=0 sample 6) | <= -8 dB | extraction; S |
+| s11_mismatch_worst | 1 | -12.69 (ss_hot band=1 sample 22) | -12.37 | -12.04 (ss_hot band=1 sample 6) | <= -8 dB | extraction; S |
 | ctrl_rtl_failures | - | 0 (tt) | 0 | 0 (tt) | <= 0 | RTL (Icarus); S |
 | ctrl_rtl_vectors | - | 16 (tt) | 16 | 16 (tt) | >= 16 | RTL (Icarus); S |
 | ctrl_rtl_unknown | - | 0 (tt) | 0 | 0 (tt) | <= 0 | RTL (Icarus); S |
@@ -155,15 +170,15 @@ S11 over 60 mismatch samples at ss_hot, and the control logic.
 | ctrl_magic_drc | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_lvs | - | 0 (tt) | 0 | 0 (tt) | <= 0 | the flow's routed block (OpenSTA, router); S |
 | ctrl_delay | - | 0.795 (ff_cold) | - | 1.55 (ss_cold) | <= 2 ns | extraction; S |
-| ctrl_level_high | - | 0.091 (ss_hot) | - | 0.132 (ss_cold) | <= 10 mV | extraction; S |
+| ctrl_level_high | - | 0.081 (ss_hot) | - | 0.126 (ss_cold) | <= 10 mV | extraction; S |
 | ctrl_level_low | - | 0.080 (ss_cold) | - | 0.115 (ss_hot) | <= 10 mV | extraction; S |
 
 ## Curves
 
 Made by `scripts/datasheet_plots.py` (`make datasheet-plots`), each from a `signoff sim
 signoff/piano_tank.toml BENCH --corner ... --samples 0` run that the script starts, on the
-extraction, at commit e2de062 (the design of run S and grid G; the commits after it change
-faults, benches' comments and documents, not a circuit); each PNG's text fields name its run.
+extraction, at commit 066592a (the design of run S and grid G); each PNG's text fields name its
+run.
 
 ![gain and S11](datasheet_gain_s11.png)
 
@@ -192,14 +207,15 @@ sets the two bits from the process's measured corner (or leaves them at 00, the 
 
 | process_index | process | code (trim1 trim0) | worst S11 of the code over the process's corners |
 |---|---|---|---|
-| 0 | tt | 00 | -19.92 dB |
-| 1 | ss with high passives | 11 | -9.14 dB |
-| 2 | ff with low passives | 00 | -10.22 dB |
-| 3 | ss with typical passives | 11 | -17.83 dB |
-| 4 | ss with low passives | 00 | -10.89 dB |
-| 5 | ff with high passives | 11 | -10.55 dB |
+| 0 | tt | 00 | -18.59 dB |
+| 1 | ss with high passives | 11 | -9.44 dB |
+| 2 | ff with low passives | 00 | -10.12 dB |
+| 3 | ss with typical passives | 11 | -19.18 dB |
+| 4 | ss with low passives | 00 | -10.74 dB |
+| 5 | ff with high passives | 11 | -11.00 dB |
 
-The codes move S11 by under 0.3 dB at any corner: the trim acts on the input resistance only
+The codes move S11 by 0.36 dB at most, at any corner (the trim search's records: x_ss_typ_lv_cold
+band 0, -19.91 dB at code 00 to -19.55 dB at 11): the trim acts on the input resistance only
 through the follower's 1/gm, and the resistor corner moves the rest. The table's codes at an end
 of the range (00 or 11) say that the trim runs out there; the rows are met at those codes all the
 same.
@@ -245,7 +261,7 @@ enables 0.03-0.04 pF; `pd_b` 0.03 pF) and a 5 % derate early and late, the input
 | router's DRC violations; Magic's DRC of the routed GDS; antenna nets | 0; 0; 0 |
 | LVS of the routed GDS against the simulated netlist (Magic, Netgen) | 0 mismatches |
 | transistors: slowest of 17 output edges into the real gates, whole amplifier | 1.55 ns (ss_cold) |
-| transistors: settled outputs from their rails, high / low | 0.132 mV (ss_cold) / 0.115 mV (ss_hot) |
+| transistors: settled outputs from their rails, high / low | 0.126 mV (ss_cold) / 0.115 mV (ss_hot) |
 
 The outputs follow the inputs in under 2 ns at every corner; the rising edges are the slowest, and
 of them `sw`'s when `band` falls to 0, which charges the band switch's 0.53 pF gate and wire (at ss_cold
@@ -255,8 +271,8 @@ a band change retunes the tank and moves the base sink, and nothing else switche
 ## Blocker and cascade (model)
 
 From the model's sweeps (`make sweeps`, `doc/sweeps.md`, at tt, on the design before its replicas
-grew, its control became kit cells, its cascode moved to nfet_01v8 and its bias, follower and MOS
-capacitor were drawn; not run again since): the blocker level (available power) that compresses a wanted tone by 1 dB. In the 1.85 GHz
+grew, its control became kit cells, its cascode moved to nfet_01v8, its bias, follower and MOS
+capacitor were drawn and the core's rail `vdd_tank` took the tank's return; not run again since): the blocker level (available power) that compresses a wanted tone by 1 dB. In the 1.85 GHz
 band: -7.3 dBm 500 MHz above, -5.8 dBm 300 MHz above, -3.8 dBm 200 MHz above, above 0 dBm
 within 100 MHz on either side and up to 300 MHz below, -3.7 and -5.0 dBm 400 and 500 MHz below.
 In the 2.45 GHz band every blocker within 500 MHz takes more than 0 dBm. With an assumed mixer of
@@ -270,7 +286,7 @@ Each drawn block's area is its own sign-off's (runs C and B):
 
 | block | what it holds | area |
 |---|---|---|
-| lna_core | input stage, feedback, switched capacitor and switch, Rq, supply decoupling; 308 x 174 um | 53,659 um2 |
+| lna_core | input stage, feedback, switched capacitor and switch, Rq, supply decoupling on the core's rail `vdd_tank` behind Rdec; 308 x 172 um | 53,117 um2 |
 | lna_bias | the constant-gm bias: the pfet mirror's 640 fingers in one common-centroid array, the reference pair, the resistor array, start-up and pd; 168 x 127 um | 21,293 um2 |
 | lna_output | the source-follower output stage; 52 x 53 um | 2,767 um2 |
 | lna_cmos | the tank's MOS capacitor; 19 x 17 um | 316 um2 |
@@ -293,21 +309,23 @@ mismatch rows hold over their samples. Not met, and printed by every sign-off ru
 - The stretch noise figure of 3.5 dB at tt: 3.94 dB (tt band=0). The kit's transistors at
   0.15 um are noisier (gamma about 1.5) than the plan assumed, and more M1 fingers move the peak
   past 6 % at ff_cold.
-- The stretch S11 of -12 dB: -9.14 dB (ss_hot band=0). The input resistance follows the poly
-  resistor's corner (about 27 to 80 ohm over the grid), and the trim moves it by under 0.3 dB.
+- The stretch S11 of -12 dB: -9.44 dB (ss_hot band=0). The input resistance follows the poly
+  resistor's corner (about 27 to 80 ohm over the grid), and the trim moves S11 by 0.36 dB at
+  most.
 - The shunt-feedback loop's phase margin with the RF port open, a stress case printed against
-  45 degrees: 31.48 deg (ss_cold band=1). With the 50 ohm source, as in use, the margin is
-  113.87 deg (ff_cold band=1) or more.
+  45 degrees: 32.87 deg (ss_cold band=1). With the 50 ohm source, as in use, the margin is
+  120.38 deg (ff_cold band=1) or more.
 - The trim reaches an end of its range (code 00 or 11) at all six processes: the rows are met
   at those codes, but the trim has no margin left there.
 - Budget lines of the design's own plan (not limits of the specification) that it misses: the noise shares at tt, the gain at tt against its 16 dB budget (band 0),
   the output follower's intercept at its gate, the tank's junction share, the tank's centre and
   loaded Q at the hot low-passive crossing, the bias resistor's value, the cascode bias clipping at
   the highest-current crossing, the output's DC level, the control's settling against "a few
-  hundred ps", and the other band's rejection (4.0 and 2.8 dB down at tt against 8 dB).
+  hundred ps", and the other band's rejection (4.1 and 2.8 dB down at tt against 8 dB).
 - Not drawn: the coil is a lumped model, so the IP's area and the tank's wiring to it are
   estimates; parasitics that no netlist holds (the output follower's gate resistance, about 6.6
-  ohm, and the MOS capacitor's source and drain contacts, about 0.9 ohm) are listed in
+  ohm, the MOS capacitor's source and drain contacts, about 0.9 ohm, and the tank's loop on chip
+  from the coil's port to the decoupling, about 0.3 ohm and 50 pH by hand) are listed in
   `signoff/pending`; the drawn output follower's intercept at its gate is 2.5 dB under its
   schematic's (its output node's wiring), which the IIP3 row's margin holds; the extraction's MIM
   overlap is a known error of the kit's rules, answered by the silicon estimate (a 'tool:' row).
