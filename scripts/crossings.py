@@ -20,6 +20,7 @@ the tank is centred.
 --from-run DIR writes the table from a finished run folder without simulating again.
 """
 import argparse
+import collections
 import datetime
 import subprocess
 import sys
@@ -34,12 +35,13 @@ from trim import load  # noqa: E402
 CONFIG = "signoff/crossings.toml"
 BENCHES = ("ac", "noise", "sp", "silicon")
 BANDS = (0, 1)
-# The supply networks: (key, words, signoff sim's --at, the run's folder under the run folder,
-# the suffix of its run folders' names, the suffix of its benches' and rows' names)
+# The supply networks: words for the tables, signoff sim's --at, the run's folder under the run
+# folder, the suffix signoff gives its run folders' names, the suffix of its benches and rows
+Supply = collections.namedtuple("Supply", "words at sub run_suffix suffix")
 SUPPLIES = (
-    ("bond", "bond wires, 1 nH and 0.1 ohm in each of vdd and vss", [], "", "", ""),
-    ("stiff", "a stiff supply at the IP's pins", ["--at", "lbond=0", "--at", "rbond=0"], "stiff",
-     "_lbond_0.0_rbond_0.0", "_stiff"),
+    Supply("bond wires, 1 nH and 0.1 ohm in each of vdd and vss", [], "", "", ""),
+    Supply("a stiff supply at the IP's pins", ["--at", "lbond=0", "--at", "rbond=0"], "stiff",
+           "_lbond_0.0_rbond_0.0", "_stiff"),
 )
 GRID = {"process": ("ss", "ff"), "res": ("low", "high"), "vdd": (1.62, 1.98), "temp": (-40, 105)}
 # (column, bench, figure, row, limit, aim): the row is the specification's or the project's
@@ -84,9 +86,9 @@ def sim_command(names, jobs, out, at):
 
 def run_grid(names, jobs, out):
     # the bond wires' run first: signoff sim empties its own folder, which holds the stiff one's
-    for _, _, at, sub, _, _ in SUPPLIES:
-        folder = out / sub if sub else out
-        cmd = sim_command(names, jobs, folder, at)
+    for supply in SUPPLIES:
+        folder = out / supply.sub
+        cmd = sim_command(names, jobs, folder, supply.at)
         print("$ " + " ".join(cmd), flush=True)
         proc = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
         folder.mkdir(parents=True, exist_ok=True)
@@ -104,18 +106,18 @@ def figures(out, names):
     for name in names:
         for band in BANDS:
             got[name, band] = {}
-            for _, _, _, sub, run_suffix, suffix in SUPPLIES:
+            for s in SUPPLIES:
                 for bench in BENCHES:
-                    folder = (out / sub if sub else out) / "spec" / bench / f"{name}_band_{band:.1f}{run_suffix}"
+                    folder = out / s.sub / "spec" / bench / f"{name}_band_{band:.1f}{s.run_suffix}"
                     log = folder / ("command.log" if bench == "silicon" else "post.log")
                     if not log.is_file():
                         sys.exit(f"crossings.py: no log of {bench} at {name} band {band} ({log})")
-                    got[name, band][bench + suffix] = ngspice.read_figures(log.read_text())
+                    got[name, band][bench + s.suffix] = ngspice.read_figures(log.read_text())
     for (name, band), benches in got.items():
-        for _, _, _, _, _, suffix in SUPPLIES:
+        for s in SUPPLIES:
             for _, bench, fig, *_ in COLUMNS:
-                if fig not in benches[bench + suffix]:
-                    sys.exit(f"crossings.py: {bench + suffix} printed no {fig} at {name} band {band}")
+                if fig not in benches[bench + s.suffix]:
+                    sys.exit(f"crossings.py: {bench + s.suffix} printed no {fig} at {name} band {band}")
     return got
 
 
@@ -164,14 +166,14 @@ def table(points, got, run_dir):
         "",
     ]
     for band in BANDS:
-        for _, words, _, _, _, suffix in SUPPLIES:
-            lines += [f"## Band {band} ({'1.85' if band == 0 else '2.45'} GHz), {words}", "",
+        for s in SUPPLIES:
+            lines += [f"## Band {band} ({'1.85' if band == 0 else '2.45'} GHz), {s.words}", "",
                       "| point | corner | " + " | ".join(c[0] for c in COLUMNS) + " |",
                       "|---|---|" + "---|" * len(COLUMNS)]
             for name in names:
                 cells = []
                 for _, bench, fig, _, limit, aim in COLUMNS:
-                    v = got[name, band][bench + suffix][fig]
+                    v = got[name, band][bench + s.suffix][fig]
                     mark = "" if judge(v, limit) else " (miss)"
                     if not mark and aim and not judge(v, aim):
                         mark = " (aim)"
@@ -182,23 +184,24 @@ def table(points, got, run_dir):
               "The rows on the stiff supply carry the suffix _stiff.", "",
               "| row | limit | aim | worst | where | points that miss the limit | points that miss the aim |",
               "|---|---|---|---|---|---|---|"]
-    for _, _, _, _, _, suffix in SUPPLIES:
+    for s in SUPPLIES:
         for _, bench, fig, row, limit, aim in COLUMNS:
-            runs = [(got[n, b][bench + suffix][fig], n, b) for n in names for b in BANDS]
+            runs = [(got[n, b][bench + s.suffix][fig], n, b) for n in names for b in BANDS]
             v, n, b = max(runs, key=lambda r: badness(r[0], limit))
             miss = [f"{n} b{b} ({x:.2f})" for x, n, b in runs if not judge(x, limit)]
             miss_aim = [f"{n} b{b} ({x:.2f})" for x, n, b in runs if aim and judge(x, limit)
                         and not judge(x, aim)]
-            lines.append(f"| {row + suffix} | {bound_text(limit)} | {bound_text(aim) if aim else '-'} | "
+            lines.append(f"| {row + s.suffix} | {bound_text(limit)} | {bound_text(aim) if aim else '-'} | "
                          f"{v:.2f} | {n} band {b} | {', '.join(miss) or 'none'} | "
                          f"{', '.join(miss_aim) or 'none'} |")
     lines.append("")
-    lo, hi = peak_span(got, names)
     spans = {}
-    for _, _, _, _, _, suffix in SUPPLIES:
+    for s in SUPPLIES:
         for bench in ("ac", "silicon"):
-            vals = [got[n, 0][bench + suffix]["peak_offset_pct"] for n in names if n != "tt"]
-            spans[bench + suffix] = (min(vals), max(vals))
+            vals = [got[n, 0][bench + s.suffix]["peak_offset_pct"] for n in names if n != "tt"]
+            spans[bench + s.suffix] = (min(vals), max(vals))
+    lo = min(span[0] for span in spans.values())
+    hi = max(span[1] for span in spans.values())
     lines += ["## Band 0's peak span over the grid", "",
               f"On the bond wires, extraction: {spans['ac'][0]:+.2f} to {spans['ac'][1]:+.2f} %; "
               f"silicon estimate: {spans['silicon'][0]:+.2f} to {spans['silicon'][1]:+.2f} %. "
@@ -210,13 +213,6 @@ def table(points, got, run_dir):
               f"{(hi - lo) / 2:.2f} % at the grid's ends.", ""]
     return "\n".join(lines)
 
-
-def peak_span(got, names):
-    """Band 0's least and greatest signed peak over the grid (tt left out), both netlists and both
-    supplies."""
-    vals = [got[n, 0][bench + suffix]["peak_offset_pct"] for n in names if n != "tt"
-            for bench in ("ac", "silicon") for _, _, _, _, _, suffix in SUPPLIES]
-    return min(vals), max(vals)
 
 
 def main():

@@ -54,15 +54,12 @@ GRID_ROWS = {
     "stability": ("sp", "k_min", False),
     "peak_silicon": ("silicon", "peak_offset_pct", True),
     "s11_silicon": ("silicon", "s11_db", False),
-    # the same on a stiff supply at the IP's pins (the grid's second supply)
-    "gain_stiff": ("ac_stiff", "gain_db", False),
-    "s11_stiff": ("ac_stiff", "s11_db", False),
-    "peak_stiff": ("ac_stiff", "peak_offset_pct", True),
-    "nf_stiff": ("noise_stiff", "nf_db", False),
-    "stability_stiff": ("sp_stiff", "k_min", False),
-    "peak_silicon_stiff": ("silicon_stiff", "peak_offset_pct", True),
-    "s11_silicon_stiff": ("silicon_stiff", "s11_db", False),
 }
+# the grid's other supplies (the stiff supply at the IP's pins): each of its columns is a row of
+# the configuration with the supply's suffix (gain_stiff from ac_stiff's gain_db)
+GRID_ROWS.update({row + s.suffix: (bench + s.suffix, fig, limit[0] == "absmax")
+                  for s in crossings.SUPPLIES if s.suffix
+                  for _, bench, fig, row, limit, _ in crossings.COLUMNS})
 # The netlist that each row's bench simulates, where it isn't the whole amplifier on the extraction
 SOURCES = {
     "peak_silicon": "silicon estimate",
