@@ -76,7 +76,8 @@ and the feedback follower return to `vdd_tank`, so the tank's current closes on 
 supply at the pins. The supply network is a condition of use: the rows hold on a stiff supply at
 the IP's pins (the rows ending in `_stiff`) and on a lead of 1 nH and 0.1 ohm in each of vdd and
 vss (every bench's bond wires); with 4 nH leads Rollett K falls to 0.86 at ff_cold near 107 MHz
-(the datasheet's operating conditions give the runs).
+(extracted; `signoff sim signoff/piano_tank.toml sp --at band=0,1 --at lbond=3e-9,4e-9 --at
+rbond=0.1 --samples 0`, 2026-12-25; the datasheet's operating conditions give the rest).
 
 ## Results
 
