@@ -3,7 +3,7 @@
 
 Dual-band low-noise amplifier IP, 1.85 GHz (cellular) and 2.45 GHz (Bluetooth), on SKY130.
 
-Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at a598e44 (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
+Runs that every figure below comes from: S: `signoff run signoff/piano_tank.toml`, 2026-12-25, verdict PASS; C: `signoff run signoff/lna_core.toml`, verdict PASS; B: `signoff run signoff/lna_bias.toml`, verdict PASS; B: `signoff run signoff/lna_output.toml`, verdict PASS; B: `signoff run signoff/lna_cmos.toml`, verdict PASS; G: `make crossings` (doc/crossings.md). Generated at f6b8fda (scripts/datasheet.py). Each figure names its run (S, C, B or G, and
 the model's sweeps where named) and its netlist: "extraction" is the whole amplifier with every
 drawn block's extraction (capacitance only: the core, the bias block, the output follower and the
 tank's MOS capacitor), the coil's lumped model, the control's typed-out routed netlist and the
@@ -64,7 +64,7 @@ Digital inputs are full-swing CMOS levels of the same supply; they are static (n
 | process | tt; ss and ff MOS, each against low, typical and high resistors and capacitors (the specification's ranges, crossed) |
 | source | 50 ohm at `rfin` |
 | load | 1 kohm in parallel with 200 fF at `out`, returned to the chip's `vss` through a DC block (100 pF in the benches) |
-| supply network | a condition of use. The rows were run on two: a stiff supply at the IP's own `vdd` and `vss` (the rows ending in `_stiff`), and a lead of 1 nH and 0.1 ohm in each of `vdd` and `vss` (every bench); the IP holds its own decoupling. Seen failing beyond them: leads of 4 nH (and 0.1 ohm) lose unconditional stability, Rollett K 0.86 at ff_cold near 107 MHz, and 0.59 there with 5 nH near 100 MHz; with 3 nH K holds 1.47 at every corner of run S (`signoff sim signoff/piano_tank.toml sp --at band=0,1 --at lbond=3e-9,4e-9 --at rbond=0.1 --samples 0`, and `--corner tt,ff_cold,ss_hot --at lbond=5e-9` for 5 nH). Short leads of 0.02 to 0.25 nH held the band-0 peak where they were run (ss_hot, ss_cold and ff_cold, and the silicon estimate at ff_cold and x_ss_low_hv_cold): 5.53 % at worst, the silicon estimate at ff_cold with 0.05 nH; no other row was run on them |
+| supply network | a condition of use. The rows were run on two: a stiff supply at the IP's own `vdd` and `vss` (the rows ending in `_stiff`), and a lead of 1 nH and 0.1 ohm in each of `vdd` and `vss` (every bench); the IP holds its own decoupling. Seen failing beyond them, on the extraction: leads of 4 nH (and 0.1 ohm) lose unconditional stability, Rollett K 0.86 at ff_cold near 107 MHz, and 0.59 there with 5 nH near 100 MHz; with 3 nH K holds 1.47 at every corner of run S (`signoff sim signoff/piano_tank.toml sp --at band=0,1 --at lbond=3e-9,4e-9 --at rbond=0.1 --samples 0`, and `--corner tt,ff_cold,ss_hot --at lbond=5e-9` for 5 nH). Short leads of 0.02 to 0.25 nH held the band-0 peak where they were run (ss_hot, ss_cold and ff_cold, and the silicon estimate at ff_cold and x_ss_low_hv_cold): 5.53 % at worst, the silicon estimate at ff_cold with 0.05 nH; no other row was run on them |
 | band centres | 1.85 and 2.45 GHz; figures are taken within 50 MHz of them |
 
 The corners of run S are the specification's four (tt; ss_hot: ss, high passives, 1.62 V, 105 C;
